@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was designed, by hand calculation and
+with no simulation. The table keeps each finding with the run that now covers it. Where a run is named, the
+figure comes from the schematic through ``signoff sim`` or ``signoff run`` on ``signoff/semkeep.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A minimum read device alone holds about 0.65 fF, and a large one drags the storage node down with
+       the read wordline, so a 1 at ss_cold gives about 2.6 uA of read current.
+     - serious
+     - A 1.6 um by 1.6 um MIM (about 4 fF) holds SN against VSS, and MR is 0.5 um by 0.13 um for current.
+     - ``cell_read`` at every corner: read current with SN floating after a real write, SN after the write
+       and the read coupling. ``column_read`` prints SN at SAE.
+   * - R2
+     - Sixteen latches kick VREF at once, so VREF sags further than one RBL and a 1 near the reference
+       reads as 0.
+     - serious
+     - An 18 um by 18 um MIM reservoir (about 0.49 pF, 20 times one RBL) on VREF in the macro. The offset
+       bench loads the latch with 25 fF on RBL and its share of the VREF network.
+     - ``column_read`` prints ``vref_kick_mv`` against ``rbl_kick_mv`` at SAE; ``offset`` over 30
+       mismatch samples.
+   * - R3
+     - A clock stopped for more than about 3.8 us ages one row past its retention before the controller
+       comes back to it.
+     - serious
+     - Open. The refresh controller is not built yet; its refresh_all burst and the 16 us clock-stop limit
+       belong to it.
+     - Listed in ``signoff/pending``.
+   * - R4
+     - The read enable reaches the NAND3 before the old predecode line falls, so the previous row's RWL
+       dips and disturbs a neighbouring 0.
+     - minor
+     - RDEN and WREN come from a delayed clock that lags the predecoded address by two or more gate
+       delays, and a delay cell was added on WREN (see ``failure_wren_lag.rst``).
+     - ``pattern`` prints the lowest deselected RWL and the highest deselected WWL; ``rowdec`` prints
+       the enable lag at every corner.
+   * - R5
+     - Unselected cells that store 1 conduct into RBL once it falls, so the bitline energy was ten times
+       the first estimate.
+     - minor
+     - SAE closes the read wordline, which caps the pulse.
+     - ``power`` at tt; ``rowdec`` prints ``rwl_close_after_sae_ns``.
+   * - R6
+     - The read current depends on MR's width as well as its length.
+     - minor
+     - The sizing script sweeps MR's width. In these models the narrow device has the lower threshold,
+       the opposite of the plan's assumption, so MR is sized from the width table at its drawn width.
+     - ``sizing/tables/mr_width_*.csv``, rebuilt in CI; ``cell_read`` at every corner.
+   * - R7
+     - At ss, 0 C, VDD 1.32 V and VWL 2.4 V the body effect and feed-through leave a stored 1 near
+       1.07 V.
+     - minor
+     - A stored-1 budget of VDD - 0.3 V at that crossing.
+     - ``cell_read`` prints ``sn_write_loss_mv``; the crossing run is listed in ``signoff/pending``
+       until it is made.
+   * - R8
+     - The latch has no reset, so Q is unknown until the first read and a reset test of the controller
+       fails.
+     - minor
+     - Open. The controller's read-data register is cleared by reset and loads only after a read; the
+       controller is not built yet.
+     - Listed in ``signoff/pending``.
+   * - R9
+     - The first offset budget counted only the input pair's threshold, 9.6 mV in all.
+     - minor
+     - Input pair L of 0.5 um or more with W*L near 1 um2, cross-coupled NMOS of 0.5 um2 or more,
+       PMOS of 0.3 um2 or more.
+     - ``offset``, 30 samples at every corner.
+   * - R10
+     - Long holds without a step limit, and faults aimed at the pattern bench, would take the CI past
+       its time.
+     - minor
+     - The retention deck sets a 20 ns step limit for its holds, and the decks use KLU.
+     - Run times are recorded in the README.
