@@ -153,12 +153,18 @@ def macro_instance():
     return lines
 
 
-def control(stop, max_step, body, saves):
+# Gear with the default reltol ran the pattern bench 2.4 times faster than reltol=1e-4, with the same bits
+FAST = "option method=gear"
+# the holds integrate picoampere leakage on femtofarads, so they get tight tolerances
+HOLD = "option method=gear reltol=1e-4 abstol=1e-14"
+
+
+def control(stop, max_step, body, saves, options=FAST):
     return [
         "",
         ".control",
         "set num_threads=1",
-        "option reltol=1e-4 method=gear",
+        options,
         "save " + " ".join(saves),
         f"tran 5p {ns(stop)} 0 {ns(max_step)}",
         "meas tran vdd_level find v(vdd) at=1n",
@@ -216,7 +222,9 @@ def disturb_checks(schedule):
             lines.append(f"if ({name} > desel_wwl_max)")
             lines.append(f"let desel_wwl_max = {name}")
             lines.append("end")
+    lines.append("let desel_rwl_drop_mv = (vdd_level - desel_rwl_min) * 1000")
     lines.append('echo "desel_rwl_min_v = $&desel_rwl_min"')
+    lines.append('echo "desel_rwl_drop_mv = $&desel_rwl_drop_mv"')
     lines.append('echo "desel_wwl_max_v = $&desel_wwl_max"')
     return lines
 
@@ -401,7 +409,7 @@ def retention_deck():
     saves = ["v(vdd)", "v(vref)", "v(xm.sae)"] + [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
     lines = header("retention bench: reads after holds with the clock stopped")
     lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 20e-9, body, saves)
+    lines += control(schedule.end(), 20e-9, body, saves, HOLD)
     return lines
 
 

@@ -103,7 +103,7 @@ xwq15 q15 0 cparasitic c=10f
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option method=gear
 save v(vdd) v(vwl) i(vdd) i(vwl)
 tran 5p 175.0000n 0 1.0000n
 meas tran vdd_level find v(vdd) at=1n

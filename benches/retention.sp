@@ -103,7 +103,7 @@ xwq15 q15 0 cparasitic c=10f
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option method=gear reltol=1e-4 abstol=1e-14
 save v(vdd) v(vref) v(xm.sae) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl)
 tran 5p 120090.0000n 0 20.0000n
 meas tran vdd_level find v(vdd) at=1n
