@@ -108,6 +108,7 @@ save v(vdd) v(vref) v(xm.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(
 tran 5p 40.0000n 0 1.0000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
+let tenth = vdd_level/10
 let t_access = 0
 meas tran trwl1 when v(xm.rwl3)=half fall=1 td=25.0000n
 meas tran tq1_0 when v(q0)=half rise=1 td=25.0000n
@@ -190,7 +191,7 @@ let d = tq1_15 - trwl1
 if (d > t_access)
 let t_access = d
 end
-meas tran tsae_r1 when v(xm.sae)=half rise=1 td=25.0000n
+meas tran tsae_r1 when v(xm.sae)=tenth rise=1 td=25.0000n
 meas tran vref_r1 find v(vref) at=$&tsae_r1
 let sig_r1 = 10
 meas tran rbl_r1_0 find v(xm.xcol0.rbl) at=$&tsae_r1
@@ -356,7 +357,7 @@ let d = tq2_15 - trwl2
 if (d > t_access)
 let t_access = d
 end
-meas tran tsae_r2 when v(xm.sae)=half rise=1 td=30.0000n
+meas tran tsae_r2 when v(xm.sae)=tenth rise=1 td=30.0000n
 meas tran vref_r2 find v(vref) at=$&tsae_r2
 let sig_r2 = 10
 meas tran rbl_r2_0 find v(xm.xcol0.rbl) at=$&tsae_r2

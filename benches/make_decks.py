@@ -169,6 +169,7 @@ def control(stop, max_step, body, saves, options=FAST):
         f"tran 5p {ns(stop)} 0 {ns(max_step)}",
         "meas tran vdd_level find v(vdd) at=1n",
         "let half = vdd_level/2",
+        "let tenth = vdd_level/10",
         *body,
         ".endc",
         ".end",
@@ -205,23 +206,24 @@ def deselected_windows(schedule, op):
     return windows
 
 
+def worst_over_spans(schedule, op, node, kind, result):
+    """The lowest (min) or highest (max) of one node per row, over the spans where the row is idle."""
+    compare = "<" if kind == "min" else ">"
+    lines = [f"let {result} = {10 if kind == 'min' else -10}"]
+    for row, spans in deselected_windows(schedule, op).items():
+        for number, (start, stop) in enumerate(spans):
+            name = f"{op.lower()}{kind}{row}_{number}"
+            lines.append(f"meas tran {name} {kind} v(xm.{node}{row}) from={ns(start)} to={ns(stop)}")
+            lines.append(f"if ({name} {compare} {result})")
+            lines.append(f"let {result} = {name}")
+            lines.append("end")
+    return lines
+
+
 def disturb_checks(schedule):
     """Lowest RWL and highest WWL of rows that are not being accessed."""
-    lines = ["let desel_rwl_min = 10", "let desel_wwl_max = -10"]
-    for row, spans in deselected_windows(schedule, "R").items():
-        for number, (start, stop) in enumerate(spans):
-            name = f"rmin{row}_{number}"
-            lines.append(f"meas tran {name} min v(xm.rwl{row}) from={ns(start)} to={ns(stop)}")
-            lines.append(f"if ({name} < desel_rwl_min)")
-            lines.append(f"let desel_rwl_min = {name}")
-            lines.append("end")
-    for row, spans in deselected_windows(schedule, "W").items():
-        for number, (start, stop) in enumerate(spans):
-            name = f"wmax{row}_{number}"
-            lines.append(f"meas tran {name} max v(xm.wwl{row}) from={ns(start)} to={ns(stop)}")
-            lines.append(f"if ({name} > desel_wwl_max)")
-            lines.append(f"let desel_wwl_max = {name}")
-            lines.append("end")
+    lines = worst_over_spans(schedule, "R", "rwl", "min", "desel_rwl_min")
+    lines += worst_over_spans(schedule, "W", "wwl", "max", "desel_wwl_max")
     lines.append("let desel_rwl_drop_mv = (vdd_level - desel_rwl_min) * 1000")
     lines.append('echo "desel_rwl_min_v = $&desel_rwl_min"')
     lines.append('echo "desel_rwl_drop_mv = $&desel_rwl_drop_mv"')
@@ -278,8 +280,10 @@ def address_deck():
 
 
 def sense_time(index, schedule, name):
+    # The latch kicks both inputs by a few hundred millivolts within 0.1 ns of SAE, so the signal is
+    # taken as SAE starts to rise (a tenth of VDD), before its tail conducts.
     t = schedule.cycles[index]["t"]
-    return f"meas tran {name} when v(xm.sae)=half rise=1 td={ns(t)}"
+    return f"meas tran {name} when v(xm.sae)=tenth rise=1 td={ns(t)}"
 
 
 def signal_lines(index, row, word, schedule, tag):

@@ -108,6 +108,7 @@ save v(vdd) v(vwl) i(vdd) i(vwl)
 tran 5p 175.0000n 0 1.0000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
+let tenth = vdd_level/10
 meas tran i_vdd avg i(vdd) from=90.0000n to=170.0000n
 meas tran i_vwl avg i(vwl) from=90.0000n to=170.0000n
 meas tran vwl_level find v(vwl) at=1n

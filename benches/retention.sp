@@ -108,7 +108,8 @@ save v(vdd) v(vref) v(xm.sae) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(
 tran 5p 120090.0000n 0 20.0000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
-meas tran tsae_h0 when v(xm.sae)=half rise=1 td=95.0000n
+let tenth = vdd_level/10
+meas tran tsae_h0 when v(xm.sae)=tenth rise=1 td=95.0000n
 meas tran vref_h0 find v(vref) at=$&tsae_h0
 let sig_h0 = 10
 meas tran rbl_h0_0 find v(xm.xcol0.rbl) at=$&tsae_h0
@@ -193,7 +194,7 @@ let sig_h0 = s
 end
 let signal_h0_mv = sig_h0 * 1000
 echo "signal_hold0_mv = $&signal_h0_mv"
-meas tran tsae_h1 when v(xm.sae)=half rise=1 td=20080.0000n
+meas tran tsae_h1 when v(xm.sae)=tenth rise=1 td=20080.0000n
 meas tran vref_h1 find v(vref) at=$&tsae_h1
 let sig_h1 = 10
 meas tran rbl_h1_0 find v(xm.xcol0.rbl) at=$&tsae_h1
@@ -278,7 +279,7 @@ let sig_h1 = s
 end
 let signal_h1_mv = sig_h1 * 1000
 echo "signal_hold1_mv = $&signal_h1_mv"
-meas tran tsae_h2 when v(xm.sae)=half rise=1 td=50080.0000n
+meas tran tsae_h2 when v(xm.sae)=tenth rise=1 td=50080.0000n
 meas tran vref_h2 find v(vref) at=$&tsae_h2
 let sig_h2 = 10
 meas tran rbl_h2_0 find v(xm.xcol0.rbl) at=$&tsae_h2
@@ -363,7 +364,7 @@ let sig_h2 = s
 end
 let signal_h2_mv = sig_h2 * 1000
 echo "signal_hold2_mv = $&signal_h2_mv"
-meas tran tsae_h3 when v(xm.sae)=half rise=1 td=120080.0000n
+meas tran tsae_h3 when v(xm.sae)=tenth rise=1 td=120080.0000n
 meas tran vref_h3 find v(vref) at=$&tsae_h3
 let sig_h3 = 10
 meas tran rbl_h3_0 find v(xm.xcol0.rbl) at=$&tsae_h3

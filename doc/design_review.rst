@@ -85,3 +85,47 @@ First review
      - minor
      - The retention deck sets a 20 ns step limit for its holds, and the decks use KLU.
      - Run times are recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan raised five cases, also by hand. Each was run or recorded as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Retention was held only at 1.32 V, but a stored 1 is weakest at 1.08 V and 85 C.
+     - fixed
+     - The retention bench also runs at ff_hot and fs_hot with VDD at 1.08 V, held to 20 us and
+       100 mV. The write device leaks about 1 pA at ff_hot (L = 0.6 um), far below the 40 pA budget.
+     - Rows ``retention_low_supply`` and ``signal_low_supply``.
+   * - S2
+     - No retention read had other 1s in its column, which hold RBL up.
+     - partly fixed
+     - The retention bench writes the tested word into the 14 other rows and then the inverse row, so
+       the unselected cells that store 1 feed RBL during every read. An all-ones word is not yet read.
+     - ``retention``; the all-ones read is listed in ``signoff/pending``.
+   * - S3
+     - Retention is judged on nominal cells, with no room for cell mismatch.
+     - still open
+     - A mismatch run of the cell at ff_hot is not built yet.
+     - Listed in ``signoff/pending``.
+   * - S4
+     - A checkerboard passes with most of the decoder broken, because it has only two words.
+     - fixed
+     - A second pattern writes sixteen different words ascending and reads them, then new words
+       descending, at tt.
+     - Row ``address_typical``.
+   * - S5
+     - The 0.3 V allowance on deselected WWLs could empty a cell over thousands of writes to other rows.
+     - still open
+     - The pattern bench measures the highest deselected WWL, about 20 mV at tt, well below 0.3 V, but
+       the charge lost per write is not yet measured or taken from the retention signal.
+     - Row ``deselected_wwl``; the charge-loss bench is listed in ``signoff/pending``.

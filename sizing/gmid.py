@@ -159,7 +159,8 @@ def build_deck(device, corner, pdk_root):
              f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
              f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
              f".temp {corner['temp']}",
-             ".option reltol=1e-6 abstol=1e-15",
+             # the default gmin of 1 pS left lv_pmos at ss_cold without an operating point
+             ".option reltol=1e-6 abstol=1e-15 gmin=1e-15",
              "vg g 0 0"]
     vectors = []
 
