@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/semkeep.toml
 CORNER ?= tt
 
-.PHONY: all build tables decks macro pattern sim test pytest signoff clean
+.PHONY: all build tables decks macro generate pattern sim test pytest signoff clean crossings
 
 all: pattern
 
@@ -47,3 +47,7 @@ test: build pytest signoff
 
 clean:
 	rm -rf build
+
+# shortest bench of each block at the crossings, outside CI
+crossings:
+	benches/crossings/run.sh

@@ -31,7 +31,10 @@ First review
      - An 18 um by 18 um MIM reservoir (about 0.49 pF, 20 times one RBL) on VREF in the macro. The offset
        bench loads the latch with 25 fF on RBL and its share of the VREF network.
      - ``column_read`` prints ``vref_kick_mv`` against ``rbl_kick_mv`` at SAE; ``offset`` over 30
-       mismatch samples.
+       mismatch samples. The kick is not yet common mode: in the first whole run RBL fell 324 to
+       527 mV within 0.4 ns of SAE and VREF 125 to 237 mV, because the 2 um2 input pair (needed for the
+       offset row) carries more gate charge than the plan assumed. Every read still decided correctly
+       at every corner.
    * - R3
      - A clock stopped for more than about 3.8 us ages one row past its retention before the controller
        comes back to it.
@@ -114,9 +117,12 @@ A second reading of the plan raised five cases, also by hand. Each was run or re
      - ``retention``; the all-ones read is listed in ``signoff/pending``.
    * - S3
      - Retention is judged on nominal cells, with no room for cell mismatch.
-     - still open
-     - A mismatch run of the cell at ff_hot is not built yet.
-     - Listed in ``signoff/pending``.
+     - fixed
+     - ``column_hold`` writes a 1 into one column and a 0 into another, holds them 20 us at ff_hot with
+       each WBL opposite, and reads row 0. Over 30 mismatch samples the worse signal stayed between
+       293 and 297 mV. The write device leaks about 1 pA, so its threshold spread barely moves the
+       signal, and the 0 side sets it.
+     - Row ``hold_mismatch`` (3 sigma about the mean, 30 samples).
    * - S4
      - A checkerboard passes with most of the decoder broken, because it has only two words.
      - fixed
@@ -125,7 +131,9 @@ A second reading of the plan raised five cases, also by hand. Each was run or re
      - Row ``address_typical``.
    * - S5
      - The 0.3 V allowance on deselected WWLs could empty a cell over thousands of writes to other rows.
-     - still open
-     - The pattern bench measures the highest deselected WWL, about 20 mV at tt, well below 0.3 V, but
-       the charge lost per write is not yet measured or taken from the retention signal.
-     - Row ``deselected_wwl``; the charge-loss bench is listed in ``signoff/pending``.
+     - fixed
+     - ``wwl_disturb`` puts 100 glitches of 0.2 ns on a stored 1 at ff_hot, against a quiet twin. At
+       0.3 V they cost 138 mV over 4,000 writes, at 0.1 V 1.4 mV. The deselected-WWL limit is now
+       0.1 V, and 10 mV of the 100 mV signal is allotted to this loss. The pattern bench measures
+       about 28 mV at ff_hot.
+     - Rows ``deselected_wwl`` and ``wwl_disturb``.

@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Shortest bench of each block at the crossings, outside CI; prints each run's figures
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+config=benches/crossings/crossings.toml
+corners="ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs"
+benches="cell_read rowdec offset column_hold wwl_disturb column_read"
+
+# one bench a worker, its corners in turn, since a bench keeps one run folder; nominal
+# devices only, because the mismatch rows already run 30 samples at every locked corner
+for bench in $benches; do
+  (
+    for corner in $corners; do
+      signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j 1 2>&1 | grep -v '^row \|^Not a sign-off' || true
+    done
+  ) > "build/crossings.$bench.log" &
+done
+wait
+cat $(printf 'build/crossings.%s.log ' $benches)
