@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the macro benches (pattern, address, column_read, retention, power) as plain ngspice decks."""
+"""Write the macro benches (pattern, address, column_read, retention, retention_ones, power) as plain ngspice decks."""
 
 import argparse
 from pathlib import Path
@@ -363,24 +363,39 @@ def column_read_deck():
 
 RETENTION_HOLDS_US = (0.0, 20.0, 50.0, 120.0)
 SIGNAL_LIMIT_MV = 100.0
+ALL_ONES = 0xFFFF
+
+
+def hold_until(schedule, start, hold, cycles_before):
+    """Stop the clock so that a read comes hold after start, with cycles_before cycles ahead of it."""
+    gap = start + hold * 1e-6 - schedule.end() - cycles_before * PERIOD
+    if gap > 0:
+        schedule.stop_clock(gap)
 
 
 def retention_deck():
     schedule = Schedule()
     schedule.idle()
     tested, inverse_row = 0, 1
-    # the tested word also in the other rows, so unselected cells that store 1 feed RBL
-    for row in range(2, ROWS):
-        schedule.write(row, CHECKER)
+    others = range(2, ROWS)
+
+    def write_others():
+        # the tested word, freshly written, in the other rows, so unselected cells that store 1 feed
+        # RBL at full strength; the inverse row last, so each WBL holds the level opposite the tested cell
+        for row in others:
+            schedule.write(row, CHECKER)
+        schedule.write(inverse_row, inverse(CHECKER))
+
+    write_others()
     schedule.write(tested, CHECKER)
     written = schedule.cycles[-1]["t"]
     schedule.write(inverse_row, inverse(CHECKER))
     schedule.idle()
     reads = []
     for hold in RETENTION_HOLDS_US:
-        gap = written + hold * 1e-6 - schedule.end()
-        if gap > 0:
-            schedule.stop_clock(gap)
+        if hold > 0:
+            hold_until(schedule, written, hold, len(others) + 1)
+            write_others()
         schedule.read(tested)
         reads.append((len(schedule.cycles) - 1, hold))
     schedule.idle()
@@ -391,7 +406,8 @@ def retention_deck():
         body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
         body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
 
-    # hold time at which the worse signal falls to the limit, linear between reads
+    # hold time at which the worse signal falls to the limit, linear between reads; the loss speeds
+    # up with time, so the chord crosses the limit no later than the signal does
     body.append(f"let limit = {SIGNAL_LIMIT_MV}")
     body.append(f"let t_retention = {RETENTION_HOLDS_US[-1]}")
     body.append("let found = 0")
@@ -412,6 +428,49 @@ def retention_deck():
     body.append('echo "signal_mv = $&signal_mv"')
     saves = ["v(vdd)", "v(vref)", "v(xm.sae)"] + [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
     lines = header("retention bench: reads after holds with the clock stopped")
+    lines += stimulus(schedule) + [""] + macro_instance()
+    lines += control(schedule.end(), 20e-9, body, saves, HOLD)
+    return lines
+
+
+def retention_ones_deck():
+    """All-ones in every row: the aged row read with fifteen fresh 1s on each RBL and sixteen
+    conducting cells on its RWL."""
+    schedule = Schedule()
+    schedule.idle()
+    tested = 0
+    others = range(1, ROWS)
+    schedule.write(tested, ALL_ONES)
+    written = schedule.cycles[-1]["t"]
+    reads = []
+    for hold in (0.0, 20.0):
+        if hold > 0:
+            hold_until(schedule, written, hold, len(others))
+        for row in others:
+            schedule.write(row, ALL_ONES)
+        schedule.read(tested)
+        reads.append(len(schedule.cycles) - 1)
+        if hold == 0:
+            # the data register loads on writes only, so a word of 0s in the last row puts every WBL
+            # opposite the stored 1s for the hold; that row is written with 1s again before the read
+            schedule.write(others[-1], 0)
+            schedule.idle()
+    schedule.idle()
+
+    body = []
+    for number, index in enumerate(reads):
+        body += signal_lines(index, tested, ALL_ONES, schedule, f"h{number}")
+        body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
+        body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
+        # the selected read wordline's rise at SAE, from the current of sixteen cells
+        body.append(f"meas tran rwl_h{number} find v(xm.rwl{tested}) at=$&tsae_h{number}")
+        body.append(f"let rwl_h{number}_mv = rwl_h{number} * 1000")
+        body.append(f'echo "rwl_at_sae_hold{number}_mv = $&rwl_h{number}_mv"')
+    body.append("let signal_mv = signal_h1_mv")
+    body.append('echo "signal_mv = $&signal_mv"')
+    saves = ["v(vdd)", "v(vref)", "v(xm.sae)", f"v(xm.rwl{tested})"]
+    saves += [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
+    lines = header("retention_ones bench: an all-ones row read after 20 us among fresh all-ones rows")
     lines += stimulus(schedule) + [""] + macro_instance()
     lines += control(schedule.end(), 20e-9, body, saves, HOLD)
     return lines
@@ -446,6 +505,7 @@ DECKS = {
     "address": address_deck,
     "column_read": column_read_deck,
     "retention": retention_deck,
+    "retention_ones": retention_ones_deck,
     "power": power_deck,
 }
 

@@ -17,51 +17,51 @@ vref_src vref_src 0 {vdd-0.25}
 xrref vref_src vref 0 rppd w=0.5u l=1.8u
 
 * clock and inputs, each through a kit buffer
-vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0 40.0000n 0 40.1000n {vdd} 42.5000n {vdd} 42.6000n 0 45.0000n 0 45.1000n {vdd} 47.5000n {vdd} 47.6000n 0 50.0000n 0 50.1000n {vdd} 52.5000n {vdd} 52.6000n 0 55.0000n 0 55.1000n {vdd} 57.5000n {vdd} 57.6000n 0 60.0000n 0 60.1000n {vdd} 62.5000n {vdd} 62.6000n 0 65.0000n 0 65.1000n {vdd} 67.5000n {vdd} 67.6000n 0 70.0000n 0 70.1000n {vdd} 72.5000n {vdd} 72.6000n 0 75.0000n 0 75.1000n {vdd} 77.5000n {vdd} 77.6000n 0 80.0000n 0 80.1000n {vdd} 82.5000n {vdd} 82.6000n 0 85.0000n 0 85.1000n {vdd} 87.5000n {vdd} 87.6000n 0 90.0000n 0 90.1000n {vdd} 92.5000n {vdd} 92.6000n 0 95.0000n 0 95.1000n {vdd} 97.5000n {vdd} 97.6000n 0 20080.0000n 0 20080.1000n {vdd} 20082.5000n {vdd} 20082.6000n 0 50080.0000n 0 50080.1000n {vdd} 50082.5000n {vdd} 50082.6000n 0 120080.0000n 0 120080.1000n {vdd} 120082.5000n {vdd} 120082.6000n 0 120085.0000n 0 120085.1000n {vdd} 120087.5000n {vdd} 120087.6000n 0)
+vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0 40.0000n 0 40.1000n {vdd} 42.5000n {vdd} 42.6000n 0 45.0000n 0 45.1000n {vdd} 47.5000n {vdd} 47.6000n 0 50.0000n 0 50.1000n {vdd} 52.5000n {vdd} 52.6000n 0 55.0000n 0 55.1000n {vdd} 57.5000n {vdd} 57.6000n 0 60.0000n 0 60.1000n {vdd} 62.5000n {vdd} 62.6000n 0 65.0000n 0 65.1000n {vdd} 67.5000n {vdd} 67.6000n 0 70.0000n 0 70.1000n {vdd} 72.5000n {vdd} 72.6000n 0 75.0000n 0 75.1000n {vdd} 77.5000n {vdd} 77.6000n 0 80.0000n 0 80.1000n {vdd} 82.5000n {vdd} 82.6000n 0 85.0000n 0 85.1000n {vdd} 87.5000n {vdd} 87.6000n 0 90.0000n 0 90.1000n {vdd} 92.5000n {vdd} 92.6000n 0 95.0000n 0 95.1000n {vdd} 97.5000n {vdd} 97.6000n 0 100.0000n 0 100.1000n {vdd} 102.5000n {vdd} 102.6000n 0 20010.0000n 0 20010.1000n {vdd} 20012.5000n {vdd} 20012.6000n 0 20015.0000n 0 20015.1000n {vdd} 20017.5000n {vdd} 20017.6000n 0 20020.0000n 0 20020.1000n {vdd} 20022.5000n {vdd} 20022.6000n 0 20025.0000n 0 20025.1000n {vdd} 20027.5000n {vdd} 20027.6000n 0 20030.0000n 0 20030.1000n {vdd} 20032.5000n {vdd} 20032.6000n 0 20035.0000n 0 20035.1000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20040.0000n 0 20040.1000n {vdd} 20042.5000n {vdd} 20042.6000n 0 20045.0000n 0 20045.1000n {vdd} 20047.5000n {vdd} 20047.6000n 0 20050.0000n 0 20050.1000n {vdd} 20052.5000n {vdd} 20052.6000n 0 20055.0000n 0 20055.1000n {vdd} 20057.5000n {vdd} 20057.6000n 0 20060.0000n 0 20060.1000n {vdd} 20062.5000n {vdd} 20062.6000n 0 20065.0000n 0 20065.1000n {vdd} 20067.5000n {vdd} 20067.6000n 0 20070.0000n 0 20070.1000n {vdd} 20072.5000n {vdd} 20072.6000n 0 20075.0000n 0 20075.1000n {vdd} 20077.5000n {vdd} 20077.6000n 0 20080.0000n 0 20080.1000n {vdd} 20082.5000n {vdd} 20082.6000n 0 20085.0000n 0 20085.1000n {vdd} 20087.5000n {vdd} 20087.6000n 0 50010.0000n 0 50010.1000n {vdd} 50012.5000n {vdd} 50012.6000n 0 50015.0000n 0 50015.1000n {vdd} 50017.5000n {vdd} 50017.6000n 0 50020.0000n 0 50020.1000n {vdd} 50022.5000n {vdd} 50022.6000n 0 50025.0000n 0 50025.1000n {vdd} 50027.5000n {vdd} 50027.6000n 0 50030.0000n 0 50030.1000n {vdd} 50032.5000n {vdd} 50032.6000n 0 50035.0000n 0 50035.1000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50040.0000n 0 50040.1000n {vdd} 50042.5000n {vdd} 50042.6000n 0 50045.0000n 0 50045.1000n {vdd} 50047.5000n {vdd} 50047.6000n 0 50050.0000n 0 50050.1000n {vdd} 50052.5000n {vdd} 50052.6000n 0 50055.0000n 0 50055.1000n {vdd} 50057.5000n {vdd} 50057.6000n 0 50060.0000n 0 50060.1000n {vdd} 50062.5000n {vdd} 50062.6000n 0 50065.0000n 0 50065.1000n {vdd} 50067.5000n {vdd} 50067.6000n 0 50070.0000n 0 50070.1000n {vdd} 50072.5000n {vdd} 50072.6000n 0 50075.0000n 0 50075.1000n {vdd} 50077.5000n {vdd} 50077.6000n 0 50080.0000n 0 50080.1000n {vdd} 50082.5000n {vdd} 50082.6000n 0 50085.0000n 0 50085.1000n {vdd} 50087.5000n {vdd} 50087.6000n 0 120010.0000n 0 120010.1000n {vdd} 120012.5000n {vdd} 120012.6000n 0 120015.0000n 0 120015.1000n {vdd} 120017.5000n {vdd} 120017.6000n 0 120020.0000n 0 120020.1000n {vdd} 120022.5000n {vdd} 120022.6000n 0 120025.0000n 0 120025.1000n {vdd} 120027.5000n {vdd} 120027.6000n 0 120030.0000n 0 120030.1000n {vdd} 120032.5000n {vdd} 120032.6000n 0 120035.0000n 0 120035.1000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120040.0000n 0 120040.1000n {vdd} 120042.5000n {vdd} 120042.6000n 0 120045.0000n 0 120045.1000n {vdd} 120047.5000n {vdd} 120047.6000n 0 120050.0000n 0 120050.1000n {vdd} 120052.5000n {vdd} 120052.6000n 0 120055.0000n 0 120055.1000n {vdd} 120057.5000n {vdd} 120057.6000n 0 120060.0000n 0 120060.1000n {vdd} 120062.5000n {vdd} 120062.6000n 0 120065.0000n 0 120065.1000n {vdd} 120067.5000n {vdd} 120067.6000n 0 120070.0000n 0 120070.1000n {vdd} 120072.5000n {vdd} 120072.6000n 0 120075.0000n 0 120075.1000n {vdd} 120077.5000n {vdd} 120077.6000n 0 120080.0000n 0 120080.1000n {vdd} 120082.5000n {vdd} 120082.6000n 0 120085.0000n 0 120085.1000n {vdd} 120087.5000n {vdd} 120087.6000n 0 120090.0000n 0 120090.1000n {vdd} 120092.5000n {vdd} 120092.6000n 0)
 xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
-vre re_src 0 pwl(0.0000n 0 92.5000n 0 92.6000n {vdd} 120082.5000n {vdd} 120082.6000n 0)
+vre re_src 0 pwl(0.0000n 0 97.5000n 0 97.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20082.5000n 0 20082.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50082.5000n 0 50082.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120082.5000n 0 120082.6000n {vdd} 120087.5000n {vdd} 120087.6000n 0)
 xbre re re_src vdd_bench 0 sg13g2_buf_1
-vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 87.5000n {vdd} 87.6000n 0)
+vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 92.5000n {vdd} 92.6000n 0 20007.5000n 0 20007.6000n {vdd} 20082.5000n {vdd} 20082.6000n 0 50007.5000n 0 50007.6000n {vdd} 50082.5000n {vdd} 50082.6000n 0 120007.5000n 0 120007.6000n {vdd} 120082.5000n {vdd} 120082.6000n 0)
 xbwe we we_src vdd_bench 0 sg13g2_buf_1
-va0 a0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0)
+va0 a0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 92.5000n {vdd} 92.6000n 0 20012.5000n 0 20012.6000n {vdd} 20017.5000n {vdd} 20017.6000n 0 20022.5000n 0 20022.6000n {vdd} 20027.5000n {vdd} 20027.6000n 0 20032.5000n 0 20032.6000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20042.5000n 0 20042.6000n {vdd} 20047.5000n {vdd} 20047.6000n 0 20052.5000n 0 20052.6000n {vdd} 20057.5000n {vdd} 20057.6000n 0 20062.5000n 0 20062.6000n {vdd} 20067.5000n {vdd} 20067.6000n 0 20072.5000n 0 20072.6000n {vdd} 20082.5000n {vdd} 20082.6000n 0 50012.5000n 0 50012.6000n {vdd} 50017.5000n {vdd} 50017.6000n 0 50022.5000n 0 50022.6000n {vdd} 50027.5000n {vdd} 50027.6000n 0 50032.5000n 0 50032.6000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50042.5000n 0 50042.6000n {vdd} 50047.5000n {vdd} 50047.6000n 0 50052.5000n 0 50052.6000n {vdd} 50057.5000n {vdd} 50057.6000n 0 50062.5000n 0 50062.6000n {vdd} 50067.5000n {vdd} 50067.6000n 0 50072.5000n 0 50072.6000n {vdd} 50082.5000n {vdd} 50082.6000n 0 120012.5000n 0 120012.6000n {vdd} 120017.5000n {vdd} 120017.6000n 0 120022.5000n 0 120022.6000n {vdd} 120027.5000n {vdd} 120027.6000n 0 120032.5000n 0 120032.6000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120042.5000n 0 120042.6000n {vdd} 120047.5000n {vdd} 120047.6000n 0 120052.5000n 0 120052.6000n {vdd} 120057.5000n {vdd} 120057.6000n 0 120062.5000n 0 120062.6000n {vdd} 120067.5000n {vdd} 120067.6000n 0 120072.5000n 0 120072.6000n {vdd} 120082.5000n {vdd} 120082.6000n 0)
 xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
-va1 a1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0)
+va1 a1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0 20007.5000n 0 20007.6000n {vdd} 20017.5000n {vdd} 20017.6000n 0 20027.5000n 0 20027.6000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20047.5000n 0 20047.6000n {vdd} 20057.5000n {vdd} 20057.6000n 0 20067.5000n 0 20067.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50017.5000n {vdd} 50017.6000n 0 50027.5000n 0 50027.6000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50047.5000n 0 50047.6000n {vdd} 50057.5000n {vdd} 50057.6000n 0 50067.5000n 0 50067.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120017.5000n {vdd} 120017.6000n 0 120027.5000n 0 120027.6000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120047.5000n 0 120047.6000n {vdd} 120057.5000n {vdd} 120057.6000n 0 120067.5000n 0 120067.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
-va2 a2_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 37.5000n {vdd} 37.6000n 0 57.5000n 0 57.6000n {vdd} 77.5000n {vdd} 77.6000n 0)
+va2 a2_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 37.5000n {vdd} 37.6000n 0 57.5000n 0 57.6000n {vdd} 77.5000n {vdd} 77.6000n 0 20017.5000n 0 20017.6000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20057.5000n 0 20057.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50017.5000n 0 50017.6000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50057.5000n 0 50057.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120017.5000n 0 120017.6000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120057.5000n 0 120057.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
-va3 a3_src 0 pwl(0.0000n 0 37.5000n 0 37.6000n {vdd} 77.5000n {vdd} 77.6000n 0)
+va3 a3_src 0 pwl(0.0000n 0 37.5000n 0 37.6000n {vdd} 77.5000n {vdd} 77.6000n 0 20037.5000n 0 20037.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50037.5000n 0 50037.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120037.5000n 0 120037.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
-vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
-vd1 d1_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd1 d1_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd1 d1 d1_src vdd_bench 0 sg13g2_buf_1
-vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd2 d2 d2_src vdd_bench 0 sg13g2_buf_1
-vd3 d3_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd3 d3_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd3 d3 d3_src vdd_bench 0 sg13g2_buf_1
-vd4 d4_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd4 d4_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd4 d4 d4_src vdd_bench 0 sg13g2_buf_1
-vd5 d5_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd5 d5_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd5 d5 d5_src vdd_bench 0 sg13g2_buf_1
-vd6 d6_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd6 d6_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd6 d6 d6_src vdd_bench 0 sg13g2_buf_1
-vd7 d7_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd7 d7_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd7 d7 d7_src vdd_bench 0 sg13g2_buf_1
-vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd8 d8 d8_src vdd_bench 0 sg13g2_buf_1
-vd9 d9_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd9 d9_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd9 d9 d9_src vdd_bench 0 sg13g2_buf_1
-vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd10 d10 d10_src vdd_bench 0 sg13g2_buf_1
-vd11 d11_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd11 d11_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd11 d11 d11_src vdd_bench 0 sg13g2_buf_1
-vd12 d12_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd12 d12_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd12 d12 d12_src vdd_bench 0 sg13g2_buf_1
-vd13 d13_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd13 d13_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd13 d13 d13_src vdd_bench 0 sg13g2_buf_1
-vd14 d14_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 82.5000n {vdd} 82.6000n 0)
+vd14 d14_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
 xbd14 d14 d14_src vdd_bench 0 sg13g2_buf_1
-vd15 d15_src 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd})
+vd15 d15_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
 xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
 
 * macro
@@ -105,11 +105,11 @@ xwq15 q15 0 cparasitic c=10f
 set num_threads=1
 option method=gear reltol=1e-4 abstol=1e-14
 save v(vdd) v(vref) v(xm.sae) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl)
-tran 5p 120090.0000n 0 20.0000n
+tran 5p 120095.0000n 0 20.0000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
-meas tran tsae_h0 when v(xm.sae)=tenth rise=1 td=95.0000n
+meas tran tsae_h0 when v(xm.sae)=tenth rise=1 td=100.0000n
 meas tran vref_h0 find v(vref) at=$&tsae_h0
 let sig_h0 = 10
 meas tran rbl_h0_0 find v(xm.xcol0.rbl) at=$&tsae_h0
@@ -194,7 +194,7 @@ let sig_h0 = s
 end
 let signal_h0_mv = sig_h0 * 1000
 echo "signal_hold0_mv = $&signal_h0_mv"
-meas tran tsae_h1 when v(xm.sae)=tenth rise=1 td=20080.0000n
+meas tran tsae_h1 when v(xm.sae)=tenth rise=1 td=20085.0000n
 meas tran vref_h1 find v(vref) at=$&tsae_h1
 let sig_h1 = 10
 meas tran rbl_h1_0 find v(xm.xcol0.rbl) at=$&tsae_h1
@@ -279,7 +279,7 @@ let sig_h1 = s
 end
 let signal_h1_mv = sig_h1 * 1000
 echo "signal_hold1_mv = $&signal_h1_mv"
-meas tran tsae_h2 when v(xm.sae)=tenth rise=1 td=50080.0000n
+meas tran tsae_h2 when v(xm.sae)=tenth rise=1 td=50085.0000n
 meas tran vref_h2 find v(vref) at=$&tsae_h2
 let sig_h2 = 10
 meas tran rbl_h2_0 find v(xm.xcol0.rbl) at=$&tsae_h2
@@ -364,7 +364,7 @@ let sig_h2 = s
 end
 let signal_h2_mv = sig_h2 * 1000
 echo "signal_hold2_mv = $&signal_h2_mv"
-meas tran tsae_h3 when v(xm.sae)=tenth rise=1 td=120080.0000n
+meas tran tsae_h3 when v(xm.sae)=tenth rise=1 td=120085.0000n
 meas tran vref_h3 find v(vref) at=$&tsae_h3
 let sig_h3 = 10
 meas tran rbl_h3_0 find v(xm.xcol0.rbl) at=$&tsae_h3

@@ -111,10 +111,15 @@ A second reading of the plan raised five cases, also by hand. Each was run or re
      - Rows ``retention_low_supply`` and ``signal_low_supply``.
    * - S2
      - No retention read had other 1s in its column, which hold RBL up.
-     - partly fixed
-     - The retention bench writes the tested word into the 14 other rows and then the inverse row, so
-       the unselected cells that store 1 feed RBL during every read. An all-ones word is not yet read.
-     - ``retention``; the all-ones read is listed in ``signoff/pending``.
+     - fixed
+     - Before every hold read, the retention bench rewrites the tested word into the 14 other rows and
+       then the inverse row, so the unselected cells that store 1 are fresh and feed RBL during the
+       read. A second bench, ``retention_ones``, holds an all-ones word 20 us among fifteen fresh
+       all-ones rows, with every WBL low during the hold, so that RWL also carries the current of
+       sixteen cells. At ff_hot it read 451 mV of signal at 1.32 V and 374 mV at 1.08 V, with the
+       selected RWL 53 mV above ground at SAE (``signoff sim signoff/semkeep.toml retention_ones
+       --corner ff_hot``, schematic).
+     - ``retention``; rows ``signal_all_ones`` and ``signal_all_ones_low_supply``.
    * - S3
      - Retention is judged on nominal cells, with no room for cell mismatch.
      - fixed

@@ -75,4 +75,4 @@ failure is on the pending list.
 | `sizing/` | the gm/ID script and its tables, generated and rebuilt in CI |
 | `signoff/` | the configuration, the locked limits copied unchanged, and the pending list |
 | `tests/` | pytest for the sizing script; `cases/` holds our own test inputs |
-| `doc/` | the design review table, the datasheet and notes on design failures |
+| `doc/` | the design review table and notes on design failures (the datasheet is not built yet) |
