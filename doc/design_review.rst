@@ -67,8 +67,8 @@ First review
        1.07 V.
      - minor
      - A stored-1 budget of VDD - 0.3 V at that crossing.
-     - ``cell_read`` prints ``sn_write_loss_mv``; the crossing run is listed in ``signoff/pending``
-       until it is made.
+     - Row ``stored_one_crossing``: ``cell_read`` at ss_cold with VDD 1.32 V and VWL 2.4 V. In the
+       clean-clone CI run a stored 1 ended 47.4 mV below VDD after the write, against 300 mV allowed.
    * - R8
      - The latch has no reset, so Q is unknown until the first read and a reset test of the controller
        fails.
