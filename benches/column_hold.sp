@@ -54,12 +54,15 @@ tran 5p 20.007u 0 20n
 meas tran vdd_level find v(vdd) at=1n
 let tenth = vdd_level/10
 let half = vdd_level/2
+* values at SAE come from FIND ... WHEN: ngspice types a vector into AT=$&time with six digits,
+* which after a 20 us hold moves the time by up to 0.05 ns
 meas tran tsae when v(sae)=tenth rise=1 td=5n
-meas tran vref_at find v(vref) at=$&tsae
-meas tran rbl_one find v(xa.rbl) at=$&tsae
-meas tran rbl_zero find v(xb.rbl) at=$&tsae
-meas tran sn_one find v(xa.xc0.sn) at=$&tsae
-meas tran sn_zero find v(xb.xc0.sn) at=$&tsae
+meas tran vref_at find v(vref) when v(sae)=tenth rise=1 td=5n
+meas tran rbl_one find v(xa.rbl) when v(sae)=tenth rise=1 td=5n
+meas tran rbl_zero find v(xb.rbl) when v(sae)=tenth rise=1 td=5n
+meas tran sn_one find v(xa.xc0.sn) when v(sae)=tenth rise=1 td=5n
+meas tran sn_zero find v(xb.xc0.sn) when v(sae)=tenth rise=1 td=5n
+* Q is settled 0.8 ns after SAE, so the six-digit time is close enough here
 let tq = tsae + 0.8n
 meas tran qa_at find v(qa) at=$&tq
 meas tran qb_at find v(qb) at=$&tq

@@ -192,84 +192,84 @@ if (d > t_access)
 let t_access = d
 end
 meas tran tsae_r1 when v(xm.sae)=tenth rise=1 td=25.0000n
-meas tran vref_r1 find v(vref) at=$&tsae_r1
+meas tran vref_r1 find v(vref) when v(xm.sae)=tenth rise=1 td=25.0000n
 let sig_r1 = 10
-meas tran rbl_r1_0 find v(xm.xcol0.rbl) at=$&tsae_r1
+meas tran rbl_r1_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_0
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_1 find v(xm.xcol1.rbl) at=$&tsae_r1
+meas tran rbl_r1_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_1 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_2 find v(xm.xcol2.rbl) at=$&tsae_r1
+meas tran rbl_r1_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_2
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_3 find v(xm.xcol3.rbl) at=$&tsae_r1
+meas tran rbl_r1_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_3 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_4 find v(xm.xcol4.rbl) at=$&tsae_r1
+meas tran rbl_r1_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_4
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_5 find v(xm.xcol5.rbl) at=$&tsae_r1
+meas tran rbl_r1_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_5 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_6 find v(xm.xcol6.rbl) at=$&tsae_r1
+meas tran rbl_r1_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_6
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_7 find v(xm.xcol7.rbl) at=$&tsae_r1
+meas tran rbl_r1_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_7 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_8 find v(xm.xcol8.rbl) at=$&tsae_r1
+meas tran rbl_r1_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_8
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_9 find v(xm.xcol9.rbl) at=$&tsae_r1
+meas tran rbl_r1_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_9 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_10 find v(xm.xcol10.rbl) at=$&tsae_r1
+meas tran rbl_r1_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_10
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_11 find v(xm.xcol11.rbl) at=$&tsae_r1
+meas tran rbl_r1_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_11 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_12 find v(xm.xcol12.rbl) at=$&tsae_r1
+meas tran rbl_r1_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_12
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_13 find v(xm.xcol13.rbl) at=$&tsae_r1
+meas tran rbl_r1_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_13 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_14 find v(xm.xcol14.rbl) at=$&tsae_r1
+meas tran rbl_r1_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_14
 if (s < sig_r1)
 let sig_r1 = s
 end
-meas tran rbl_r1_15 find v(xm.xcol15.rbl) at=$&tsae_r1
+meas tran rbl_r1_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_15 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
@@ -358,84 +358,84 @@ if (d > t_access)
 let t_access = d
 end
 meas tran tsae_r2 when v(xm.sae)=tenth rise=1 td=30.0000n
-meas tran vref_r2 find v(vref) at=$&tsae_r2
+meas tran vref_r2 find v(vref) when v(xm.sae)=tenth rise=1 td=30.0000n
 let sig_r2 = 10
-meas tran rbl_r2_0 find v(xm.xcol0.rbl) at=$&tsae_r2
+meas tran rbl_r2_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_0 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_1 find v(xm.xcol1.rbl) at=$&tsae_r2
+meas tran rbl_r2_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_1
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_2 find v(xm.xcol2.rbl) at=$&tsae_r2
+meas tran rbl_r2_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_2 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_3 find v(xm.xcol3.rbl) at=$&tsae_r2
+meas tran rbl_r2_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_3
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_4 find v(xm.xcol4.rbl) at=$&tsae_r2
+meas tran rbl_r2_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_4 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_5 find v(xm.xcol5.rbl) at=$&tsae_r2
+meas tran rbl_r2_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_5
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_6 find v(xm.xcol6.rbl) at=$&tsae_r2
+meas tran rbl_r2_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_6 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_7 find v(xm.xcol7.rbl) at=$&tsae_r2
+meas tran rbl_r2_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_7
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_8 find v(xm.xcol8.rbl) at=$&tsae_r2
+meas tran rbl_r2_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_8 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_9 find v(xm.xcol9.rbl) at=$&tsae_r2
+meas tran rbl_r2_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_9
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_10 find v(xm.xcol10.rbl) at=$&tsae_r2
+meas tran rbl_r2_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_10 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_11 find v(xm.xcol11.rbl) at=$&tsae_r2
+meas tran rbl_r2_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_11
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_12 find v(xm.xcol12.rbl) at=$&tsae_r2
+meas tran rbl_r2_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_12 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_13 find v(xm.xcol13.rbl) at=$&tsae_r2
+meas tran rbl_r2_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_13
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_14 find v(xm.xcol14.rbl) at=$&tsae_r2
+meas tran rbl_r2_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_14 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
-meas tran rbl_r2_15 find v(xm.xcol15.rbl) at=$&tsae_r2
+meas tran rbl_r2_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_15
 if (s < sig_r2)
 let sig_r2 = s
@@ -448,7 +448,7 @@ meas tran vref_before find v(vref) at=$&before
 meas tran vref_low min v(vref) from=$&tsae_r2 to=$&after
 meas tran rbl_before find v(xm.xcol0.rbl) at=$&before
 meas tran rbl_low min v(xm.xcol0.rbl) from=$&tsae_r2 to=$&after
-meas tran sn_at_sae find v(xm.xcol0.xc3.sn) at=$&tsae_r1
+meas tran sn_at_sae find v(xm.xcol0.xc3.sn) when v(xm.sae)=tenth rise=1 td=25.0000n
 let t_access_ns = t_access * 1e9
 let vref_kick_mv = (vref_before - vref_low) * 1000
 let rbl_kick_mv = (rbl_before - rbl_low) * 1000

@@ -279,21 +279,28 @@ def address_deck():
     return lines
 
 
-def sense_time(index, schedule, name):
+def sae_start(index, schedule):
     # The latch kicks both inputs by a few hundred millivolts within 0.1 ns of SAE, so the signal is
-    # taken as SAE starts to rise (a tenth of VDD), before its tail conducts.
+    # taken as SAE starts to rise (a tenth of VDD), before its tail conducts. Values at that moment are
+    # measured with FIND ... WHEN, never with AT=$&time: ngspice types a vector into a command with six
+    # digits, which after a 120 us hold moves the time by up to 0.5 ns, past the kick.
     t = schedule.cycles[index]["t"]
-    return f"meas tran {name} when v(xm.sae)=tenth rise=1 td={ns(t)}"
+    return f"when v(xm.sae)=tenth rise=1 td={ns(t)}"
+
+
+def sense_time(index, schedule, name):
+    return f"meas tran {name} {sae_start(index, schedule)}"
 
 
 def signal_lines(index, row, word, schedule, tag):
     """Signal of every column at SAE for one read, the worse side kept in sig_TAG."""
     lines = [sense_time(index, schedule, f"tsae_{tag}")]
-    lines.append(f"meas tran vref_{tag} find v(vref) at=$&tsae_{tag}")
+    at_sae = sae_start(index, schedule)
+    lines.append(f"meas tran vref_{tag} find v(vref) {at_sae}")
     lines.append(f"let sig_{tag} = 10")
     for b in range(WORD_BITS):
         name = f"rbl_{tag}_{b}"
-        lines.append(f"meas tran {name} find v(xm.xcol{b}.rbl) at=$&tsae_{tag}")
+        lines.append(f"meas tran {name} find v(xm.xcol{b}.rbl) {at_sae}")
         if (word >> b) & 1:
             lines.append(f"let s = vref_{tag} - {name}")
         else:
@@ -343,7 +350,7 @@ def column_read_deck():
     body.append(f"meas tran rbl_before find v(xm.xcol{zero_bit}.rbl) at=$&before")
     body.append(f"meas tran rbl_low min v(xm.xcol{zero_bit}.rbl) from=$&tsae_r2 to=$&after")
     # column 0 holds a 1 in the first row, read second
-    body.append(f"meas tran sn_at_sae find v(xm.xcol0.xc{first}.sn) at=$&tsae_r1")
+    body.append(f"meas tran sn_at_sae find v(xm.xcol0.xc{first}.sn) {sae_start(reads[1][0], schedule)}")
     body.append("let t_access_ns = t_access * 1e9")
     body.append("let vref_kick_mv = (vref_before - vref_low) * 1000")
     body.append("let rbl_kick_mv = (rbl_before - rbl_low) * 1000")
@@ -463,7 +470,7 @@ def retention_ones_deck():
         body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
         body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
         # the selected read wordline's rise at SAE, from the current of sixteen cells
-        body.append(f"meas tran rwl_h{number} find v(xm.rwl{tested}) at=$&tsae_h{number}")
+        body.append(f"meas tran rwl_h{number} find v(xm.rwl{tested}) {sae_start(index, schedule)}")
         body.append(f"let rwl_h{number}_mv = rwl_h{number} * 1000")
         body.append(f'echo "rwl_at_sae_hold{number}_mv = $&rwl_h{number}_mv"')
     body.append("let signal_mv = signal_h1_mv")

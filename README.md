@@ -53,7 +53,7 @@ met or not built.
 | Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 451.0 mV (ff_hot, 1.32 V); 374.4 mV (ff_hot) and 380.9 mV (fs_hot) at 1.08 V | retention_ones |
 | Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 292.7 mV (mean less 3 sigma) | column_hold, ff_hot |
 | Signal lost to 4,000 deselected-WWL glitches | at most 10 mV | 1.44 mV (ff_hot), 0.59 mV (fs_hot) | wwl_disturb |
-| Sense-latch offset sigma, 30 samples | at most 10 mV | 6.23 to 9.37 mV (ff_hot highest) | offset, five corners |
+| Sense-latch offset sigma, 30 samples | at most 10 mV | 7.33 mV at tt; 6.23 to 9.37 mV over the corners (ff_hot highest) | offset, five corners |
 | Power, continuous reads at 200 MHz | at most 1.2 mW | 0.835 mW | power, tt |
 
 The retention bench reads after holds of 0, 20, 50 and 120 us. The figure at ff_hot and 1.08 V is read
