@@ -413,8 +413,9 @@ def retention_deck():
         body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
         body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
 
-    # hold time at which the worse signal falls to the limit, linear between reads; the loss speeds
-    # up with time, so the chord crosses the limit no later than the signal does
+    # hold time at which the worse signal falls to the limit, on a straight line between the two reads
+    # around it; the simulated crossing lies somewhere between those reads. With no read below the
+    # limit, the figure is the last hold, a lower bound.
     body.append(f"let limit = {SIGNAL_LIMIT_MV}")
     body.append(f"let t_retention = {RETENTION_HOLDS_US[-1]}")
     body.append("let found = 0")

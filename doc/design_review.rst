@@ -108,6 +108,8 @@ A second reading of the plan raised five cases, also by hand. Each was run or re
      - fixed
      - The retention bench also runs at ff_hot and fs_hot with VDD at 1.08 V, held to 20 us and
        100 mV. The write device leaks about 1 pA at ff_hot (L = 0.6 um), far below the 40 pA budget.
+       In the clean-clone CI run at b688299 the signal after 20 us was 284.0 mV (ff_hot) and 281.7 mV
+       (fs_hot), and no read up to 120 us fell below 100 mV.
      - Rows ``retention_low_supply`` and ``signal_low_supply``.
    * - S2
      - No retention read had other 1s in its column, which hold RBL up.
@@ -116,16 +118,17 @@ A second reading of the plan raised five cases, also by hand. Each was run or re
        then the inverse row, so the unselected cells that store 1 are fresh and feed RBL during the
        read. A second bench, ``retention_ones``, holds an all-ones word 20 us among fifteen fresh
        all-ones rows, with every WBL low during the hold, so that RWL also carries the current of
-       sixteen cells. At ff_hot it read 451 mV of signal at 1.32 V and 374 mV at 1.08 V, with the
-       selected RWL 53 mV above ground at SAE (``signoff sim signoff/semkeep.toml retention_ones
-       --corner ff_hot``, schematic).
+       sixteen cells. In the clean-clone CI run at b688299 it read 449.4 mV of signal at ff_hot and
+       1.32 V, 373.9 mV at ff_hot and 1.08 V and 380.8 mV at fs_hot and 1.08 V, with the selected RWL
+       53 mV above ground at SAE (schematic).
      - ``retention``; rows ``signal_all_ones`` and ``signal_all_ones_low_supply``.
    * - S3
      - Retention is judged on nominal cells, with no room for cell mismatch.
      - fixed
      - ``column_hold`` writes a 1 into one column and a 0 into another, holds them 20 us at ff_hot with
        each WBL opposite, and reads row 0. Over 30 mismatch samples the worse signal stayed between
-       293 and 297 mV. The write device leaks about 1 pA, so its threshold spread barely moves the
+       293 and 297 mV, and the mean less 3 sigma was 292.6 mV (clean-clone CI run at b688299,
+       schematic). The write device leaks about 1 pA, so its threshold spread barely moves the
        signal, and the 0 side sets it.
      - Row ``hold_mismatch`` (3 sigma about the mean, 30 samples).
    * - S4

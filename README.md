@@ -34,11 +34,12 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads as the kit's `cparasitic`. They
-were made by one run of `signoff run signoff/semkeep.toml` through `.ci/run` on a clean clone
-(2026-12-25, 31 minutes on 8 cores; report in `build/signoff/semkeep/report.json`). None is from an
-extracted layout, because the column has not been drawn. `signoff/pending` lists every row that is not
-met or not built.
+All figures below come from the schematic, with estimated wire loads as the kit's `cparasitic`. They were
+made by one run of `signoff run signoff/semkeep.toml` through `.ci/run` on a clean clone (commit b688299,
+2026-12-25, 36 minutes on 8 cores; report in `build/signoff/semkeep/report.json`), except the rows marked
+tt under retention, which are from `signoff sim signoff/semkeep.toml retention --corner tt` at the same
+commit. None is from an extracted layout, because the column has not been drawn. `signoff/pending` lists
+every row that is not met or not built.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
@@ -46,20 +47,19 @@ met or not built.
 | Sixteen different words, ascending then descending | 0 wrong | 0 wrong bits | address, tt |
 | Read access, RWL to Q | at most 3.5 ns | 1.17 ns at tt; 0.95 to 1.73 ns over the corners (ss_cold slowest) | column_read |
 | Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.6 uA | cell_read, five corners |
-| Retention at 85 C, ff, 1.32 V | at least 20 us | at least 120 us (signal still 294 mV at the last hold) | retention, ff_hot |
-| Signal at SAE after 20 us | at least 100 mV | 287.5 mV | retention, ff_hot |
-| Retention at 85 C and 1.08 V | at least 20 us | 105.9 us at ff_hot, at least 120 us at fs_hot | retention, 1.08 V |
-| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 281.7 mV (fs_hot), 284.4 mV (ff_hot) | retention, 1.08 V |
-| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 451.0 mV (ff_hot, 1.32 V); 374.4 mV (ff_hot) and 380.9 mV (fs_hot) at 1.08 V | retention_ones |
-| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 292.7 mV (mean less 3 sigma) | column_hold, ff_hot |
+| Retention at 85 C, ff, 1.32 V | at least 20 us | at least 120 us (signal still 292.7 mV at the last hold); at least 120 us at tt | retention, ff_hot and tt |
+| Signal at SAE after 20 us | at least 100 mV | 292.8 mV; 287.3 mV at tt | retention, ff_hot and tt |
+| Retention at 85 C and 1.08 V | at least 20 us | at least 120 us at ff_hot, fs_hot and tt | retention, 1.08 V |
+| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 281.7 mV (fs_hot), 284.0 mV (ff_hot), 282.9 mV (tt) | retention, 1.08 V |
+| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 449.4 mV (ff_hot, 1.32 V); 373.9 mV (ff_hot) and 380.8 mV (fs_hot) at 1.08 V | retention_ones |
+| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 292.6 mV (mean less 3 sigma) | column_hold, ff_hot |
 | Signal lost to 4,000 deselected-WWL glitches | at most 10 mV | 1.44 mV (ff_hot), 0.59 mV (fs_hot) | wwl_disturb |
 | Sense-latch offset sigma, 30 samples | at most 10 mV | 7.33 mV at tt; 6.23 to 9.37 mV over the corners (ff_hot highest) | offset, five corners |
 | Power, continuous reads at 200 MHz | at most 1.2 mW | 0.835 mW | power, tt |
 
-The retention bench reads after holds of 0, 20, 50 and 120 us. The figure at ff_hot and 1.08 V is read
-off a straight line between the holds at 50 us (284 mV) and 120 us (54 mV); the simulated crossing of
-100 mV lies somewhere between those holds. Where no hold falls below 100 mV, the figure is the last
-hold, 120 us, and is a lower bound.
+The retention bench reads after holds of 0, 20, 50 and 120 us. No read fell below 100 mV at any corner
+run (the signal moved by less than 0.2 mV over 120 us), so each retention figure is the last hold, a lower
+bound; the true retention time is not measured yet.
 
 ## Use
 
