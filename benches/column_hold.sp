@@ -56,6 +56,14 @@ let tenth = vdd_level/10
 let half = vdd_level/2
 * values at SAE come from FIND ... WHEN: ngspice types a vector into AT=$&time with six digits,
 * which after a 20 us hold moves the time by up to 0.05 ns
+* a measure that fails keeps its starting value: 0 V on every node gives a signal of 0 mV
+let vref_at = 0
+let rbl_one = 0
+let rbl_zero = 0
+let sn_one = 0
+let sn_zero = 0
+let qa_at = 0
+let qb_at = 0
 meas tran tsae when v(sae)=tenth rise=1 td=5n
 meas tran vref_at find v(vref) when v(sae)=tenth rise=1 td=5n
 meas tran rbl_one find v(xa.rbl) when v(sae)=tenth rise=1 td=5n

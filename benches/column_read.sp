@@ -110,335 +110,411 @@ meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
 let t_access = 0
+let trwl1 = 0
 meas tran trwl1 when v(xm.rwl3)=half fall=1 td=25.0000n
+let tq1_0 = 1
 meas tran tq1_0 when v(q0)=half rise=1 td=25.0000n
 let d = tq1_0 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_1 = 1
 meas tran tq1_1 when v(q1)=half fall=1 td=25.0000n
 let d = tq1_1 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_2 = 1
 meas tran tq1_2 when v(q2)=half rise=1 td=25.0000n
 let d = tq1_2 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_3 = 1
 meas tran tq1_3 when v(q3)=half fall=1 td=25.0000n
 let d = tq1_3 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_4 = 1
 meas tran tq1_4 when v(q4)=half rise=1 td=25.0000n
 let d = tq1_4 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_5 = 1
 meas tran tq1_5 when v(q5)=half fall=1 td=25.0000n
 let d = tq1_5 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_6 = 1
 meas tran tq1_6 when v(q6)=half rise=1 td=25.0000n
 let d = tq1_6 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_7 = 1
 meas tran tq1_7 when v(q7)=half fall=1 td=25.0000n
 let d = tq1_7 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_8 = 1
 meas tran tq1_8 when v(q8)=half rise=1 td=25.0000n
 let d = tq1_8 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_9 = 1
 meas tran tq1_9 when v(q9)=half fall=1 td=25.0000n
 let d = tq1_9 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_10 = 1
 meas tran tq1_10 when v(q10)=half rise=1 td=25.0000n
 let d = tq1_10 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_11 = 1
 meas tran tq1_11 when v(q11)=half fall=1 td=25.0000n
 let d = tq1_11 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_12 = 1
 meas tran tq1_12 when v(q12)=half rise=1 td=25.0000n
 let d = tq1_12 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_13 = 1
 meas tran tq1_13 when v(q13)=half fall=1 td=25.0000n
 let d = tq1_13 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_14 = 1
 meas tran tq1_14 when v(q14)=half rise=1 td=25.0000n
 let d = tq1_14 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tq1_15 = 1
 meas tran tq1_15 when v(q15)=half fall=1 td=25.0000n
 let d = tq1_15 - trwl1
 if (d > t_access)
 let t_access = d
 end
+let tsae_r1 = -1
+let vref_r1 = 0
 meas tran tsae_r1 when v(xm.sae)=tenth rise=1 td=25.0000n
 meas tran vref_r1 find v(vref) when v(xm.sae)=tenth rise=1 td=25.0000n
 let sig_r1 = 10
+let rbl_r1_0 = 0
 meas tran rbl_r1_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_0
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_1 = 0
 meas tran rbl_r1_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_1 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_2 = 0
 meas tran rbl_r1_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_2
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_3 = 0
 meas tran rbl_r1_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_3 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_4 = 0
 meas tran rbl_r1_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_4
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_5 = 0
 meas tran rbl_r1_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_5 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_6 = 0
 meas tran rbl_r1_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_6
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_7 = 0
 meas tran rbl_r1_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_7 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_8 = 0
 meas tran rbl_r1_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_8
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_9 = 0
 meas tran rbl_r1_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_9 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_10 = 0
 meas tran rbl_r1_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_10
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_11 = 0
 meas tran rbl_r1_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_11 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_12 = 0
 meas tran rbl_r1_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_12
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_13 = 0
 meas tran rbl_r1_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_13 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_14 = 0
 meas tran rbl_r1_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = vref_r1 - rbl_r1_14
 if (s < sig_r1)
 let sig_r1 = s
 end
+let rbl_r1_15 = 0
 meas tran rbl_r1_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=25.0000n
 let s = rbl_r1_15 - vref_r1
 if (s < sig_r1)
 let sig_r1 = s
 end
+if (tsae_r1 < 0)
+let sig_r1 = -1
+end
 let signal_r1_mv = sig_r1 * 1000
 echo "signal_read1_mv = $&signal_r1_mv"
+let trwl2 = 0
 meas tran trwl2 when v(xm.rwl12)=half fall=1 td=30.0000n
+let tq2_0 = 1
 meas tran tq2_0 when v(q0)=half fall=1 td=30.0000n
 let d = tq2_0 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_1 = 1
 meas tran tq2_1 when v(q1)=half rise=1 td=30.0000n
 let d = tq2_1 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_2 = 1
 meas tran tq2_2 when v(q2)=half fall=1 td=30.0000n
 let d = tq2_2 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_3 = 1
 meas tran tq2_3 when v(q3)=half rise=1 td=30.0000n
 let d = tq2_3 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_4 = 1
 meas tran tq2_4 when v(q4)=half fall=1 td=30.0000n
 let d = tq2_4 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_5 = 1
 meas tran tq2_5 when v(q5)=half rise=1 td=30.0000n
 let d = tq2_5 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_6 = 1
 meas tran tq2_6 when v(q6)=half fall=1 td=30.0000n
 let d = tq2_6 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_7 = 1
 meas tran tq2_7 when v(q7)=half rise=1 td=30.0000n
 let d = tq2_7 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_8 = 1
 meas tran tq2_8 when v(q8)=half fall=1 td=30.0000n
 let d = tq2_8 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_9 = 1
 meas tran tq2_9 when v(q9)=half rise=1 td=30.0000n
 let d = tq2_9 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_10 = 1
 meas tran tq2_10 when v(q10)=half fall=1 td=30.0000n
 let d = tq2_10 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_11 = 1
 meas tran tq2_11 when v(q11)=half rise=1 td=30.0000n
 let d = tq2_11 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_12 = 1
 meas tran tq2_12 when v(q12)=half fall=1 td=30.0000n
 let d = tq2_12 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_13 = 1
 meas tran tq2_13 when v(q13)=half rise=1 td=30.0000n
 let d = tq2_13 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_14 = 1
 meas tran tq2_14 when v(q14)=half fall=1 td=30.0000n
 let d = tq2_14 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tq2_15 = 1
 meas tran tq2_15 when v(q15)=half rise=1 td=30.0000n
 let d = tq2_15 - trwl2
 if (d > t_access)
 let t_access = d
 end
+let tsae_r2 = -1
+let vref_r2 = 0
 meas tran tsae_r2 when v(xm.sae)=tenth rise=1 td=30.0000n
 meas tran vref_r2 find v(vref) when v(xm.sae)=tenth rise=1 td=30.0000n
 let sig_r2 = 10
+let rbl_r2_0 = 0
 meas tran rbl_r2_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_0 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_1 = 0
 meas tran rbl_r2_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_1
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_2 = 0
 meas tran rbl_r2_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_2 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_3 = 0
 meas tran rbl_r2_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_3
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_4 = 0
 meas tran rbl_r2_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_4 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_5 = 0
 meas tran rbl_r2_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_5
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_6 = 0
 meas tran rbl_r2_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_6 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_7 = 0
 meas tran rbl_r2_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_7
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_8 = 0
 meas tran rbl_r2_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_8 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_9 = 0
 meas tran rbl_r2_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_9
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_10 = 0
 meas tran rbl_r2_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_10 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_11 = 0
 meas tran rbl_r2_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_11
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_12 = 0
 meas tran rbl_r2_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_12 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_13 = 0
 meas tran rbl_r2_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_13
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_14 = 0
 meas tran rbl_r2_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = rbl_r2_14 - vref_r2
 if (s < sig_r2)
 let sig_r2 = s
 end
+let rbl_r2_15 = 0
 meas tran rbl_r2_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=30.0000n
 let s = vref_r2 - rbl_r2_15
 if (s < sig_r2)
 let sig_r2 = s
+end
+if (tsae_r2 < 0)
+let sig_r2 = -1
 end
 let signal_r2_mv = sig_r2 * 1000
 echo "signal_read2_mv = $&signal_r2_mv"

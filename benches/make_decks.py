@@ -179,11 +179,14 @@ def control(stop, max_step, body, saves, options=FAST):
 
 def bit_checks(schedule, prefix):
     """Compare every bit of every read with the word last written to its row."""
+    # A measure that fails keeps the value its vector had before, so each starts at half, which is
+    # neither above nor below half and counts as a wrong bit.
     lines = ["let correct = 0", "let wrong = 0"]
     for number, (index, row, word) in enumerate(schedule.expected_reads()):
         t = schedule.cycles[index]["t"] + SAMPLE_AFTER
         for b in range(WORD_BITS):
             name = f"{prefix}{number}_{b}"
+            lines.append(f"let {name} = half")
             lines.append(f"meas tran {name} find v(q{b}) at={ns(t)}")
             test = "gt" if (word >> b) & 1 else "lt"
             lines.append(f"let hit = {name} {test} half")
@@ -208,11 +211,14 @@ def deselected_windows(schedule, op):
 
 def worst_over_spans(schedule, op, node, kind, result):
     """The lowest (min) or highest (max) of one node per row, over the spans where the row is idle."""
+    # each measure starts on the failing side (-10 V for a min, 10 V for a max), so one that fails
+    # shows as a violation instead of leaving the running worst where it was
     compare = "<" if kind == "min" else ">"
     lines = [f"let {result} = {10 if kind == 'min' else -10}"]
     for row, spans in deselected_windows(schedule, op).items():
         for number, (start, stop) in enumerate(spans):
             name = f"{op.lower()}{kind}{row}_{number}"
+            lines.append(f"let {name} = {-10 if kind == 'min' else 10}")
             lines.append(f"meas tran {name} {kind} v(xm.{node}{row}) from={ns(start)} to={ns(stop)}")
             lines.append(f"if ({name} {compare} {result})")
             lines.append(f"let {result} = {name}")
@@ -293,13 +299,16 @@ def sense_time(index, schedule, name):
 
 
 def signal_lines(index, row, word, schedule, tag):
-    """Signal of every column at SAE for one read, the worse side kept in sig_TAG."""
-    lines = [sense_time(index, schedule, f"tsae_{tag}")]
+    """Signal of every column at SAE for one read, the worse side kept in sig_TAG. Without an SAE
+    edge every measure fails and keeps its starting value, and the signal is set to -1 V."""
+    lines = [f"let tsae_{tag} = -1", f"let vref_{tag} = 0"]
+    lines.append(sense_time(index, schedule, f"tsae_{tag}"))
     at_sae = sae_start(index, schedule)
     lines.append(f"meas tran vref_{tag} find v(vref) {at_sae}")
     lines.append(f"let sig_{tag} = 10")
     for b in range(WORD_BITS):
         name = f"rbl_{tag}_{b}"
+        lines.append(f"let {name} = 0")
         lines.append(f"meas tran {name} find v(xm.xcol{b}.rbl) {at_sae}")
         if (word >> b) & 1:
             lines.append(f"let s = vref_{tag} - {name}")
@@ -308,6 +317,9 @@ def signal_lines(index, row, word, schedule, tag):
         lines.append(f"if (s < sig_{tag})")
         lines.append(f"let sig_{tag} = s")
         lines.append("end")
+    lines.append(f"if (tsae_{tag} < 0)")
+    lines.append(f"let sig_{tag} = -1")
+    lines.append("end")
     return lines
 
 
@@ -327,10 +339,13 @@ def column_read_deck():
     body.append(worst)
     for number, (index, row, word) in enumerate(reads[1:], start=1):
         t = schedule.cycles[index]["t"]
+        # a missing edge keeps its starting value and gives an access of about a second
+        body.append(f"let trwl{number} = 0")
         body.append(f"meas tran trwl{number} when v(xm.rwl{row})=half fall=1 td={ns(t)}")
         for b in range(WORD_BITS):
             name = f"tq{number}_{b}"
             edge = "rise" if (word >> b) & 1 else "fall"
+            body.append(f"let {name} = 1")
             body.append(f"meas tran {name} when v(q{b})=half {edge}=1 td={ns(t)}")
             body.append(f"let d = {name} - trwl{number}")
             body.append("if (d > t_access)")
@@ -470,7 +485,8 @@ def retention_ones_deck():
         body += signal_lines(index, tested, ALL_ONES, schedule, f"h{number}")
         body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
         body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
-        # the selected read wordline's rise at SAE, from the current of sixteen cells
+        # the selected read wordline's rise at SAE, from the current of sixteen cells; 10 V if it fails
+        body.append(f"let rwl_h{number} = 10")
         body.append(f"meas tran rwl_h{number} find v(xm.rwl{tested}) {sae_start(index, schedule)}")
         body.append(f"let rwl_h{number}_mv = rwl_h{number} * 1000")
         body.append(f'echo "rwl_at_sae_hold{number}_mv = $&rwl_h{number}_mv"')

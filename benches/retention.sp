@@ -109,343 +109,427 @@ tran 5p 120095.0000n 0 20.0000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
+let tsae_h0 = -1
+let vref_h0 = 0
 meas tran tsae_h0 when v(xm.sae)=tenth rise=1 td=100.0000n
 meas tran vref_h0 find v(vref) when v(xm.sae)=tenth rise=1 td=100.0000n
 let sig_h0 = 10
+let rbl_h0_0 = 0
 meas tran rbl_h0_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_1 = 0
 meas tran rbl_h0_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_1 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_2 = 0
 meas tran rbl_h0_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_2
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_3 = 0
 meas tran rbl_h0_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_3 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_4 = 0
 meas tran rbl_h0_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_4
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_5 = 0
 meas tran rbl_h0_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_5 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_6 = 0
 meas tran rbl_h0_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_6
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_7 = 0
 meas tran rbl_h0_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_7 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_8 = 0
 meas tran rbl_h0_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_8
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_9 = 0
 meas tran rbl_h0_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_9 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_10 = 0
 meas tran rbl_h0_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_10
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_11 = 0
 meas tran rbl_h0_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_11 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_12 = 0
 meas tran rbl_h0_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_12
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_13 = 0
 meas tran rbl_h0_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_13 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_14 = 0
 meas tran rbl_h0_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = vref_h0 - rbl_h0_14
 if (s < sig_h0)
 let sig_h0 = s
 end
+let rbl_h0_15 = 0
 meas tran rbl_h0_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
 let s = rbl_h0_15 - vref_h0
 if (s < sig_h0)
 let sig_h0 = s
 end
+if (tsae_h0 < 0)
+let sig_h0 = -1
+end
 let signal_h0_mv = sig_h0 * 1000
 echo "signal_hold0_mv = $&signal_h0_mv"
+let tsae_h1 = -1
+let vref_h1 = 0
 meas tran tsae_h1 when v(xm.sae)=tenth rise=1 td=20085.0000n
 meas tran vref_h1 find v(vref) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let sig_h1 = 10
+let rbl_h1_0 = 0
 meas tran rbl_h1_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_0
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_1 = 0
 meas tran rbl_h1_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_1 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_2 = 0
 meas tran rbl_h1_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_2
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_3 = 0
 meas tran rbl_h1_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_3 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_4 = 0
 meas tran rbl_h1_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_4
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_5 = 0
 meas tran rbl_h1_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_5 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_6 = 0
 meas tran rbl_h1_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_6
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_7 = 0
 meas tran rbl_h1_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_7 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_8 = 0
 meas tran rbl_h1_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_8
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_9 = 0
 meas tran rbl_h1_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_9 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_10 = 0
 meas tran rbl_h1_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_10
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_11 = 0
 meas tran rbl_h1_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_11 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_12 = 0
 meas tran rbl_h1_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_12
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_13 = 0
 meas tran rbl_h1_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_13 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_14 = 0
 meas tran rbl_h1_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = vref_h1 - rbl_h1_14
 if (s < sig_h1)
 let sig_h1 = s
 end
+let rbl_h1_15 = 0
 meas tran rbl_h1_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
 let s = rbl_h1_15 - vref_h1
 if (s < sig_h1)
 let sig_h1 = s
 end
+if (tsae_h1 < 0)
+let sig_h1 = -1
+end
 let signal_h1_mv = sig_h1 * 1000
 echo "signal_hold1_mv = $&signal_h1_mv"
+let tsae_h2 = -1
+let vref_h2 = 0
 meas tran tsae_h2 when v(xm.sae)=tenth rise=1 td=50085.0000n
 meas tran vref_h2 find v(vref) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let sig_h2 = 10
+let rbl_h2_0 = 0
 meas tran rbl_h2_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_0
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_1 = 0
 meas tran rbl_h2_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_1 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_2 = 0
 meas tran rbl_h2_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_3 = 0
 meas tran rbl_h2_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_3 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_4 = 0
 meas tran rbl_h2_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_4
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_5 = 0
 meas tran rbl_h2_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_5 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_6 = 0
 meas tran rbl_h2_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_6
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_7 = 0
 meas tran rbl_h2_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_7 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_8 = 0
 meas tran rbl_h2_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_8
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_9 = 0
 meas tran rbl_h2_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_9 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_10 = 0
 meas tran rbl_h2_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_10
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_11 = 0
 meas tran rbl_h2_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_11 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_12 = 0
 meas tran rbl_h2_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_12
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_13 = 0
 meas tran rbl_h2_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_13 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_14 = 0
 meas tran rbl_h2_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = vref_h2 - rbl_h2_14
 if (s < sig_h2)
 let sig_h2 = s
 end
+let rbl_h2_15 = 0
 meas tran rbl_h2_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
 let s = rbl_h2_15 - vref_h2
 if (s < sig_h2)
 let sig_h2 = s
 end
+if (tsae_h2 < 0)
+let sig_h2 = -1
+end
 let signal_h2_mv = sig_h2 * 1000
 echo "signal_hold2_mv = $&signal_h2_mv"
+let tsae_h3 = -1
+let vref_h3 = 0
 meas tran tsae_h3 when v(xm.sae)=tenth rise=1 td=120085.0000n
 meas tran vref_h3 find v(vref) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let sig_h3 = 10
+let rbl_h3_0 = 0
 meas tran rbl_h3_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_0
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_1 = 0
 meas tran rbl_h3_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_1 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_2 = 0
 meas tran rbl_h3_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_2
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_3 = 0
 meas tran rbl_h3_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_3 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_4 = 0
 meas tran rbl_h3_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_4
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_5 = 0
 meas tran rbl_h3_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_5 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_6 = 0
 meas tran rbl_h3_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_6
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_7 = 0
 meas tran rbl_h3_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_7 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_8 = 0
 meas tran rbl_h3_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_8
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_9 = 0
 meas tran rbl_h3_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_9 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_10 = 0
 meas tran rbl_h3_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_10
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_11 = 0
 meas tran rbl_h3_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_11 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_12 = 0
 meas tran rbl_h3_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_12
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_13 = 0
 meas tran rbl_h3_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_13 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_14 = 0
 meas tran rbl_h3_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = vref_h3 - rbl_h3_14
 if (s < sig_h3)
 let sig_h3 = s
 end
+let rbl_h3_15 = 0
 meas tran rbl_h3_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
 let s = rbl_h3_15 - vref_h3
 if (s < sig_h3)
 let sig_h3 = s
+end
+if (tsae_h3 < 0)
+let sig_h3 = -1
 end
 let signal_h3_mv = sig_h3 * 1000
 echo "signal_hold3_mv = $&signal_h3_mv"

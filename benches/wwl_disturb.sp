@@ -2,7 +2,8 @@
 
 .include ../cells/semkeep_cell.sp
 
-* the deselected-WWL limit; at 0.3 V the loss was 138 mV over 4,000 writes at ff_hot, at 0.1 V 1.4 mV
+* the deselected-WWL limit. On the schematic at ff_hot (signoff sim signoff/semkeep.toml wwl_disturb
+* --corner ff_hot) the loss over 4,000 writes was 1.4 mV at 0.1 V, and 138 mV with glitch set to 0.3
 .param glitch = 0.1
 
 * supplies
@@ -31,6 +32,12 @@ set num_threads=1
 option method=gear reltol=1e-5 abstol=1e-15
 save v(xglitched.sn) v(xquiet.sn) v(wwl)
 tran 5p 509.9n 0 50p
+* a measure that fails keeps its starting value, which reads as a loss of 40 V
+let peak = 10
+let glitched_start = 1
+let glitched_end = 0
+let quiet_start = 0
+let quiet_end = 0
 meas tran peak max v(wwl) from=10n to=11n
 meas tran glitched_start find v(xglitched.sn) at=9.9n
 meas tran glitched_end find v(xglitched.sn) at=509.9n
