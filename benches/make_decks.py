@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the macro benches (pattern, address, column_read, retention, retention_ones, power) as plain ngspice decks."""
+"""Write the macro benches (pattern, address, column_read, power) and the drawn column's neighbours bench
+as plain ngspice decks."""
 
 import argparse
 from pathlib import Path
@@ -171,59 +172,95 @@ def control(stop, max_step, body, saves, options=FAST):
         "let half = vdd_level/2",
         "let tenth = vdd_level/10",
         *body,
+        "rusage time",
         ".endc",
         ".end",
         "",
     ]
 
 
-def bit_checks(schedule, prefix):
+def values(name, numbers, fmt="{:.6g}"):
+    """A control-language vector, typed out once."""
+    return f"compose {name} values " + " ".join(fmt.format(n) for n in numbers)
+
+
+BITS = " ".join(str(b) for b in range(WORD_BITS))
+# bit number $bit of the vector word, in the control language
+WANT = "let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))"
+
+
+def bit_checks(schedule):
     """Compare every bit of every read with the word last written to its row."""
+    reads = schedule.expected_reads()
+    times = [schedule.cycles[index]["t"] + SAMPLE_AFTER for index, _, _ in reads]
     # A measure that fails keeps the value its vector had before, so each starts at half, which is
     # neither above nor below half and counts as a wrong bit.
-    lines = ["let correct = 0", "let wrong = 0"]
-    for number, (index, row, word) in enumerate(schedule.expected_reads()):
-        t = schedule.cycles[index]["t"] + SAMPLE_AFTER
-        for b in range(WORD_BITS):
-            name = f"{prefix}{number}_{b}"
-            lines.append(f"let {name} = half")
-            lines.append(f"meas tran {name} find v(q{b}) at={ns(t)}")
-            test = "gt" if (word >> b) & 1 else "lt"
-            lines.append(f"let hit = {name} {test} half")
-            lines.append("let correct = correct + hit")
-            lines.append("let wrong = wrong + 1 - hit")
-    return lines
+    return [
+        values("sample_at", times),
+        values("expected", [word for _, _, word in reads], "{:d}"),
+        "let correct = 0",
+        "let wrong = 0",
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = sample_at[k]",
+        "  let word = expected[k]",
+        f"  foreach bit {BITS}",
+        f"    {WANT}",
+        "    let level = half",
+        "    meas tran level find v(q$bit) at=$&t",
+        "    let hit = (want * (level gt half)) + ((1 - want) * (level lt half))",
+        "    let correct = correct + hit",
+        "    let wrong = wrong + 1 - hit",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        'echo "bits_correct = $&correct"',
+        'echo "bits_wrong = $&wrong"',
+    ]
 
 
 def deselected_windows(schedule, op):
-    """Per row, the spans in which it is not the selected row of an operation op."""
-    windows = {}
+    """(row, start, stop) for every span in which a row is not the selected row of an operation op."""
+    windows = []
     for row in range(ROWS):
         start = 0.5e-9
-        for index, cycle in enumerate(schedule.cycles):
+        for cycle in schedule.cycles:
             if cycle["op"] == op and cycle["row"] == row:
                 if cycle["t"] > start:
-                    windows.setdefault(row, []).append((start, cycle["t"]))
+                    windows.append((row, start, cycle["t"]))
                 start = cycle["t"] + PERIOD
-        windows.setdefault(row, []).append((start, schedule.end()))
+        # a row accessed in the last cycle has no idle span after it
+        if schedule.end() > start:
+            windows.append((row, start, schedule.end()))
     return windows
 
 
 def worst_over_spans(schedule, op, node, kind, result):
     """The lowest (min) or highest (max) of one node per row, over the spans where the row is idle."""
+    windows = deselected_windows(schedule, op)
+    tag = f"{op.lower()}{kind}"
     # each measure starts on the failing side (-10 V for a min, 10 V for a max), so one that fails
     # shows as a violation instead of leaving the running worst where it was
     compare = "<" if kind == "min" else ">"
-    lines = [f"let {result} = {10 if kind == 'min' else -10}"]
-    for row, spans in deselected_windows(schedule, op).items():
-        for number, (start, stop) in enumerate(spans):
-            name = f"{op.lower()}{kind}{row}_{number}"
-            lines.append(f"let {name} = {-10 if kind == 'min' else 10}")
-            lines.append(f"meas tran {name} {kind} v(xm.{node}{row}) from={ns(start)} to={ns(stop)}")
-            lines.append(f"if ({name} {compare} {result})")
-            lines.append(f"let {result} = {name}")
-            lines.append("end")
-    return lines
+    return [
+        values(f"{tag}_row", [row for row, _, _ in windows], "{:d}"),
+        values(f"{tag}_from", [start for _, start, _ in windows]),
+        values(f"{tag}_to", [stop for _, _, stop in windows]),
+        f"let {result} = {10 if kind == 'min' else -10}",
+        "let k = 0",
+        f"repeat {len(windows)}",
+        f"  let row = {tag}_row[k]",
+        '  set row = "$&row"',
+        f"  let from = {tag}_from[k]",
+        f"  let to = {tag}_to[k]",
+        f"  let level = {-10 if kind == 'min' else 10}",
+        f"  meas tran level {kind} v(xm.{node}$row) from=$&from to=$&to",
+        f"  if (level {compare} {result})",
+        f"    let {result} = level",
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
 
 
 def disturb_checks(schedule):
@@ -249,9 +286,7 @@ def pattern_deck():
             schedule.write(row, checkerboard(row, invert))
         for row in range(ROWS):
             schedule.read(row)
-    body = bit_checks(schedule, "p")
-    body += ['echo "bits_correct = $&correct"', 'echo "bits_wrong = $&wrong"']
-    body += disturb_checks(schedule)
+    body = bit_checks(schedule) + disturb_checks(schedule)
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)] + row_nodes()
     lines = header("pattern bench: checkerboard and its inverse at 200 MHz")
     lines += stimulus(schedule) + [""] + macro_instance()
@@ -276,8 +311,7 @@ def address_deck():
         schedule.write(row, address_word(row, True))
     for row in reversed(range(ROWS)):
         schedule.read(row)
-    body = bit_checks(schedule, "a")
-    body += ['echo "bits_correct = $&correct"', 'echo "bits_wrong = $&wrong"']
+    body = bit_checks(schedule)
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     lines = header("address bench: sixteen different words, up and down")
     lines += stimulus(schedule) + [""] + macro_instance()
@@ -285,42 +319,76 @@ def address_deck():
     return lines
 
 
-def sae_start(index, schedule):
-    # The latch kicks both inputs by a few hundred millivolts within 0.1 ns of SAE, so the signal is
-    # taken as SAE starts to rise (a tenth of VDD), before its tail conducts. Values at that moment are
-    # measured with FIND ... WHEN, never with AT=$&time: ngspice types a vector into a command with six
-    # digits, which after a 120 us hold moves the time by up to 0.5 ns, past the kick.
-    t = schedule.cycles[index]["t"]
-    return f"when v(xm.sae)=tenth rise=1 td={ns(t)}"
+def signal_checks(reads, schedule):
+    """Signal of every column at SAE for each read, the worse side printed per read. Values at SAE
+    are taken as SAE starts to rise (a tenth of VDD), before the latch kicks both inputs, with
+    FIND ... WHEN: ngspice types a vector into AT=$&time with six digits, which after a long hold
+    moves the time past the kick. Without an SAE edge every measure fails and keeps its starting
+    value, and the signal is set to -1 V."""
+    return [
+        values("read_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
+        values("read_word", [word for _, _, word in reads], "{:d}"),
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = read_at[k]",
+        "  let word = read_word[k]",
+        "  let tsae = -1",
+        "  let vref_at = 0",
+        "  meas tran tsae when v(xm.sae)=tenth rise=1 td=$&t",
+        "  meas tran vref_at find v(vref) when v(xm.sae)=tenth rise=1 td=$&t",
+        "  let signal = 10",
+        f"  foreach bit {BITS}",
+        f"    {WANT}",
+        "    let rbl = 0",
+        "    meas tran rbl find v(xm.xcol{$bit}.rbl) when v(xm.sae)=tenth rise=1 td=$&t",
+        "    let side = want * (vref_at - rbl) + (1 - want) * (rbl - vref_at)",
+        "    if (side < signal)",
+        "      let signal = side",
+        "    end",
+        "  end",
+        "  if (tsae < 0)",
+        "    let signal = -1",
+        "  end",
+        "  let signal_mv = signal * 1000",
+        '  echo "signal_mv_read$&k = $&signal_mv"',
+        "  let k = k + 1",
+        "end",
+    ]
 
 
-def sense_time(index, schedule, name):
-    return f"meas tran {name} {sae_start(index, schedule)}"
-
-
-def signal_lines(index, row, word, schedule, tag):
-    """Signal of every column at SAE for one read, the worse side kept in sig_TAG. Without an SAE
-    edge every measure fails and keeps its starting value, and the signal is set to -1 V."""
-    lines = [f"let tsae_{tag} = -1", f"let vref_{tag} = 0"]
-    lines.append(sense_time(index, schedule, f"tsae_{tag}"))
-    at_sae = sae_start(index, schedule)
-    lines.append(f"meas tran vref_{tag} find v(vref) {at_sae}")
-    lines.append(f"let sig_{tag} = 10")
-    for b in range(WORD_BITS):
-        name = f"rbl_{tag}_{b}"
-        lines.append(f"let {name} = 0")
-        lines.append(f"meas tran {name} find v(xm.xcol{b}.rbl) {at_sae}")
-        if (word >> b) & 1:
-            lines.append(f"let s = vref_{tag} - {name}")
-        else:
-            lines.append(f"let s = {name} - vref_{tag}")
-        lines.append(f"if (s < sig_{tag})")
-        lines.append(f"let sig_{tag} = s")
-        lines.append("end")
-    lines.append(f"if (tsae_{tag} < 0)")
-    lines.append(f"let sig_{tag} = -1")
-    lines.append("end")
-    return lines
+def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl"):
+    """One line per read with the clock and read-wordline edges, and one per bit with Q's edge,
+    for benches/access_pick.py. Edges that are not found stay at -1, which the pick refuses."""
+    return [
+        values("edge_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
+        values("edge_row", [row for _, row, _ in reads], "{:d}"),
+        values("edge_word", [word for _, _, word in reads], "{:d}"),
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = edge_at[k]",
+        "  let from = t - 1n",
+        "  let row = edge_row[k]",
+        '  set row = "$&row"',
+        "  let word = edge_word[k]",
+        "  let tclk = -1",
+        "  let trwl = -1",
+        "  meas tran tclk when v(clk)=half rise=1 td=$&from",
+        f"  meas tran trwl when v({wordline}$row)=half fall=1 td=$&t",
+        '  echo "access_read $&k $&tclk $&trwl"',
+        f"  foreach bit {bits}",
+        f"    {WANT}",
+        "    let tq = -1",
+        "    if (want > 0.5)",
+        "      meas tran tq when v(q$bit)=half rise=1 td=$&t",
+        "    else",
+        "      meas tran tq when v(q$bit)=half fall=1 td=$&t",
+        "    end",
+        '    echo "access_bit $&k $bit $&tq"',
+        "  end",
+        "  let k = k + 1",
+        "end",
+        f'echo "access_reads_done {len(reads)}"',
+    ]
 
 
 def column_read_deck():
@@ -333,193 +401,144 @@ def column_read_deck():
     schedule.read(first)
     schedule.read(second)
     schedule.idle()
-    reads = schedule.expected_reads()
-    body = []
-    worst = "let t_access = 0"
-    body.append(worst)
-    for number, (index, row, word) in enumerate(reads[1:], start=1):
-        t = schedule.cycles[index]["t"]
-        # a missing edge keeps its starting value and gives an access of about a second
-        body.append(f"let trwl{number} = 0")
-        body.append(f"meas tran trwl{number} when v(xm.rwl{row})=half fall=1 td={ns(t)}")
-        for b in range(WORD_BITS):
-            name = f"tq{number}_{b}"
-            edge = "rise" if (word >> b) & 1 else "fall"
-            body.append(f"let {name} = 1")
-            body.append(f"meas tran {name} when v(q{b})=half {edge}=1 td={ns(t)}")
-            body.append(f"let d = {name} - trwl{number}")
-            body.append("if (d > t_access)")
-            body.append("let t_access = d")
-            body.append("end")
-        body += signal_lines(index, row, word, schedule, f"r{number}")
-        body.append(f"let signal_r{number}_mv = sig_r{number} * 1000")
-        body.append(f'echo "signal_read{number}_mv = $&signal_r{number}_mv"')
+    # the first read leaves Q from an unknown state, so its edges are not timed
+    reads = schedule.expected_reads()[1:]
+    body = edge_log(reads, schedule) + signal_checks(reads, schedule)
 
     # kickback at SAE on the last read: VREF against the bitline of a stored 0
     index, row, word = reads[-1]
     zero_bit = next(b for b in range(WORD_BITS) if not (word >> b) & 1)
-    body.append("let before = tsae_r2 - 50p")
-    body.append("let after = tsae_r2 + 400p")
-    body.append("meas tran vref_before find v(vref) at=$&before")
-    body.append("meas tran vref_low min v(vref) from=$&tsae_r2 to=$&after")
-    body.append(f"meas tran rbl_before find v(xm.xcol{zero_bit}.rbl) at=$&before")
-    body.append(f"meas tran rbl_low min v(xm.xcol{zero_bit}.rbl) from=$&tsae_r2 to=$&after")
-    # column 0 holds a 1 in the first row, read second
-    body.append(f"meas tran sn_at_sae find v(xm.xcol0.xc{first}.sn) {sae_start(reads[1][0], schedule)}")
-    body.append("let t_access_ns = t_access * 1e9")
-    body.append("let vref_kick_mv = (vref_before - vref_low) * 1000")
-    body.append("let rbl_kick_mv = (rbl_before - rbl_low) * 1000")
-    body.append('echo "t_access_ns = $&t_access_ns"')
-    body.append('echo "vref_kick_mv = $&vref_kick_mv"')
-    body.append('echo "rbl_kick_mv = $&rbl_kick_mv"')
-    body.append('echo "sn_one_at_sae_v = $&sn_at_sae"')
-    saves = ["v(vdd)", "v(vref)", "v(xm.sae)"] + [f"v(q{b})" for b in range(WORD_BITS)]
+    body += [
+        "let tkick = -1",
+        f"meas tran tkick when v(xm.sae)=tenth rise=1 td={ns(schedule.cycles[index]['t'])}",
+        "let before = tkick - 50p",
+        "let after = tkick + 400p",
+        "meas tran vref_before find v(vref) at=$&before",
+        "meas tran vref_low min v(vref) from=$&tkick to=$&after",
+        f"meas tran rbl_before find v(xm.xcol{zero_bit}.rbl) at=$&before",
+        f"meas tran rbl_low min v(xm.xcol{zero_bit}.rbl) from=$&tkick to=$&after",
+        "let vref_kick_mv = (vref_before - vref_low) * 1000",
+        "let rbl_kick_mv = (rbl_before - rbl_low) * 1000",
+        'echo "vref_kick_mv = $&vref_kick_mv"',
+        'echo "rbl_kick_mv = $&rbl_kick_mv"',
+    ]
+    saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     saves += [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
     saves += [f"v(xm.rwl{r})" for r in (first, second)]
-    saves += [f"v(xm.xcol{b}.xc{first}.sn)" for b in range(2)]
-    lines = header("column_read bench: read access and signal at SAE")
+    lines = header("column_read bench: read access, clock to Q and signal at SAE")
     lines += stimulus(schedule) + [""] + macro_instance()
     lines += control(schedule.end(), 1e-9, body, saves)
     return lines
 
 
-RETENTION_HOLDS_US = (0.0, 20.0, 50.0, 120.0)
-SIGNAL_LIMIT_MV = 100.0
 ALL_ONES = 0xFFFF
 
 
-def hold_until(schedule, start, hold, cycles_before):
-    """Stop the clock so that a read comes hold after start, with cycles_before cycles ahead of it."""
-    gap = start + hold * 1e-6 - schedule.end() - cycles_before * PERIOD
-    if gap > 0:
-        schedule.stop_clock(gap)
-
-
-def retention_deck():
-    schedule = Schedule()
-    schedule.idle()
-    tested, inverse_row = 0, 1
-    others = range(2, ROWS)
-
-    def write_others():
-        # the tested word, freshly written, in the other rows, so unselected cells that store 1 feed
-        # RBL at full strength; the inverse row last, so each WBL holds the level opposite the tested cell
-        for row in others:
-            schedule.write(row, CHECKER)
-        schedule.write(inverse_row, inverse(CHECKER))
-
-    write_others()
-    schedule.write(tested, CHECKER)
-    written = schedule.cycles[-1]["t"]
-    schedule.write(inverse_row, inverse(CHECKER))
-    schedule.idle()
-    reads = []
-    for hold in RETENTION_HOLDS_US:
-        if hold > 0:
-            hold_until(schedule, written, hold, len(others) + 1)
-            write_others()
-        schedule.read(tested)
-        reads.append((len(schedule.cycles) - 1, hold))
-    schedule.idle()
-
-    body = []
-    for number, (index, hold) in enumerate(reads):
-        body += signal_lines(index, tested, CHECKER, schedule, f"h{number}")
-        body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
-        body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
-
-    # hold time at which the worse signal falls to the limit, on a straight line between the two reads
-    # around it; the simulated crossing lies somewhere between those reads. With no read below the
-    # limit, the figure is the last hold, a lower bound.
-    body.append(f"let limit = {SIGNAL_LIMIT_MV}")
-    body.append(f"let t_retention = {RETENTION_HOLDS_US[-1]}")
-    body.append("let found = 0")
-    for number in range(len(reads) - 1, 0, -1):
-        h0, h1 = RETENTION_HOLDS_US[number - 1], RETENTION_HOLDS_US[number]
-        s0, s1 = f"signal_h{number - 1}_mv", f"signal_h{number}_mv"
-        body.append(f"if ({s1} < limit)")
-        body.append(f"let t_retention = {h0} + ({h1} - {h0}) * ({s0} - limit) / ({s0} - {s1})")
-        body.append("let found = 1")
-        body.append("end")
-    body.append("if (signal_h0_mv < limit)")
-    body.append("let t_retention = 0")
-    body.append("end")
-    twenty = RETENTION_HOLDS_US.index(20.0)
-    body.append(f"let signal_mv = signal_h{twenty}_mv")
-    body.append('echo "t_retention_us = $&t_retention"')
-    body.append('echo "retention_crossing_found = $&found"')
-    body.append('echo "signal_mv = $&signal_mv"')
-    saves = ["v(vdd)", "v(vref)", "v(xm.sae)"] + [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
-    lines = header("retention bench: reads after holds with the clock stopped")
-    lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 20e-9, body, saves, HOLD)
-    return lines
-
-
-def retention_ones_deck():
-    """All-ones in every row: the aged row read with fifteen fresh 1s on each RBL and sixteen
-    conducting cells on its RWL."""
-    schedule = Schedule()
-    schedule.idle()
-    tested = 0
-    others = range(1, ROWS)
-    schedule.write(tested, ALL_ONES)
-    written = schedule.cycles[-1]["t"]
-    reads = []
-    for hold in (0.0, 20.0):
-        if hold > 0:
-            hold_until(schedule, written, hold, len(others))
-        for row in others:
-            schedule.write(row, ALL_ONES)
-        schedule.read(tested)
-        reads.append(len(schedule.cycles) - 1)
-        if hold == 0:
-            # the data register loads on writes only, so a word of 0s in the last row puts every WBL
-            # opposite the stored 1s for the hold; that row is written with 1s again before the read
-            schedule.write(others[-1], 0)
-            schedule.idle()
-    schedule.idle()
-
-    body = []
-    for number, index in enumerate(reads):
-        body += signal_lines(index, tested, ALL_ONES, schedule, f"h{number}")
-        body.append(f"let signal_h{number}_mv = sig_h{number} * 1000")
-        body.append(f'echo "signal_hold{number}_mv = $&signal_h{number}_mv"')
-        # the selected read wordline's rise at SAE, from the current of sixteen cells; 10 V if it fails
-        body.append(f"let rwl_h{number} = 10")
-        body.append(f"meas tran rwl_h{number} find v(xm.rwl{tested}) {sae_start(index, schedule)}")
-        body.append(f"let rwl_h{number}_mv = rwl_h{number} * 1000")
-        body.append(f'echo "rwl_at_sae_hold{number}_mv = $&rwl_h{number}_mv"')
-    body.append("let signal_mv = signal_h1_mv")
-    body.append('echo "signal_mv = $&signal_mv"')
-    saves = ["v(vdd)", "v(vref)", "v(xm.sae)", f"v(xm.rwl{tested})"]
-    saves += [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
-    lines = header("retention_ones bench: an all-ones row read after 20 us among fresh all-ones rows")
-    lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 20e-9, body, saves, HOLD)
-    return lines
-
-
 def power_deck():
+    """Continuous reads of checkerboard (half the bitlines discharge) and of all-ones words (every
+    bitline discharges); benches/power_pick.py keeps the worse."""
     schedule = Schedule()
     schedule.idle()
-    for row in range(ROWS):
-        schedule.write(row, checkerboard(row))
-    start = schedule.next_edge
-    for row in range(ROWS):
-        schedule.read(row)
-    stop = schedule.next_edge
+    windows = []
+    for name, word_of in (("checker", checkerboard), ("ones", lambda row: ALL_ONES)):
+        for row in range(ROWS):
+            schedule.write(row, word_of(row))
+        start = schedule.next_edge
+        for row in range(ROWS):
+            schedule.read(row)
+        windows.append((name, start, schedule.next_edge))
     schedule.idle()
-    body = [
-        f"meas tran i_vdd avg i(vdd) from={ns(start)} to={ns(stop)}",
-        f"meas tran i_vwl avg i(vwl) from={ns(start)} to={ns(stop)}",
-        "meas tran vwl_level find v(vwl) at=1n",
-        "let power_mw = -(i_vdd * vdd_level + i_vwl * vwl_level) * 1000",
-        'echo "power_mw = $&power_mw"',
+    body = ["meas tran vwl_level find v(vwl) at=1n"]
+    body.append(values("window_from", [start for _, start, _ in windows]))
+    body.append(values("window_to", [stop for _, _, stop in windows]))
+    # currents start at -1 A, so a window that fails to measure reads as more than a watt
+    body.append("let k = 0")
+    body.append(f"foreach data {' '.join(name for name, _, _ in windows)}")
+    body += [
+        "  let from = window_from[k]",
+        "  let to = window_to[k]",
+        "  let i_vdd = -1",
+        "  let i_vwl = -1",
+        "  meas tran i_vdd avg i(vdd) from=$&from to=$&to",
+        "  meas tran i_vwl avg i(vwl) from=$&from to=$&to",
+        "  let p_mw = -(i_vdd * vdd_level + i_vwl * vwl_level) * 1000",
+        '  echo "power_reads $data $&p_mw"',
+        "  let k = k + 1",
+        "end",
+        f'echo "power_period_ns {PERIOD * 1e9:g}"',
     ]
     saves = ["v(vdd)", "v(vwl)", "i(vdd)", "i(vwl)"]
-    lines = header("power bench: continuous checkerboard reads at 200 MHz")
+    lines = header("power bench: continuous reads at 200 MHz, checkerboard and all-ones words")
     lines += stimulus(schedule) + [""] + macro_instance()
+    lines += control(schedule.end(), 1e-9, body, saves)
+    return lines
+
+
+NEIGHBOURS = 3
+MIDDLE = 1
+
+
+def neighbours_deck():
+    """The drawn column between two neighbours, with the control and row decoder driving it: the
+    middle column reads a 1 and a 0 while its neighbours read the opposite."""
+    schedule = Schedule()
+    schedule.idle()
+    first, second = 3, 12
+    middle_one = 1 << MIDDLE
+    schedule.write(first, middle_one)
+    schedule.write(second, inverse(middle_one))
+    schedule.read(second)
+    schedule.read(first)
+    schedule.read(second)
+    schedule.idle()
+    reads = schedule.expected_reads()[1:]
+    body = edge_log(reads, schedule, str(MIDDLE), "rwl")
+
+    inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
+    dq = " ".join(f"dq{b}" for b in range(WORD_BITS))
+    address = " ".join(f"aq{b}" for b in range(4)) + " " + " ".join(f"aq{b}_n" for b in range(4))
+    rwl = " ".join(f"rwl{r}" for r in range(ROWS))
+    wwl = " ".join(f"wwl{r}" for r in range(ROWS))
+    columns = " ".join(f"dq{b}" for b in range(NEIGHBOURS)) + " vref " + " ".join(f"q{b}" for b in range(NEIGHBOURS))
+    lines = [
+        "* Semkeep neighbours bench: the middle of three drawn columns reads against opposite data",
+        "* Written by benches/make_decks.py; edit the script, not this file.",
+        "",
+        ".include ../cells/semkeep_sense.sp",
+        ".include ../cells/semkeep_column.sp",
+        ".include ../cells/semkeep_column_x3.sp",
+        ".include ../cells/semkeep_ctrl.sp",
+        ".include ../cells/semkeep_rowdec.sp",
+        "",
+        "* supplies; the input buffers and Q loads have their own",
+        "vdd vdd 0 {vdd}",
+        "vwl vwl 0 {vwl}",
+        "vbench vdd_bench 0 {vdd}",
+        "",
+        "* reference: three columns' share of the macro's 1 kOhm source and VREF reservoir",
+        "vref_src vref_src 0 {vdd-0.25}",
+        "xrref vref_src vref 0 rppd w=0.5u l=9.6u",
+        "xcref 0 vref cap_cmim w=7.8u l=7.8u",
+        "",
+    ]
+    lines += stimulus(schedule) + [""]
+    lines += [
+        "* control and row decoder as in the macro",
+        f"xctrl {inputs} pre_n sae {dq} {address} rden wren vdd 0 semkeep_ctrl",
+        f"xrowdec {address} rden wren {rwl} {wwl} vdd vwl 0 semkeep_rowdec",
+        "",
+        "* the drawn columns, and the enables' load from the thirteen columns that are not here",
+        f"xdut {rwl} {wwl} pre_n sae {columns} vdd 0 semkeep_column_x3",
+        "xwsae sae 0 cparasitic c=40f",
+        "xwpre pre_n 0 cparasitic c=20f",
+        "",
+        "* next stage on each Q",
+    ]
+    for b in range(NEIGHBOURS):
+        lines.append(f"xlq{b} qn{b} q{b} vdd_bench 0 sg13g2_inv_1")
+        lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
+    saves = ["v(vdd)", "v(clk)", "v(sae)"] + [f"v(q{b})" for b in range(NEIGHBOURS)]
+    saves += [f"v(rwl{r})" for r in (first, second)]
     lines += control(schedule.end(), 1e-9, body, saves)
     return lines
 
@@ -528,9 +547,8 @@ DECKS = {
     "pattern": pattern_deck,
     "address": address_deck,
     "column_read": column_read_deck,
-    "retention": retention_deck,
-    "retention_ones": retention_ones_deck,
     "power": power_deck,
+    "neighbours": neighbours_deck,
 }
 
 

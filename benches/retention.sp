@@ -1,559 +1,97 @@
-* Semkeep retention bench: reads after holds with the clock stopped
-* Written by benches/make_decks.py; edit the script, not this file.
+* Semkeep retention bench: a stored 1 and a stored 0 read every 20 us until they fail, WBL opposite
 
-.include ../cells/semkeep_sense.sp
 .include ../cells/semkeep_column.sp
-.include ../cells/semkeep_ctrl.sp
-.include ../cells/semkeep_rowdec.sp
-.include ../cells/semkeep_macro.sp
+.include ../cells/semkeep_sense.sp
 
-* supplies; the input buffers and Q loads have their own
+* One read every 20 us on a single long transient; a gain-cell read does not restore SN, so row 0
+* keeps ageing from its one write. Rows 1 to 15 are written again before every read, so that the
+* unselected cells feed RBL as fresh cells would, and WBL goes back to the opposite level after it.
+.param period = 20u
+.param reads = 75
+.param tread = 10n
+.csparam period = {period}
+.csparam reads = {reads}
+
+* supplies
 vdd vdd 0 {vdd}
 vwl vwl 0 {vwl}
-vbench vdd_bench 0 {vdd}
 
-* reference, VDD - 250 mV behind about 1 kOhm
+* reference, the column's share of the macro's 1 kOhm source and VREF reservoir
 vref_src vref_src 0 {vdd-0.25}
-xrref vref_src vref 0 rppd w=0.5u l=1.8u
+xrref vref_src vref 0 rppd w=0.5u l=28u
+xcref 0 vref cap_cmim w=4.5u l=4.5u
 
-* clock and inputs, each through a kit buffer
-vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0 40.0000n 0 40.1000n {vdd} 42.5000n {vdd} 42.6000n 0 45.0000n 0 45.1000n {vdd} 47.5000n {vdd} 47.6000n 0 50.0000n 0 50.1000n {vdd} 52.5000n {vdd} 52.6000n 0 55.0000n 0 55.1000n {vdd} 57.5000n {vdd} 57.6000n 0 60.0000n 0 60.1000n {vdd} 62.5000n {vdd} 62.6000n 0 65.0000n 0 65.1000n {vdd} 67.5000n {vdd} 67.6000n 0 70.0000n 0 70.1000n {vdd} 72.5000n {vdd} 72.6000n 0 75.0000n 0 75.1000n {vdd} 77.5000n {vdd} 77.6000n 0 80.0000n 0 80.1000n {vdd} 82.5000n {vdd} 82.6000n 0 85.0000n 0 85.1000n {vdd} 87.5000n {vdd} 87.6000n 0 90.0000n 0 90.1000n {vdd} 92.5000n {vdd} 92.6000n 0 95.0000n 0 95.1000n {vdd} 97.5000n {vdd} 97.6000n 0 100.0000n 0 100.1000n {vdd} 102.5000n {vdd} 102.6000n 0 20010.0000n 0 20010.1000n {vdd} 20012.5000n {vdd} 20012.6000n 0 20015.0000n 0 20015.1000n {vdd} 20017.5000n {vdd} 20017.6000n 0 20020.0000n 0 20020.1000n {vdd} 20022.5000n {vdd} 20022.6000n 0 20025.0000n 0 20025.1000n {vdd} 20027.5000n {vdd} 20027.6000n 0 20030.0000n 0 20030.1000n {vdd} 20032.5000n {vdd} 20032.6000n 0 20035.0000n 0 20035.1000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20040.0000n 0 20040.1000n {vdd} 20042.5000n {vdd} 20042.6000n 0 20045.0000n 0 20045.1000n {vdd} 20047.5000n {vdd} 20047.6000n 0 20050.0000n 0 20050.1000n {vdd} 20052.5000n {vdd} 20052.6000n 0 20055.0000n 0 20055.1000n {vdd} 20057.5000n {vdd} 20057.6000n 0 20060.0000n 0 20060.1000n {vdd} 20062.5000n {vdd} 20062.6000n 0 20065.0000n 0 20065.1000n {vdd} 20067.5000n {vdd} 20067.6000n 0 20070.0000n 0 20070.1000n {vdd} 20072.5000n {vdd} 20072.6000n 0 20075.0000n 0 20075.1000n {vdd} 20077.5000n {vdd} 20077.6000n 0 20080.0000n 0 20080.1000n {vdd} 20082.5000n {vdd} 20082.6000n 0 20085.0000n 0 20085.1000n {vdd} 20087.5000n {vdd} 20087.6000n 0 50010.0000n 0 50010.1000n {vdd} 50012.5000n {vdd} 50012.6000n 0 50015.0000n 0 50015.1000n {vdd} 50017.5000n {vdd} 50017.6000n 0 50020.0000n 0 50020.1000n {vdd} 50022.5000n {vdd} 50022.6000n 0 50025.0000n 0 50025.1000n {vdd} 50027.5000n {vdd} 50027.6000n 0 50030.0000n 0 50030.1000n {vdd} 50032.5000n {vdd} 50032.6000n 0 50035.0000n 0 50035.1000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50040.0000n 0 50040.1000n {vdd} 50042.5000n {vdd} 50042.6000n 0 50045.0000n 0 50045.1000n {vdd} 50047.5000n {vdd} 50047.6000n 0 50050.0000n 0 50050.1000n {vdd} 50052.5000n {vdd} 50052.6000n 0 50055.0000n 0 50055.1000n {vdd} 50057.5000n {vdd} 50057.6000n 0 50060.0000n 0 50060.1000n {vdd} 50062.5000n {vdd} 50062.6000n 0 50065.0000n 0 50065.1000n {vdd} 50067.5000n {vdd} 50067.6000n 0 50070.0000n 0 50070.1000n {vdd} 50072.5000n {vdd} 50072.6000n 0 50075.0000n 0 50075.1000n {vdd} 50077.5000n {vdd} 50077.6000n 0 50080.0000n 0 50080.1000n {vdd} 50082.5000n {vdd} 50082.6000n 0 50085.0000n 0 50085.1000n {vdd} 50087.5000n {vdd} 50087.6000n 0 120010.0000n 0 120010.1000n {vdd} 120012.5000n {vdd} 120012.6000n 0 120015.0000n 0 120015.1000n {vdd} 120017.5000n {vdd} 120017.6000n 0 120020.0000n 0 120020.1000n {vdd} 120022.5000n {vdd} 120022.6000n 0 120025.0000n 0 120025.1000n {vdd} 120027.5000n {vdd} 120027.6000n 0 120030.0000n 0 120030.1000n {vdd} 120032.5000n {vdd} 120032.6000n 0 120035.0000n 0 120035.1000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120040.0000n 0 120040.1000n {vdd} 120042.5000n {vdd} 120042.6000n 0 120045.0000n 0 120045.1000n {vdd} 120047.5000n {vdd} 120047.6000n 0 120050.0000n 0 120050.1000n {vdd} 120052.5000n {vdd} 120052.6000n 0 120055.0000n 0 120055.1000n {vdd} 120057.5000n {vdd} 120057.6000n 0 120060.0000n 0 120060.1000n {vdd} 120062.5000n {vdd} 120062.6000n 0 120065.0000n 0 120065.1000n {vdd} 120067.5000n {vdd} 120067.6000n 0 120070.0000n 0 120070.1000n {vdd} 120072.5000n {vdd} 120072.6000n 0 120075.0000n 0 120075.1000n {vdd} 120077.5000n {vdd} 120077.6000n 0 120080.0000n 0 120080.1000n {vdd} 120082.5000n {vdd} 120082.6000n 0 120085.0000n 0 120085.1000n {vdd} 120087.5000n {vdd} 120087.6000n 0 120090.0000n 0 120090.1000n {vdd} 120092.5000n {vdd} 120092.6000n 0)
-xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
-vre re_src 0 pwl(0.0000n 0 97.5000n 0 97.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20082.5000n 0 20082.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50082.5000n 0 50082.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120082.5000n 0 120082.6000n {vdd} 120087.5000n {vdd} 120087.6000n 0)
-xbre re re_src vdd_bench 0 sg13g2_buf_1
-vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 92.5000n {vdd} 92.6000n 0 20007.5000n 0 20007.6000n {vdd} 20082.5000n {vdd} 20082.6000n 0 50007.5000n 0 50007.6000n {vdd} 50082.5000n {vdd} 50082.6000n 0 120007.5000n 0 120007.6000n {vdd} 120082.5000n {vdd} 120082.6000n 0)
-xbwe we we_src vdd_bench 0 sg13g2_buf_1
-va0 a0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 92.5000n {vdd} 92.6000n 0 20012.5000n 0 20012.6000n {vdd} 20017.5000n {vdd} 20017.6000n 0 20022.5000n 0 20022.6000n {vdd} 20027.5000n {vdd} 20027.6000n 0 20032.5000n 0 20032.6000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20042.5000n 0 20042.6000n {vdd} 20047.5000n {vdd} 20047.6000n 0 20052.5000n 0 20052.6000n {vdd} 20057.5000n {vdd} 20057.6000n 0 20062.5000n 0 20062.6000n {vdd} 20067.5000n {vdd} 20067.6000n 0 20072.5000n 0 20072.6000n {vdd} 20082.5000n {vdd} 20082.6000n 0 50012.5000n 0 50012.6000n {vdd} 50017.5000n {vdd} 50017.6000n 0 50022.5000n 0 50022.6000n {vdd} 50027.5000n {vdd} 50027.6000n 0 50032.5000n 0 50032.6000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50042.5000n 0 50042.6000n {vdd} 50047.5000n {vdd} 50047.6000n 0 50052.5000n 0 50052.6000n {vdd} 50057.5000n {vdd} 50057.6000n 0 50062.5000n 0 50062.6000n {vdd} 50067.5000n {vdd} 50067.6000n 0 50072.5000n 0 50072.6000n {vdd} 50082.5000n {vdd} 50082.6000n 0 120012.5000n 0 120012.6000n {vdd} 120017.5000n {vdd} 120017.6000n 0 120022.5000n 0 120022.6000n {vdd} 120027.5000n {vdd} 120027.6000n 0 120032.5000n 0 120032.6000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120042.5000n 0 120042.6000n {vdd} 120047.5000n {vdd} 120047.6000n 0 120052.5000n 0 120052.6000n {vdd} 120057.5000n {vdd} 120057.6000n 0 120062.5000n 0 120062.6000n {vdd} 120067.5000n {vdd} 120067.6000n 0 120072.5000n 0 120072.6000n {vdd} 120082.5000n {vdd} 120082.6000n 0)
-xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
-va1 a1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0 20007.5000n 0 20007.6000n {vdd} 20017.5000n {vdd} 20017.6000n 0 20027.5000n 0 20027.6000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20047.5000n 0 20047.6000n {vdd} 20057.5000n {vdd} 20057.6000n 0 20067.5000n 0 20067.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50017.5000n {vdd} 50017.6000n 0 50027.5000n 0 50027.6000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50047.5000n 0 50047.6000n {vdd} 50057.5000n {vdd} 50057.6000n 0 50067.5000n 0 50067.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120017.5000n {vdd} 120017.6000n 0 120027.5000n 0 120027.6000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120047.5000n 0 120047.6000n {vdd} 120057.5000n {vdd} 120057.6000n 0 120067.5000n 0 120067.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
-va2 a2_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 37.5000n {vdd} 37.6000n 0 57.5000n 0 57.6000n {vdd} 77.5000n {vdd} 77.6000n 0 20017.5000n 0 20017.6000n {vdd} 20037.5000n {vdd} 20037.6000n 0 20057.5000n 0 20057.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50017.5000n 0 50017.6000n {vdd} 50037.5000n {vdd} 50037.6000n 0 50057.5000n 0 50057.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120017.5000n 0 120017.6000n {vdd} 120037.5000n {vdd} 120037.6000n 0 120057.5000n 0 120057.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
-va3 a3_src 0 pwl(0.0000n 0 37.5000n 0 37.6000n {vdd} 77.5000n {vdd} 77.6000n 0 20037.5000n 0 20037.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50037.5000n 0 50037.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120037.5000n 0 120037.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
-vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
-vd1 d1_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd1 d1 d1_src vdd_bench 0 sg13g2_buf_1
-vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd2 d2 d2_src vdd_bench 0 sg13g2_buf_1
-vd3 d3_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd3 d3 d3_src vdd_bench 0 sg13g2_buf_1
-vd4 d4_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd4 d4 d4_src vdd_bench 0 sg13g2_buf_1
-vd5 d5_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd5 d5 d5_src vdd_bench 0 sg13g2_buf_1
-vd6 d6_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd6 d6 d6_src vdd_bench 0 sg13g2_buf_1
-vd7 d7_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd7 d7 d7_src vdd_bench 0 sg13g2_buf_1
-vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd8 d8 d8_src vdd_bench 0 sg13g2_buf_1
-vd9 d9_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd9 d9 d9_src vdd_bench 0 sg13g2_buf_1
-vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd10 d10 d10_src vdd_bench 0 sg13g2_buf_1
-vd11 d11_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd11 d11 d11_src vdd_bench 0 sg13g2_buf_1
-vd12 d12_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd12 d12 d12_src vdd_bench 0 sg13g2_buf_1
-vd13 d13_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd13 d13 d13_src vdd_bench 0 sg13g2_buf_1
-vd14 d14_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 20007.5000n 0 20007.6000n {vdd} 20077.5000n {vdd} 20077.6000n 0 50007.5000n 0 50007.6000n {vdd} 50077.5000n {vdd} 50077.6000n 0 120007.5000n 0 120007.6000n {vdd} 120077.5000n {vdd} 120077.6000n 0)
-xbd14 d14 d14_src vdd_bench 0 sg13g2_buf_1
-vd15 d15_src 0 pwl(0.0000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 87.5000n 0 87.6000n {vdd} 20007.5000n {vdd} 20007.6000n 0 20077.5000n 0 20077.6000n {vdd} 50007.5000n {vdd} 50007.6000n 0 50077.5000n 0 50077.6000n {vdd} 120007.5000n {vdd} 120007.6000n 0 120077.5000n 0 120077.6000n {vdd})
-xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
+* write data: column a stores 1 and column b stores 0, the opposite level outside the writes
+vdqa dqa_src 0 pulse(0 {vdd} 0.5n 100p 100p 5n {period})
+vdqb dqb_src 0 pulse({vdd} 0 0.5n 100p 100p 5n {period})
+xbdqa dqa dqa_src vdd 0 sg13g2_buf_1
+xbdqb dqb dqb_src vdd 0 sg13g2_buf_1
 
-* macro
-xm clk re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vwl 0 semkeep_macro
+* write wordlines from hv inverters at VWL: row 0 once, rows 1 to 15 before every read
+vwwl0 wwl0_n 0 pwl(0 {vwl} 2n {vwl} 2.1n 0 4n 0 4.1n {vwl})
+xmw0p wwl0 wwl0_n vwl vwl sg13_hv_pmos w=3u l=0.45u
+xmw0n wwl0 wwl0_n 0 0 sg13_hv_nmos w=1.2u l=0.45u
+vwwlr wwlr_n 0 pulse({vwl} 0 2n 100p 100p 1.9n {period})
+xmwrp wwlr wwlr_n vwl vwl sg13_hv_pmos w=3u l=0.45u
+xmwrn wwlr wwlr_n 0 0 sg13_hv_nmos w=1.2u l=0.45u
 
-* next stage on each Q
-xlq0 qn0 q0 vdd_bench 0 sg13g2_inv_1
-xwq0 q0 0 cparasitic c=10f
-xlq1 qn1 q1 vdd_bench 0 sg13g2_inv_1
-xwq1 q1 0 cparasitic c=10f
-xlq2 qn2 q2 vdd_bench 0 sg13g2_inv_1
-xwq2 q2 0 cparasitic c=10f
-xlq3 qn3 q3 vdd_bench 0 sg13g2_inv_1
-xwq3 q3 0 cparasitic c=10f
-xlq4 qn4 q4 vdd_bench 0 sg13g2_inv_1
-xwq4 q4 0 cparasitic c=10f
-xlq5 qn5 q5 vdd_bench 0 sg13g2_inv_1
-xwq5 q5 0 cparasitic c=10f
-xlq6 qn6 q6 vdd_bench 0 sg13g2_inv_1
-xwq6 q6 0 cparasitic c=10f
-xlq7 qn7 q7 vdd_bench 0 sg13g2_inv_1
-xwq7 q7 0 cparasitic c=10f
-xlq8 qn8 q8 vdd_bench 0 sg13g2_inv_1
-xwq8 q8 0 cparasitic c=10f
-xlq9 qn9 q9 vdd_bench 0 sg13g2_inv_1
-xwq9 q9 0 cparasitic c=10f
-xlq10 qn10 q10 vdd_bench 0 sg13g2_inv_1
-xwq10 q10 0 cparasitic c=10f
-xlq11 qn11 q11 vdd_bench 0 sg13g2_inv_1
-xwq11 q11 0 cparasitic c=10f
-xlq12 qn12 q12 vdd_bench 0 sg13g2_inv_1
-xwq12 q12 0 cparasitic c=10f
-xlq13 qn13 q13 vdd_bench 0 sg13g2_inv_1
-xwq13 q13 0 cparasitic c=10f
-xlq14 qn14 q14 vdd_bench 0 sg13g2_inv_1
-xwq14 q14 0 cparasitic c=10f
-xlq15 qn15 q15 vdd_bench 0 sg13g2_inv_1
-xwq15 q15 0 cparasitic c=10f
+* read of row 0: precharge off, RWL down, SAE, then all back
+vpre pre_src 0 pulse(0 {vdd} {tread} 100p 100p 2n {period})
+xbpre pre_n pre_src vdd 0 sg13g2_buf_4
+vrd rd_src 0 pulse({vdd} 0 {tread+0.3n} 100p 100p 1.2n {period})
+xbrd rwl0 rd_src vdd 0 sg13g2_buf_8
+vidle idle_src 0 {vdd}
+xbidle rwl_idle idle_src vdd 0 sg13g2_buf_8
+vsae sae_src 0 pulse(0 {vdd} {tread+1.1n} 100p 100p 0.8n {period})
+xbsae sae sae_src vdd 0 sg13g2_buf_2
+
+* two columns, each at the top level so their storage nodes can be probed after extraction
+xa rwl0 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
++ wwl0 wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr pre_n sae dqa vref qa vdd 0 semkeep_column
+xb rwl0 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
++ wwl0 wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr wwlr pre_n sae dqb vref qb vdd 0 semkeep_column
+
+* next stage on Q
+xlqa qan qa vdd 0 sg13g2_inv_1
+xlqb qbn qb vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 abstol=1e-14
-save v(vdd) v(vref) v(xm.sae) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl)
-tran 5p 120095.0000n 0 20.0000n
+save v(vdd) v(vref) v(sae) v(wwl0) v(xa.rbl) v(xb.rbl) v(qa) v(qb) v(xa.xc0.sn) v(xb.xc0.sn)
+let stop = 12n + reads * period
+tran 5p $&stop 0 100n
 meas tran vdd_level find v(vdd) at=1n
-let half = vdd_level/2
 let tenth = vdd_level/10
-let tsae_h0 = -1
-let vref_h0 = 0
-meas tran tsae_h0 when v(xm.sae)=tenth rise=1 td=100.0000n
-meas tran vref_h0 find v(vref) when v(xm.sae)=tenth rise=1 td=100.0000n
-let sig_h0 = 10
-let rbl_h0_0 = 0
-meas tran rbl_h0_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_1 = 0
-meas tran rbl_h0_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_1 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_2 = 0
-meas tran rbl_h0_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_2
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_3 = 0
-meas tran rbl_h0_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_3 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_4 = 0
-meas tran rbl_h0_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_4
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_5 = 0
-meas tran rbl_h0_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_5 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_6 = 0
-meas tran rbl_h0_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_6
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_7 = 0
-meas tran rbl_h0_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_7 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_8 = 0
-meas tran rbl_h0_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_8
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_9 = 0
-meas tran rbl_h0_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_9 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_10 = 0
-meas tran rbl_h0_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_10
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_11 = 0
-meas tran rbl_h0_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_11 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_12 = 0
-meas tran rbl_h0_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_12
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_13 = 0
-meas tran rbl_h0_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_13 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_14 = 0
-meas tran rbl_h0_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = vref_h0 - rbl_h0_14
-if (s < sig_h0)
-let sig_h0 = s
-end
-let rbl_h0_15 = 0
-meas tran rbl_h0_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=100.0000n
-let s = rbl_h0_15 - vref_h0
-if (s < sig_h0)
-let sig_h0 = s
-end
-if (tsae_h0 < 0)
-let sig_h0 = -1
-end
-let signal_h0_mv = sig_h0 * 1000
-echo "signal_hold0_mv = $&signal_h0_mv"
-let tsae_h1 = -1
-let vref_h1 = 0
-meas tran tsae_h1 when v(xm.sae)=tenth rise=1 td=20085.0000n
-meas tran vref_h1 find v(vref) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let sig_h1 = 10
-let rbl_h1_0 = 0
-meas tran rbl_h1_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_0
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_1 = 0
-meas tran rbl_h1_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_1 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_2 = 0
-meas tran rbl_h1_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_2
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_3 = 0
-meas tran rbl_h1_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_3 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_4 = 0
-meas tran rbl_h1_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_4
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_5 = 0
-meas tran rbl_h1_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_5 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_6 = 0
-meas tran rbl_h1_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_6
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_7 = 0
-meas tran rbl_h1_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_7 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_8 = 0
-meas tran rbl_h1_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_8
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_9 = 0
-meas tran rbl_h1_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_9 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_10 = 0
-meas tran rbl_h1_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_10
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_11 = 0
-meas tran rbl_h1_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_11 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_12 = 0
-meas tran rbl_h1_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_12
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_13 = 0
-meas tran rbl_h1_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_13 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_14 = 0
-meas tran rbl_h1_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = vref_h1 - rbl_h1_14
-if (s < sig_h1)
-let sig_h1 = s
-end
-let rbl_h1_15 = 0
-meas tran rbl_h1_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=20085.0000n
-let s = rbl_h1_15 - vref_h1
-if (s < sig_h1)
-let sig_h1 = s
-end
-if (tsae_h1 < 0)
-let sig_h1 = -1
-end
-let signal_h1_mv = sig_h1 * 1000
-echo "signal_hold1_mv = $&signal_h1_mv"
-let tsae_h2 = -1
-let vref_h2 = 0
-meas tran tsae_h2 when v(xm.sae)=tenth rise=1 td=50085.0000n
-meas tran vref_h2 find v(vref) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let sig_h2 = 10
-let rbl_h2_0 = 0
-meas tran rbl_h2_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_0
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_1 = 0
-meas tran rbl_h2_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_1 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_2 = 0
-meas tran rbl_h2_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_3 = 0
-meas tran rbl_h2_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_3 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_4 = 0
-meas tran rbl_h2_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_4
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_5 = 0
-meas tran rbl_h2_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_5 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_6 = 0
-meas tran rbl_h2_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_6
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_7 = 0
-meas tran rbl_h2_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_7 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_8 = 0
-meas tran rbl_h2_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_8
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_9 = 0
-meas tran rbl_h2_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_9 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_10 = 0
-meas tran rbl_h2_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_10
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_11 = 0
-meas tran rbl_h2_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_11 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_12 = 0
-meas tran rbl_h2_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_12
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_13 = 0
-meas tran rbl_h2_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_13 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_14 = 0
-meas tran rbl_h2_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = vref_h2 - rbl_h2_14
-if (s < sig_h2)
-let sig_h2 = s
-end
-let rbl_h2_15 = 0
-meas tran rbl_h2_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=50085.0000n
-let s = rbl_h2_15 - vref_h2
-if (s < sig_h2)
-let sig_h2 = s
-end
-if (tsae_h2 < 0)
-let sig_h2 = -1
-end
-let signal_h2_mv = sig_h2 * 1000
-echo "signal_hold2_mv = $&signal_h2_mv"
-let tsae_h3 = -1
-let vref_h3 = 0
-meas tran tsae_h3 when v(xm.sae)=tenth rise=1 td=120085.0000n
-meas tran vref_h3 find v(vref) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let sig_h3 = 10
-let rbl_h3_0 = 0
-meas tran rbl_h3_0 find v(xm.xcol0.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_0
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_1 = 0
-meas tran rbl_h3_1 find v(xm.xcol1.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_1 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_2 = 0
-meas tran rbl_h3_2 find v(xm.xcol2.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_2
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_3 = 0
-meas tran rbl_h3_3 find v(xm.xcol3.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_3 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_4 = 0
-meas tran rbl_h3_4 find v(xm.xcol4.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_4
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_5 = 0
-meas tran rbl_h3_5 find v(xm.xcol5.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_5 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_6 = 0
-meas tran rbl_h3_6 find v(xm.xcol6.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_6
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_7 = 0
-meas tran rbl_h3_7 find v(xm.xcol7.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_7 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_8 = 0
-meas tran rbl_h3_8 find v(xm.xcol8.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_8
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_9 = 0
-meas tran rbl_h3_9 find v(xm.xcol9.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_9 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_10 = 0
-meas tran rbl_h3_10 find v(xm.xcol10.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_10
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_11 = 0
-meas tran rbl_h3_11 find v(xm.xcol11.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_11 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_12 = 0
-meas tran rbl_h3_12 find v(xm.xcol12.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_12
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_13 = 0
-meas tran rbl_h3_13 find v(xm.xcol13.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_13 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_14 = 0
-meas tran rbl_h3_14 find v(xm.xcol14.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = vref_h3 - rbl_h3_14
-if (s < sig_h3)
-let sig_h3 = s
-end
-let rbl_h3_15 = 0
-meas tran rbl_h3_15 find v(xm.xcol15.rbl) when v(xm.sae)=tenth rise=1 td=120085.0000n
-let s = rbl_h3_15 - vref_h3
-if (s < sig_h3)
-let sig_h3 = s
-end
-if (tsae_h3 < 0)
-let sig_h3 = -1
-end
-let signal_h3_mv = sig_h3 * 1000
-echo "signal_hold3_mv = $&signal_h3_mv"
-let limit = 100.0
-let t_retention = 120.0
-let found = 0
-if (signal_h3_mv < limit)
-let t_retention = 50.0 + (120.0 - 50.0) * (signal_h2_mv - limit) / (signal_h2_mv - signal_h3_mv)
-let found = 1
-end
-if (signal_h2_mv < limit)
-let t_retention = 20.0 + (50.0 - 20.0) * (signal_h1_mv - limit) / (signal_h1_mv - signal_h2_mv)
-let found = 1
-end
-if (signal_h1_mv < limit)
-let t_retention = 0.0 + (20.0 - 0.0) * (signal_h0_mv - limit) / (signal_h0_mv - signal_h1_mv)
-let found = 1
-end
-if (signal_h0_mv < limit)
-let t_retention = 0
-end
-let signal_mv = signal_h1_mv
-echo "t_retention_us = $&t_retention"
-echo "retention_crossing_found = $&found"
-echo "signal_mv = $&signal_mv"
+let half = vdd_level/2
+let t_write = -1
+meas tran t_write when v(wwl0)=half fall=1
+
+* one line per read, picked apart by benches/retention_pick.py
+* Values at SAE come from FIND ... WHEN, because ngspice types a vector into AT=$&time with six
+* digits, which after a long hold moves the time past the latch kick. A measure that fails keeps
+* its starting value, which reads as a failing signal.
+let read = 1
+repeat $&reads
+  let tsae = -1
+  let vref_at = 0
+  let rbl_one = 10
+  let rbl_zero = -10
+  let sn_one = 0
+  let sn_zero = 0
+  meas tran tsae when v(sae)=tenth rise=$&read
+  meas tran vref_at find v(vref) when v(sae)=tenth rise=$&read
+  meas tran rbl_one find v(xa.rbl) when v(sae)=tenth rise=$&read
+  meas tran rbl_zero find v(xb.rbl) when v(sae)=tenth rise=$&read
+  meas tran sn_one find v(xa.xc0.sn) when v(sae)=tenth rise=$&read
+  meas tran sn_zero find v(xb.xc0.sn) when v(sae)=tenth rise=$&read
+  let hold_us = (tsae - t_write) * 1e6
+  let one_mv = (vref_at - rbl_one) * 1000
+  let zero_mv = (rbl_zero - vref_at) * 1000
+  echo "retention_read $&read $&hold_us $&one_mv $&zero_mv $&sn_one $&sn_zero"
+  let read = read + 1
+end
+echo "retention_reads_done $&reads"
+rusage time
 .endc
 .end

@@ -343,6 +343,7 @@ echo "enable_lag_write_ns = $&enable_lag_write_ns"
 echo "enable_lag_read_ns = $&enable_lag_read_ns"
 echo "desel_rwl_min_v = $&desel_rwl"
 echo "desel_wwl_max_v = $&desel_wwl"
+rusage time
 .endc
 
 .end

@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Sum ngspice's own analysis time over every run of each bench that a sign-off run left."""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def main(argv):
+    root = Path(argv[1] if len(argv) > 1 else "build/signoff")
+    seconds = defaultdict(float)
+    runs = defaultdict(int)
+    untimed = defaultdict(int)
+    for log in sorted(root.glob("*/spec/*/*/run.log")):
+        config, bench = log.parts[-5], log.parts[-3]
+        found = TIME.findall(log.read_text(errors="replace"))
+        runs[config, bench] += 1
+        if found:
+            seconds[config, bench] += sum(float(value) for value in found)
+        else:
+            untimed[config, bench] += 1
+    if not runs:
+        print(f"bench CPU: no run logs under {root}")
+        return 1
+    print(f"{'configuration':<16} {'bench':<16} {'runs':>5} {'CPU min':>8}")
+    for key in sorted(runs, key=lambda key: -seconds[key]):
+        note = f"  ({untimed[key]} runs without a time)" if untimed[key] else ""
+        print(f"{key[0]:<16} {key[1]:<16} {runs[key]:>5} {seconds[key] / 60:>8.1f}{note}")
+    print(f"ngspice analysis time over all benches: {sum(seconds.values()) / 60:.1f} CPU-minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

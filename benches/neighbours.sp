@@ -1,0 +1,123 @@
+* Semkeep neighbours bench: the middle of three drawn columns reads against opposite data
+* Written by benches/make_decks.py; edit the script, not this file.
+
+.include ../cells/semkeep_sense.sp
+.include ../cells/semkeep_column.sp
+.include ../cells/semkeep_column_x3.sp
+.include ../cells/semkeep_ctrl.sp
+.include ../cells/semkeep_rowdec.sp
+
+* supplies; the input buffers and Q loads have their own
+vdd vdd 0 {vdd}
+vwl vwl 0 {vwl}
+vbench vdd_bench 0 {vdd}
+
+* reference: three columns' share of the macro's 1 kOhm source and VREF reservoir
+vref_src vref_src 0 {vdd-0.25}
+xrref vref_src vref 0 rppd w=0.5u l=9.6u
+xcref 0 vref cap_cmim w=7.8u l=7.8u
+
+* clock and inputs, each through a kit buffer
+vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0)
+xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
+vre re_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+xbre re re_src vdd_bench 0 sg13g2_buf_1
+vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0)
+xbwe we we_src vdd_bench 0 sg13g2_buf_1
+va0 a0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0)
+xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
+va1 a1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0)
+xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
+va2 a2_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
+va3 a3_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
+vd0 d0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
+vd1 d1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+xbd1 d1 d1_src vdd_bench 0 sg13g2_buf_1
+vd2 d2_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd2 d2 d2_src vdd_bench 0 sg13g2_buf_1
+vd3 d3_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd3 d3 d3_src vdd_bench 0 sg13g2_buf_1
+vd4 d4_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd4 d4 d4_src vdd_bench 0 sg13g2_buf_1
+vd5 d5_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd5 d5 d5_src vdd_bench 0 sg13g2_buf_1
+vd6 d6_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd6 d6 d6_src vdd_bench 0 sg13g2_buf_1
+vd7 d7_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd7 d7 d7_src vdd_bench 0 sg13g2_buf_1
+vd8 d8_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd8 d8 d8_src vdd_bench 0 sg13g2_buf_1
+vd9 d9_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd9 d9 d9_src vdd_bench 0 sg13g2_buf_1
+vd10 d10_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd10 d10 d10_src vdd_bench 0 sg13g2_buf_1
+vd11 d11_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd11 d11 d11_src vdd_bench 0 sg13g2_buf_1
+vd12 d12_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd12 d12 d12_src vdd_bench 0 sg13g2_buf_1
+vd13 d13_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd13 d13 d13_src vdd_bench 0 sg13g2_buf_1
+vd14 d14_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd14 d14 d14_src vdd_bench 0 sg13g2_buf_1
+vd15 d15_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
+
+* control and row decoder as in the macro
+xctrl clk re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 pre_n sae dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 aq0 aq1 aq2 aq3 aq0_n aq1_n aq2_n aq3_n rden wren vdd 0 semkeep_ctrl
+xrowdec aq0 aq1 aq2 aq3 aq0_n aq1_n aq2_n aq3_n rden wren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vwl 0 semkeep_rowdec
+
+* the drawn columns, and the enables' load from the thirteen columns that are not here
+xdut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_n sae dq0 dq1 dq2 vref q0 q1 q2 vdd 0 semkeep_column_x3
+xwsae sae 0 cparasitic c=40f
+xwpre pre_n 0 cparasitic c=20f
+
+* next stage on each Q
+xlq0 qn0 q0 vdd_bench 0 sg13g2_inv_1
+xwq0 q0 0 cparasitic c=10f
+xlq1 qn1 q1 vdd_bench 0 sg13g2_inv_1
+xwq1 q1 0 cparasitic c=10f
+xlq2 qn2 q2 vdd_bench 0 sg13g2_inv_1
+xwq2 q2 0 cparasitic c=10f
+
+.control
+set num_threads=1
+option method=gear
+save v(vdd) v(clk) v(sae) v(q0) v(q1) v(q2) v(rwl3) v(rwl12)
+tran 5p 40.0000n 0 1.0000n
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level/2
+let tenth = vdd_level/10
+compose edge_at values 2.5e-08 3e-08
+compose edge_row values 3 12
+compose edge_word values 2 65533
+let k = 0
+repeat 2
+  let t = edge_at[k]
+  let from = t - 1n
+  let row = edge_row[k]
+  set row = "$&row"
+  let word = edge_word[k]
+  let tclk = -1
+  let trwl = -1
+  meas tran tclk when v(clk)=half rise=1 td=$&from
+  meas tran trwl when v(rwl$row)=half fall=1 td=$&t
+  echo "access_read $&k $&tclk $&trwl"
+  foreach bit 1
+    let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
+    let tq = -1
+    if (want > 0.5)
+      meas tran tq when v(q$bit)=half rise=1 td=$&t
+    else
+      meas tran tq when v(q$bit)=half fall=1 td=$&t
+    end
+    echo "access_bit $&k $bit $&tq"
+  end
+  let k = k + 1
+end
+echo "access_reads_done 2"
+rusage time
+.endc
+.end
