@@ -3,14 +3,16 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/semkeep.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro generate pattern sim test pytest signoff clean crossings
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings offset300 retention_mismatch
 
 all: pattern
 
 # generated views, rebuilt under build/ and compared with the committed copies by signoff
-build: tables decks macro
+build: tables decks macro layout
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing/tables --jobs $(JOBS)
@@ -21,6 +23,14 @@ decks:
 macro:
 	mkdir -p build/cells
 	$(PYTHON) cells/make_macro.py --out build/cells/semkeep_macro.sp
+
+# drawn column, its latch and three abutting columns, as GDS under build/layout
+layout:
+	$(PYTHON) layout/semkeep_column.py --out build/layout
+
+# our own measure of LU.b and the wide-line spacing rules on every drawn cell
+rules: layout
+	$(PYTHON) layout/rule_checks.py $(GDS)
 
 # regenerate the committed copies after a change to a generator or a block's ports
 generate:
@@ -40,13 +50,21 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, each run whole; a failing one does not stop the next
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: build pytest signoff
+test: build pytest rules signoff
 
 clean:
 	rm -rf build
+
+# long mismatch runs, outside CI
+offset300:
+	signoff sim $(CONFIG) offset --corner ff_hot --samples 300
+
+retention_mismatch:
+	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32
 
 # shortest bench of each block at the crossings, outside CI
 crossings:

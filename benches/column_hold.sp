@@ -70,8 +70,9 @@ meas tran rbl_one find v(xa.rbl) when v(sae)=tenth rise=1 td=5n
 meas tran rbl_zero find v(xb.rbl) when v(sae)=tenth rise=1 td=5n
 meas tran sn_one find v(xa.xc0.sn) when v(sae)=tenth rise=1 td=5n
 meas tran sn_zero find v(xb.xc0.sn) when v(sae)=tenth rise=1 td=5n
-* Q is settled 0.8 ns after SAE, so the six-digit time is close enough here
-let tq = tsae + 0.8n
+* Q is read 1.5 ns after SAE, held by the NAND latch. At 0.8 ns the slow, cold crossing with
+* best-case passives (ss, 0 C, 1.08 V, bcs) had not yet moved Q, though it decided right.
+let tq = tsae + 1.5n
 meas tran qa_at find v(qa) at=$&tq
 meas tran qb_at find v(qb) at=$&tq
 let one_mv = (vref_at - rbl_one) * 1000

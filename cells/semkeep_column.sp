@@ -31,8 +31,4 @@ xpre RBL PRE_N VDD semkeep_precharge
 xwd DQ WBL VDD VSS semkeep_wdrv
 xsa RBL VREF SAE Q VDD VSS semkeep_sense
 
-* estimated bitline wire, 40 um of Metal2 each
-xcrbl RBL VSS cparasitic c=8f
-xcwbl WBL VSS cparasitic c=8f
-
 .ends semkeep_column

@@ -145,3 +145,101 @@ A second reading of the plan raised five cases, also by hand. Each was run or re
        0.1 V, and 10 mV of the 100 mV signal is allotted to this loss. The pattern bench measures
        about 28 mV at ff_hot.
      - Rows ``deselected_wwl`` and ``wwl_disturb``.
+
+Review of the first cut
+-----------------------
+
+The first whole-macro cut (commit c8f848f) was read as netlists and waveforms, with short runs of its
+own benches at one corner. Each case below is carried by a run that now covers it. Where a figure is
+quoted, the run is named with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Retention is set by the stored 0, and the 120 us retention bench only gave a lower bound. At
+       ff_hot a 0 rose to 0.5 V within 1 ms through MR's gate current and MW's conduction below
+       ground, and read wrong.
+     - serious
+     - ``retention`` now holds two columns with their real periphery and reads row 0 every 20 us on one
+       transient, up to 1.48 ms, with the other rows rewritten before each read.
+       ``benches/retention_pick.py`` interpolates the crossing of the worse side and prints both
+       sides apart; only a bench that never crosses prints its last hold, flagged as a lower bound.
+       The stored-0 budget is in ``stored_zero_budget.rst``, with MR's gate current in the sizing
+       tables.
+     - Rows ``retention``, ``retention_low_supply``, ``signal_after_retention``; tests in
+       ``tests/test_retention_pick.py``.
+   * - F2
+     - The read window is narrow on the 1 side: a 1 with 125 mV of static signal read wrong when VREF
+       was lowered, while a 0 with 44 mV read right.
+     - serious
+     - ``read_window`` steps VREF on the column at every corner and prints the lowest and highest VREF
+       that read a fresh and an aged 1 and 0.
+     - Rows ``read_window_low`` and ``read_window_high``.
+   * - F3
+     - The worst offset sigma, 9.37 mV at ff_hot over 30 samples, leaves the 10 mV limit inside the
+       95% bound of the estimate.
+     - minor
+     - A project row of 7.5 mV and a 300-sample run (``make offset300``) outside CI. The latch is not
+       changed yet, so the 7.5 mV row is listed in ``signoff/pending``.
+     - Rows ``sense_offset`` and ``sense_offset_margin``.
+   * - F4
+     - The power row read checkerboard only.
+     - minor
+     - ``power`` reads checkerboard and then all-ones words; ``benches/power_pick.py`` keeps the worse
+       and prints the energy per read.
+     - Row ``read_power``; tests in ``tests/test_access_power_pick.py``.
+   * - F5
+     - Clock to Q was not printed.
+     - minor
+     - ``column_read`` logs the clock, wordline and Q edges of every read; ``benches/access_pick.py``
+       prints ``t_access_ns`` and ``clk_to_q_ns``.
+     - ``column_read`` at every corner.
+   * - F6
+     - The macro decks were about 6,000 lines of measures unrolled per column and read.
+     - minor
+     - ``make_decks.py`` writes each measure once, in control loops over reads and bits; the decks are
+       now 130 to 180 lines.
+     - ``rebuilt`` compares the committed decks with fresh ones.
+   * - F7
+     - CI took 34.7 minutes on 8 cores and 194 CPU-minutes, before any extraction.
+     - serious
+     - Retention benches moved from the macro to the column, and the offset ramp steps 1 mV a cycle
+       in place of 0.5 mV (9.38 mV against 9.37 mV at ff_hot over the same 30 samples). ``.ci/run``
+       prints the wall time, the CPU time and each bench's ngspice time.
+     - ``.ci/run``.
+   * - F8
+     - A macro deck's probe into a drawn column (``xm.xcol0.xc3.sn``) finds no vector once the column
+       has a layout, which voids the run.
+     - serious
+     - Macro decks probe only macro nets and RBL, which is labelled at the column's top. Storage nodes
+       are read only in column benches that instance the column at the deck's top level.
+     - ``column_read``, ``retention`` and ``column_hold`` on the extracted column.
+   * - F9
+     - Margin work placed ahead of the layout would leave the extracted rows unbuilt.
+     - serious
+     - The column was drawn before any margin item.
+     - ``signoff/semkeep_column.toml``.
+   * - F10
+     - A slip in a block that feeds the model moves model and transistors together.
+     - serious
+     - A project row on the model's own access, with the model. Not built yet.
+     - Listed in ``signoff/pending``.
+   * - F11
+     - New measurement code could pick the wrong worst and still pass.
+     - serious
+     - Every pick lives in a small script with tests of a known answer, both orders and a garbled
+       input.
+     - ``tests/test_retention_pick.py``, ``tests/test_access_power_pick.py``,
+       ``tests/test_window_pick.py``.
+   * - F12
+     - Plots made from the summary table would show one sigma per corner.
+     - minor
+     - Plots come from the run folders, with the datasheet. Not built yet.
+     - Listed in ``signoff/pending``.

@@ -183,6 +183,12 @@ def build_deck(device, corner, pdk_root):
                   f"xl{j} l{j} 0 s{j} 0 {model} w={width}u l={length}u"]
         vectors += [f"vl{j}#branch", f"vs{j}#branch"]
 
+    # gate current of a stored 0: gate at 0 V, drain and source at VDD, as MR sits in hold
+    for j, (width, length) in enumerate(leak_devices(device)):
+        lines += [f"vt{j} t{j} 0 {vdd}", f"vo{j} o{j} 0 0",
+                  f"xo{j} t{j} o{j} t{j} 0 {model} w={width}u l={length}u"]
+        vectors.append(f"vo{j}#branch")
+
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"dc vg 0 {sign * vdd:.6g} {sign * VGS_STEP:.6g}",
               "wrdata sweep.txt " + " ".join(vectors), ".endc", ".end"]
@@ -258,7 +264,8 @@ def gm_id_rows(device, corner, columns):
 
 def leak_rows(device, columns):
     return [(width, length, columns[f"vl{j}#branch"][0] / width * 1e12,
-             -columns[f"vs{j}#branch"][0] / width * 1e12)
+             -columns[f"vs{j}#branch"][0] / width * 1e12,
+             abs(columns[f"vo{j}#branch"][0]) / (width * length) * 1e12)
             for j, (width, length) in enumerate(leak_devices(device))]
 
 
@@ -292,8 +299,10 @@ def write_corner(out, corner, results):
 
     rows = [(device, *row) for device in LEAK_LENGTHS for row in leak_rows(device, results[device])]
     notes = [condition, f"VGS = 0 V, VDS = VDD = {vdd} V, bulk at 0 V, currents per um of width",
-             "ioff_drain includes the drain junction and GIDL, ioff_source is the channel alone"]
-    lines = [HEADER] + [f"# {note}" for note in notes] + ["device,W_um,L_um,ioff_drain_pA_um,ioff_source_pA_um"]
+             "ioff_drain includes the drain junction and GIDL, ioff_source is the channel alone",
+             "igate: gate at 0 V, drain and source at VDD, magnitude per um2 of gate"]
+    lines = [HEADER] + [f"# {note}" for note in notes]
+    lines.append("device,W_um,L_um,ioff_drain_pA_um,ioff_source_pA_um,igate_pA_um2")
     lines += [",".join([device] + [fmt(x) for x in row]) for device, *row in sorted(rows)]
     (out / f"leakage_{name}.csv").write_text("\n".join(lines) + "\n")
 
