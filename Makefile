@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings offset300 retention_mismatch
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings plots offset300 retention_mismatch
 
 all: pattern
 
@@ -27,6 +27,10 @@ macro:
 # drawn column, its latch and three abutting columns, as GDS under build/layout
 layout:
 	$(PYTHON) layout/semkeep_column.py --out build/layout
+
+# pictures of the drawn column for the README, committed with this script
+plots: layout
+	$(PYTHON) layout/plot_layout.py --gds build/layout --out doc
 
 # our own measure of LU.b and the wide-line spacing rules on every drawn cell
 rules: layout

@@ -156,11 +156,14 @@ def macro_instance():
 
 # Gear with the default reltol ran the pattern bench 2.4 times faster than reltol=1e-4, with the same bits
 FAST = "option method=gear"
+# With the extracted column a 1 ns step limit let the pattern bench's step collapse at a latch kick
+# on VREF (timestep too small at 107 ns, tt); 0.2 ns ran through in the same time.
+MAX_STEP = 0.2e-9
 # the holds integrate picoampere leakage on femtofarads, so they get tight tolerances
 HOLD = "option method=gear reltol=1e-4 abstol=1e-14"
 
 
-def control(stop, max_step, body, saves, options=FAST):
+def control(stop, body, saves, options=FAST, max_step=MAX_STEP):
     return [
         "",
         ".control",
@@ -290,7 +293,7 @@ def pattern_deck():
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)] + row_nodes()
     lines = header("pattern bench: checkerboard and its inverse at 200 MHz")
     lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 1e-9, body, saves)
+    lines += control(schedule.end(), body, saves)
     return lines
 
 
@@ -315,7 +318,7 @@ def address_deck():
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     lines = header("address bench: sixteen different words, up and down")
     lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 1e-9, body, saves)
+    lines += control(schedule.end(), body, saves)
     return lines
 
 
@@ -427,7 +430,7 @@ def column_read_deck():
     saves += [f"v(xm.rwl{r})" for r in (first, second)]
     lines = header("column_read bench: read access, clock to Q and signal at SAE")
     lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 1e-9, body, saves)
+    lines += control(schedule.end(), body, saves)
     return lines
 
 
@@ -470,7 +473,7 @@ def power_deck():
     saves = ["v(vdd)", "v(vwl)", "i(vdd)", "i(vwl)"]
     lines = header("power bench: continuous reads at 200 MHz, checkerboard and all-ones words")
     lines += stimulus(schedule) + [""] + macro_instance()
-    lines += control(schedule.end(), 1e-9, body, saves)
+    lines += control(schedule.end(), body, saves)
     return lines
 
 
@@ -539,7 +542,7 @@ def neighbours_deck():
         lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
     saves = ["v(vdd)", "v(clk)", "v(sae)"] + [f"v(q{b})" for b in range(NEIGHBOURS)]
     saves += [f"v(rwl{r})" for r in (first, second)]
-    lines += control(schedule.end(), 1e-9, body, saves)
+    lines += control(schedule.end(), body, saves)
     return lines
 
 

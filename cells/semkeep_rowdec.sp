@@ -20,6 +20,9 @@ xmlspa ls_x ls_y VWL VWL sg13_hv_pmos w=0.2u l=0.45u $ narrow, to lose against t
 xmlspb ls_y ls_x VWL VWL sg13_hv_pmos w=0.2u l=0.45u
 xmwwlp WWL ls_x VWL VWL sg13_hv_pmos w=1.5u l=0.45u $ 16 MW gates and 20 um of wire
 xmwwln WWL ls_x VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+* The level shifter's narrow PMOS raises ls_x slowly, so at ss_cold the drawn column's WWL was still
+* at 0.12 V when the next cycle began. This pull-down turns on with wr_n, 1 ns ahead of ls_x.
+xmwwlf WWL wr_n VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 .ends semkeep_wordline
 

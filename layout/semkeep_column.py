@@ -40,6 +40,10 @@ VDD_STRAP_X = (3.25, 3.65)         # Metal4 VDD from the write driver down to th
 VSS_STRAP_X = (0.145, 0.545)       # Metal4 VSS from the array down to the latch
 SENSE_PINS = ("RBL", "Q", "VREF", "SAE", "VSS", "VDD")
 
+# centres of the row lines in a cell (y in um)
+WWL_Y = 1.695
+RWL_Y = 2.595
+
 
 class Floor:
     """The column's floor plan, bottom up, set by the latch's height and its pin labels."""
@@ -144,12 +148,18 @@ def draw_bitcell(layout, kit):
     box("Cont", 3.175, 1.20, 3.335, 1.36)
     cell.stack(2.645, 0.995, 1, 5)
 
+    # VSS shield between WWL and RWL, tied to the spine. Without it the row's own RWL, rising at the
+    # end of each read, coupled 0.38 fF a column into its WWL and lifted it to 0.13 V at tt.
+    box("Metal3", 0, 2.025, WIDTH, 2.265)
+    square("Metal1", 0.34, 2.145, 0.38)
+    cell.stack(0.34, 2.145, 1, 3)
+
     # RWL on MR's left terminal
-    box("Metal1", 2.895, 1.60, 3.105, 2.54)
-    square("Via1", 3.00, 2.395, 0.19)
-    box("Metal2", 2.72, 2.205, 3.10, 2.585)
-    square("Via2", 3.00, 2.395, 0.19)
-    box("Metal3", 0, 2.275, WIDTH, 2.515)
+    box("Metal1", 2.895, 1.60, 3.105, 2.74)
+    square("Via1", 3.00, 2.595, 0.19)
+    box("Metal2", 2.72, 2.405, 3.10, 2.785)
+    square("Via2", 3.00, 2.595, 0.19)
+    box("Metal3", 0, 2.475, WIDTH, 2.715)
 
     # RBL on MR's right terminal
     box("Metal1", 3.405, 1.60, 3.615, 2.10)
@@ -274,8 +284,8 @@ def label_column(sketch, floor, x0=0.0, suffix="", shared=True):
     """Ports of one column at offset x0; the shared rows and rails are labelled once."""
     if shared:
         for row in range(ROWS):
-            sketch.label(f"RWL{row}", "Metal3", x0 + 0.5, floor.array + row * PITCH + 2.395)
-            sketch.label(f"WWL{row}", "Metal3", x0 + 0.5, floor.array + row * PITCH + 1.695)
+            sketch.label(f"RWL{row}", "Metal3", x0 + 0.5, floor.array + row * PITCH + RWL_Y)
+            sketch.label(f"WWL{row}", "Metal3", x0 + 0.5, floor.array + row * PITCH + WWL_Y)
         sketch.label("PRE_N", "Metal3", x0 + 0.5, floor.precharge + 1.23)
         for name in ("SAE", "VREF"):
             sketch.label(name, "Metal3", x0 + floor.pins[name].x, floor.pins[name].y)

@@ -1,0 +1,14 @@
+Time step collapse with the extracted column
+============================================
+
+The first pattern run on the extracted column (tt) stopped at 107 ns with "timestep too small ...
+trouble with node vref", during the fourth read, as sixteen latches kicked VREF. The schematic had run
+through with the same options (gear, default tolerances, 1 ns step limit).
+
+Copies of the deck cut to 130 ns ran through with any one of: a 0.2 ns step limit, a looser abstol and
+vntol, gmin of 10 pS, or rshunt of 1 TOhm. The deck with none of them failed again at 107.057 ns, so
+the collapse is repeatable and not a matter of load on the machine. The two full-length runs that were
+timed (0.2 ns limit and looser tolerances) both took about 10 minutes and gave the same bits.
+
+Fix: the macro decks now limit the step to 0.2 ns (``MAX_STEP`` in ``make_decks.py``), which tightens
+the run rather than loosening a tolerance.
