@@ -435,6 +435,7 @@ def column_read_deck():
 
 
 ALL_ONES = 0xFFFF
+POWER_ROWS = 8
 
 
 def power_deck():
@@ -443,11 +444,14 @@ def power_deck():
     schedule = Schedule()
     schedule.idle()
     windows = []
+    # Every row holds the pattern, since unselected cells that store 1 draw current into a falling
+    # RBL, but only half the rows are read: the energy of one read does not change, and the bench
+    # stays within CI's CPU budget.
     for name, word_of in (("checker", checkerboard), ("ones", lambda row: ALL_ONES)):
         for row in range(ROWS):
             schedule.write(row, word_of(row))
         start = schedule.next_edge
-        for row in range(ROWS):
+        for row in range(POWER_ROWS):
             schedule.read(row)
         windows.append((name, start, schedule.next_edge))
     schedule.idle()

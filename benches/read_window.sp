@@ -206,5 +206,6 @@ while running
   destroy all
 end
 echo "window_steps_done $&steps"
+rusage time
 .endc
 .end

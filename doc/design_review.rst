@@ -186,8 +186,10 @@ quoted, the run is named with it.
      - The worst offset sigma, 9.37 mV at ff_hot over 30 samples, leaves the 10 mV limit inside the
        95% bound of the estimate.
      - minor
-     - A project row of 7.5 mV and a 300-sample run (``make offset300``) outside CI. The latch is not
-       changed yet, so the 7.5 mV row is listed in ``signoff/pending``.
+     - A project row of 7.5 mV at every corner and a 300-sample run (``make offset300``) outside CI.
+       The latch was not resized: on the extracted latch the 30-sample sigma is 3.9 to 4.1 mV at every
+       corner (CI run at 4cfee0f), against 9.38 mV on the schematic at ff_hot. The README gives the
+       300-sample figures.
      - Rows ``sense_offset`` and ``sense_offset_margin``.
    * - F4
      - The power row read checkerboard only.
@@ -210,9 +212,12 @@ quoted, the run is named with it.
    * - F7
      - CI took 34.7 minutes on 8 cores and 194 CPU-minutes, before any extraction.
      - serious
-     - Retention benches moved from the macro to the column, and the offset ramp steps 1 mV a cycle
-       in place of 0.5 mV (9.38 mV against 9.37 mV at ff_hot over the same 30 samples). ``.ci/run``
-       prints the wall time, the CPU time and each bench's ngspice time.
+     - Retention benches moved from the macro to the column, the offset ramp steps 1 mV a cycle over
+       30 mV each side in place of 0.5 mV over 50 mV (9.38 mV against 9.37 mV at ff_hot over the same
+       30 samples on the schematic, at 1 mV and 50 mV), and the power bench reads half the rows of each
+       pattern. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice time. A
+       clean-clone run at 4cfee0f took 19 min 41 s on 8 cores and 121 CPU-minutes, of which the pattern
+       bench took 54 (five corners of the whole macro with the extracted column).
      - ``.ci/run``.
    * - F8
      - A macro deck's probe into a drawn column (``xm.xcol0.xc3.sn``) finds no vector once the column

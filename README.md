@@ -34,32 +34,71 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads as the kit's `cparasitic`. They were
-made by one run of `signoff run signoff/semkeep.toml` through `.ci/run` on a clean clone (commit b688299,
-2026-12-25, 36 minutes on 8 cores; report in `build/signoff/semkeep/report.json`), except the rows marked
-tt under retention, which are from `signoff sim signoff/semkeep.toml retention --corner tt` at the same
-commit. None is from an extracted layout, because the column has not been drawn. `signoff/pending` lists
-every row that is not met or not built.
+The figures below come from one run of `.ci/run` on a clean clone of commit 4cfee0f (2026-12-25, 19 min
+41 s on 8 cores, 121 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`),
+unless a row names another run. **Extracted** means the drawn column (sixteen cells, precharge, write driver
+and sense latch) and the drawn latch were extracted with their wiring capacitance and simulated in place of
+their schematics; the control, the row decoder and the kit cells stay schematics in every bench, which is
+why signoff's own tables say "on the schematic". **Schematic** rows have no drawn block in them.
+`signoff/pending` lists every row that is not met or not built.
 
-| Row | Limit | Figure | Bench, corner |
+| Row | Limit | Figure | Bench, corners | View |
+|---|---|---|---|---|
+| Checkerboard and inverse at 200 MHz | 512 bits | 512 bits at each of the five corners | pattern | extracted column |
+| Sixteen different words, ascending then descending | 0 wrong | 0 wrong bits | address, tt | extracted column |
+| Read access, RWL to Q | at most 3.5 ns | 1.27 ns at tt; 1.02 ns (ff_hot) to 1.98 ns (ss_cold) | column_read | extracted column |
+| Read access, middle of three drawn columns, neighbours reading opposite data | at most 3.5 ns | 1.18 ns at tt; 0.99 ns (ff_hot) to 1.95 ns (ss_cold) | neighbours (semkeep_column.toml) | extracted three columns |
+| Clock to Q | not a row | 2.12 ns at tt; 1.64 ns (ff_hot) to 3.31 ns (ss_cold) | column_read | extracted column |
+| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1302 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
+| Signal at SAE after 20 us | at least 100 mV | 271.5 mV (the 0 side; the 1 side 498.8 mV) | retention, ff_hot | extracted column |
+| Retention at 85 C and 1.08 V | at least 20 us | at least 1480 us at ff_hot and fs_hot (no read up to the last fell under 100 mV) | retention, 1.08 V | extracted column |
+| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.9 mV (fs_hot), 268.5 mV (ff_hot) | retention, 1.08 V | extracted column |
+| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 485.7 mV (ff_hot, 1.32 V); 416.3 mV (ff_hot) and 409.9 mV (fs_hot) at 1.08 V | retention_ones | extracted column |
+| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 269.3 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
+| Read window, VREF below nominal that still reads | at least 100 mV | 160 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
+| Read window, VREF above nominal that still reads | at least 100 mV | 160 mV (ff_hot) to 190 mV (sf_cold) | read_window | extracted column |
+| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.91 to 4.13 mV over the corners (tt highest) | offset | extracted latch |
+| Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.016 mW on all-ones words (0.925 mW on checkerboard), 5.08 pJ a read | power, tt | extracted column |
+| Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.5 uA (ff_hot) | cell_read | schematic |
+| Deselected WWL, highest | at most 0.1 V | 0.022 V (ff_hot) | pattern | extracted column |
+| Deselected RWL, largest dip | at most 100 mV | 44.4 mV (ff_hot) | pattern | extracted column |
+| Signal lost to 4,000 deselected-WWL glitches | at most 10 mV | 1.44 mV (ff_hot), 0.59 mV (fs_hot) | wwl_disturb | schematic |
+
+The retention bench reads row 0 of two columns every 20 us on one transient, up to 1.48 ms, and
+`benches/retention_pick.py` interpolates the hold at which the worse side falls to 100 mV. At ff_hot and
+1.32 V the stored 0 sets it: it starts about 0.1 V below ground after the write and rises through MR's gate
+current (see `doc/stored_zero_budget.rst`). On the schematic the same bench crossed at 715 us; the drawn
+storage node carries about 2.4 fF of wiring more, which roughly doubles the time. At 1.08 V no read fell
+under 100 mV by 1.48 ms, so that figure is a lower bound and the bench says so (`retention_lower_bound = 1`).
+
+The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to 4.07 mV on the extracted
+latch with the same sample seeds. Two differences may explain it, and we have tested neither: the
+extraction splits each 2-finger device into two devices with their own mismatch draws, and it adds 5 to
+8 fF on the latch's inner nodes, which slows the regeneration and may give the input pair more gain over
+the cross-coupled devices. A 300-sample
+run of the schematic at ff_hot (`make offset300` before the layout key, 2026-12-25) gave 7.78 mV, and
+the same run on the extracted latch gave 5.41 mV (samples from -10.1 to 21.2 mV), so the 30-sample CI
+figure of the extracted latch is on the low side of its spread. The extracted figure stays under the
+7.5 mV project row; the schematic's 300-sample figure did not.
+
+Less common cases are in `doc/`: the crossings of the supply and temperature ranges (`crossings.rst`),
+the stored-0 budget, the cell area, and a note for each design failure.
+
+### Area
+
+| Item | Width | Height | Area |
 |---|---|---|---|
-| Checkerboard and inverse at 200 MHz | 512 bits | 512 bits at each of the five corners | pattern |
-| Sixteen different words, ascending then descending | 0 wrong | 0 wrong bits | address, tt |
-| Read access, RWL to Q | at most 3.5 ns | 1.17 ns at tt; 0.95 to 1.73 ns over the corners (ss_cold slowest) | column_read |
-| Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.6 uA | cell_read, five corners |
-| Retention at 85 C, ff, 1.32 V | at least 20 us | at least 120 us (signal still 292.7 mV at the last hold); at least 120 us at tt | retention, ff_hot and tt |
-| Signal at SAE after 20 us | at least 100 mV | 292.8 mV; 287.3 mV at tt | retention, ff_hot and tt |
-| Retention at 85 C and 1.08 V | at least 20 us | at least 120 us at ff_hot, fs_hot and tt | retention, 1.08 V |
-| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 281.7 mV (fs_hot), 284.0 mV (ff_hot), 282.9 mV (tt) | retention, 1.08 V |
-| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 449.4 mV (ff_hot, 1.32 V); 373.9 mV (ff_hot) and 380.8 mV (fs_hot) at 1.08 V | retention_ones |
-| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 292.6 mV (mean less 3 sigma) | column_hold, ff_hot |
-| Signal lost to 4,000 deselected-WWL glitches | at most 10 mV | 1.44 mV (ff_hot), 0.59 mV (fs_hot) | wwl_disturb |
-| Sense-latch offset sigma, 30 samples | at most 10 mV | 7.33 mV at tt; 6.23 to 9.37 mV over the corners (ff_hot highest) | offset, five corners |
-| Power, continuous reads at 200 MHz | at most 1.2 mW | 0.835 mW | power, tt |
+| Cell | 4.00 um | 3.04 um | 12.16 um2 |
+| Column (16 cells, precharge, write driver, latch) | 4.00 um | 104.85 um | 419.4 um2 |
+| Three abutting columns | 12.00 um | 104.85 um | 1258.2 um2 |
+| Kit 6T SRAM bitcell, for comparison | 1.76 um | 1.99 um | 3.50 um2 |
 
-The retention bench reads after holds of 0, 20, 50 and 120 us. No read fell below 100 mV at any corner
-run (the signal moved by less than 0.2 mV over 120 us), so each retention figure is the last hold, a lower
-bound; the true retention time is not measured yet.
+The cell is 3.5 times the kit's 6T bitcell. The latch sets the 4 um column pitch and the MIM's Metal5
+plate the 3.04 um row pitch; `doc/cell_area.rst` weighs a smaller MIM.
+
+![Three drawn columns, latch at the left, write driver at the right](doc/layout_column_x3.png)
+
+![Two cells: WWL, the VSS shield and RWL on Metal3, WBL and RBL on Metal2](doc/layout_cells.png)
 
 ## Use
 
@@ -67,23 +106,33 @@ bound; the true retention time is not measured yet.
 |---|---|
 | `make` | runs the pattern bench on the whole macro at tt and prints its table |
 | `make sim BENCH=column_read CORNER=ff_hot` | any bench at any corner |
-| `make generate` | rewrites the generated files (sizing tables, macro netlist, macro decks) |
-| `make test` | rebuilds the generated files under `build/`, runs pytest, then `signoff run` on every configuration |
+| `make layout` | draws the column, its latch and three abutting columns into `build/layout/` |
+| `make rules` | our own LU.b and wide-line spacing checks on the drawn GDS |
+| `make generate` | rewrites the generated files (sizing tables, macro netlist, decks) |
+| `make plots` | redraws the layout pictures in `doc/` |
+| `make test` | rebuilds the generated files and the layout under `build/`, runs pytest and our rule checks, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make offset300`, `make retention_mismatch` | 300 offset samples, and the 3-sigma cell's retention over 30 samples, at ff_hot, outside CI |
 
-`make test` is what CI runs, through `.ci/run`.
+`make test` is what CI runs, through `.ci/run`, which also prints the wall time, the CPU time and each
+bench's ngspice time.
 
 The project needs these tools, all present on the machine image: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`. `signoff` is the project's sign-off command.
-Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failure is on the pending list.
+`$PDK_ROOT`, Python 3.11 with numpy, pytest and the klayout module (installed from PyPI by `.ci/run`), and
+`signoff`. `signoff` is the project's sign-off command. Its last line is its verdict, and only `SIGNOFF
+PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. There are two
+configurations: `signoff/semkeep.toml` (kind models) holds every row of the macro, and
+`signoff/semkeep_column.toml` (kind analog) brings DRC, LVS and extraction of three abutting drawn columns
+and holds the read access of the middle one.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file in SPICE; `semkeep_macro.sp` is written by `make_macro.py` |
-| `benches/` | ngspice decks; the macro decks are written by `make_decks.py` |
+| `layout/` | the klayout.db script that draws the column from the kit's PCells, the latch's layout, our rule checks and the picture script |
+| `benches/` | ngspice decks and the scripts that pick their figures; the macro decks and `neighbours.sp` are written by `make_decks.py` |
 | `sizing/` | the gm/ID script and its tables, generated and rebuilt in CI |
-| `signoff/` | the configuration, the locked limits copied unchanged, and the pending list |
-| `tests/` | pytest for the sizing script; `cases/` holds our own test inputs |
-| `doc/` | the design review table and notes on design failures (the datasheet is not built yet) |
+| `signoff/` | the configurations, the locked limits copied unchanged, and the pending list |
+| `tests/` | pytest for the sizing script, the pick scripts and the rule checks; `cases/` holds our own test inputs, `faults/` the planted faults |
+| `doc/` | the design review table, the crossings, budgets and notes on design failures (the datasheet is not built yet) |
