@@ -1,24 +1,9 @@
 #!/usr/bin/env python3
 """Read access and clock to Q, the slowest bit of every read, from the edges a deck logs."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
-
-class PickError(Exception):
-    pass
-
-
-def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise PickError(f"garbled line: {line!r}") from None
-    if not math.isfinite(value):
-        raise PickError(f"not a number: {line!r}")
-    return value
+from runlog import PickError, number, run
 
 
 def parse_edges(text):
@@ -84,16 +69,7 @@ def figures(reads):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    try:
-        values = figures(parse_edges((folder / "run.log").read_text()))
-    except (OSError, PickError) as error:
-        print(f"error: access_pick: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run(argv, "access_pick", lambda text: figures(parse_edges(text)))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

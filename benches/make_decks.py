@@ -121,25 +121,27 @@ def stimulus(schedule):
     return lines
 
 
-def header(title):
+MACRO_CELLS = ("semkeep_sense", "semkeep_column", "semkeep_ctrl", "semkeep_rowdec", "semkeep_macro")
+MACRO_REFERENCE = [
+    "* reference, VDD - 250 mV behind about 1 kOhm",
+    "vref_src vref_src 0 {vdd-0.25}",
+    "xrref vref_src vref 0 rppd w=0.5u l=1.8u",
+]
+
+
+def header(title, cells=MACRO_CELLS, reference=MACRO_REFERENCE):
     return [
         f"* Semkeep {title}",
         "* Written by benches/make_decks.py; edit the script, not this file.",
         "",
-        ".include ../cells/semkeep_sense.sp",
-        ".include ../cells/semkeep_column.sp",
-        ".include ../cells/semkeep_ctrl.sp",
-        ".include ../cells/semkeep_rowdec.sp",
-        ".include ../cells/semkeep_macro.sp",
+        *(f".include ../cells/{cell}.sp" for cell in cells),
         "",
         "* supplies; the input buffers and Q loads have their own",
         "vdd vdd 0 {vdd}",
         "vwl vwl 0 {vwl}",
         "vbench vdd_bench 0 {vdd}",
         "",
-        "* reference, VDD - 250 mV behind about 1 kOhm",
-        "vref_src vref_src 0 {vdd-0.25}",
-        "xrref vref_src vref 0 rppd w=0.5u l=1.8u",
+        *reference,
         "",
     ]
 
@@ -507,27 +509,14 @@ def neighbours_deck():
     rwl = " ".join(f"rwl{r}" for r in range(ROWS))
     wwl = " ".join(f"wwl{r}" for r in range(ROWS))
     columns = " ".join(f"dq{b}" for b in range(NEIGHBOURS)) + " vref " + " ".join(f"q{b}" for b in range(NEIGHBOURS))
-    lines = [
-        "* Semkeep neighbours bench: the middle of three drawn columns reads against opposite data",
-        "* Written by benches/make_decks.py; edit the script, not this file.",
-        "",
-        ".include ../cells/semkeep_sense.sp",
-        ".include ../cells/semkeep_column.sp",
-        ".include ../cells/semkeep_column_x3.sp",
-        ".include ../cells/semkeep_ctrl.sp",
-        ".include ../cells/semkeep_rowdec.sp",
-        "",
-        "* supplies; the input buffers and Q loads have their own",
-        "vdd vdd 0 {vdd}",
-        "vwl vwl 0 {vwl}",
-        "vbench vdd_bench 0 {vdd}",
-        "",
+    cells = ("semkeep_sense", "semkeep_column", "semkeep_column_x3", "semkeep_ctrl", "semkeep_rowdec")
+    reference = [
         "* reference: three columns' share of the macro's 1 kOhm source and VREF reservoir",
         "vref_src vref_src 0 {vdd-0.25}",
         "xrref vref_src vref 0 rppd w=0.5u l=9.6u",
         "xcref 0 vref cap_cmim w=7.8u l=7.8u",
-        "",
     ]
+    lines = header("neighbours bench: the middle of three drawn columns reads against opposite data", cells, reference)
     lines += stimulus(schedule) + [""]
     lines += [
         "* control and row decoder as in the macro",

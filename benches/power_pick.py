@@ -2,13 +2,9 @@
 """Read power on the worse data pattern, and the energy of one read, from the windows a deck logs."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
-
-class PickError(Exception):
-    pass
+from runlog import PickError, run
 
 
 def parse_windows(text):
@@ -50,17 +46,7 @@ def figures(powers, period_ns):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    try:
-        values, worst = figures(*parse_windows((folder / "run.log").read_text()))
-    except (OSError, PickError) as error:
-        print(f"error: power_pick: {error}")
-        return 1
-    print(f"power_worst_pattern: {worst}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run(argv, "power_pick", lambda text: figures(*parse_windows(text))[0])
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

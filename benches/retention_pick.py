@@ -2,16 +2,12 @@
 """Retention time and signal after 20 us from the reads that benches/retention.sp logs."""
 
 import math
-import os
 import sys
-from pathlib import Path
+
+from runlog import PickError, run
 
 LIMIT_MV = 100.0
 SIGNAL_HOLD_US = 20.0
-
-
-class PickError(Exception):
-    pass
 
 
 def parse_reads(text):
@@ -92,17 +88,7 @@ def figures(reads):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    log = folder / "run.log"
-    try:
-        values = figures(parse_reads(log.read_text()))
-    except (OSError, PickError) as error:
-        print(f"error: retention_pick: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run(argv, "retention_pick", lambda text: figures(parse_reads(text)))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -1,27 +1,12 @@
 #!/usr/bin/env python3
 """Read window, the VREF range around the nominal that reads every case, from benches/read_window.sp."""
 
-import math
-import os
 import sys
-from pathlib import Path
+
+from runlog import PickError, number, run
 
 CASES = ("one_fresh", "zero_fresh", "one_aged", "zero_aged")
 SAME_VREF_V = 0.5e-3
-
-
-class PickError(Exception):
-    pass
-
-
-def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise PickError(f"garbled line: {line!r}") from None
-    if not math.isfinite(value):
-        raise PickError(f"a value that is not a number: {line!r}")
-    return value
 
 
 def parse_steps(text):
@@ -102,20 +87,7 @@ def figures(nominal, steps):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: window_pick: no run folder given and SIGNOFF_DIR is not set")
-        return 1
-    log = Path(folder) / "run.log"
-    try:
-        values = figures(*parse_steps(log.read_text()))
-    except (OSError, PickError) as error:
-        print(f"error: window_pick: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run(argv, "window_pick", lambda text: figures(*parse_steps(text)))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
