@@ -212,10 +212,10 @@ quoted, the run is named with it.
    * - F7
      - CI took 34.7 minutes on 8 cores and 194 CPU-minutes, before any extraction.
      - serious
-     - Retention benches moved from the macro to the column, the offset ramp steps 1 mV a cycle over
-       30 mV each side in place of 0.5 mV over 50 mV (9.38 mV against 9.37 mV at ff_hot over the same
-       30 samples on the schematic, at 1 mV and 50 mV), and the power bench reads half the rows of each
-       pattern. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice time. A
+     - Retention benches moved from the macro to the column, the offset ramp steps 2 mV a cycle over
+       30 mV each side in place of 0.5 mV over 50 mV (on the schematic at ff_hot, 1 mV steps gave
+       9.38 mV against 9.37 mV over the same 30 samples; on the extracted latch, 2 mV steps gave
+       4.09 mV against 4.07 mV at 1 mV), and the power bench reads half the rows of each pattern. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice time. A
        clean-clone run at 4cfee0f took 19 min 41 s on 8 cores and 121 CPU-minutes, of which the pattern
        bench took 54 (five corners of the whole macro with the extracted column).
      - ``.ci/run``.

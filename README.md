@@ -81,6 +81,11 @@ the same run on the extracted latch gave 5.41 mV (samples from -10.1 to 21.2 mV)
 figure of the extracted latch is on the low side of its spread. The extracted figure stays under the
 7.5 mV project row; the schematic's 300-sample figure did not.
 
+Over 30 mismatch samples at ff_hot and 1.32 V (`make retention_mismatch`, 2026-12-25, on the extracted
+column of commit 4cfee0f, which later commits leave unchanged), the retention ran from 1190 us to past
+1480 us, with a sigma of 81 us; the mean less 3 sigma is 1105 us. Some samples never crossed within the
+bench's 1.48 ms, so their figure is the last hold and the spread is understated on the high side only.
+
 Less common cases are in `doc/`: the crossings of the supply and temperature ranges (`crossings.rst`),
 the stored-0 budget, the cell area, and a note for each design failure.
 
