@@ -12,3 +12,7 @@ timed (0.2 ns limit and looser tolerances) both took about 10 minutes and gave t
 
 Fix: the macro decks now limit the step to 0.2 ns (``MAX_STEP`` in ``make_decks.py``), which tightens
 the run rather than loosening a tolerance.
+
+Trapezoidal integration ran a cut copy of the pattern deck a quarter faster and was tried to bring CI
+under its CPU budget. It is not used: ``column_read`` at ss_cold with trapezoidal integration
+(``signoff sim``, 2026-12-25) found no rising edge on Q0 in the second read, where gear reads it right.

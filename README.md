@@ -34,8 +34,8 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 4cfee0f (2026-12-25, 19 min
-41 s on 8 cores, 121 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`),
+The figures below come from one run of `.ci/run` on a clean clone of commit c690dd1 (2026-12-25, 17 min
+6 s on 8 cores, 110 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`),
 unless a row names another run. **Extracted** means the drawn column (sixteen cells, precharge, write driver
 and sense latch) and the drawn latch were extracted with their wiring capacitance and simulated in place of
 their schematics; the control, the row decoder and the kit cells stay schematics in every bench, which is
@@ -57,7 +57,7 @@ why signoff's own tables say "on the schematic". **Schematic** rows have no draw
 | Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 269.3 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
 | Read window, VREF below nominal that still reads | at least 100 mV | 160 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
 | Read window, VREF above nominal that still reads | at least 100 mV | 160 mV (ff_hot) to 190 mV (sf_cold) | read_window | extracted column |
-| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.91 to 4.13 mV over the corners (tt highest) | offset | extracted latch |
+| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.88 to 4.14 mV over the corners (tt highest) | offset | extracted latch |
 | Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.016 mW on all-ones words (0.925 mW on checkerboard), 5.08 pJ a read | power, tt | extracted column |
 | Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.5 uA (ff_hot) | cell_read | schematic |
 | Deselected WWL, highest | at most 0.1 V | 0.022 V (ff_hot) | pattern | extracted column |
@@ -71,15 +71,15 @@ current (see `doc/stored_zero_budget.rst`). On the schematic the same bench cros
 storage node carries about 2.4 fF of wiring more, which roughly doubles the time. At 1.08 V no read fell
 under 100 mV by 1.48 ms, so that figure is a lower bound and the bench says so (`retention_lower_bound = 1`).
 
-The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to 4.07 mV on the extracted
-latch with the same sample seeds. Two differences may explain it, and we have tested neither: the
-extraction splits each 2-finger device into two devices with their own mismatch draws, and it adds 5 to
-8 fF on the latch's inner nodes, which slows the regeneration and may give the input pair more gain over
-the cross-coupled devices. A 300-sample
-run of the schematic at ff_hot (`make offset300` before the layout key, 2026-12-25) gave 7.78 mV, and
-the same run on the extracted latch gave 5.41 mV (samples from -10.1 to 21.2 mV), so the 30-sample CI
-figure of the extracted latch is on the low side of its spread. The extracted figure stays under the
-7.5 mV project row; the schematic's 300-sample figure did not.
+The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to 4.09 mV on the extracted latch
+with the same sample seeds. Two differences may explain it, and we have tested neither: the extraction
+splits each 2-finger device into two devices with their own mismatch draws, and it adds 5 to 8 fF on the
+latch's inner nodes, which slows the regeneration and may give the input pair more gain over the cross-
+coupled devices. A 300-sample run of the schematic at ff_hot (`make offset300` before the layout key,
+2026-12-25) gave 7.78 mV, and the same run on the extracted latch gave 5.41 mV (samples from -10.1 to 21.2
+mV; the deck then stepped 1 mV a cycle, now 2 mV), so the 30-sample CI figure of the extracted latch is on
+the low side of its spread. The extracted figure stays under the 7.5 mV project row; the schematic's
+300-sample figure did not.
 
 Over 30 mismatch samples at ff_hot and 1.32 V (`make retention_mismatch`, 2026-12-25, on the extracted
 column of commit 4cfee0f, which later commits leave unchanged), the retention ran from 1190 us to past
