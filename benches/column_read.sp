@@ -150,7 +150,7 @@ repeat 2
   let signal = 10
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
-    let rbl = 0
+    let rbl = 20 * want - 10
     meas tran rbl find v(xm.xcol{$bit}.rbl) when v(xm.sae)=tenth rise=1 td=$&t
     let side = want * (vref_at - rbl) + (1 - want) * (rbl - vref_at)
     if (side < signal)

@@ -328,8 +328,8 @@ def signal_checks(reads, schedule):
     """Signal of every column at SAE for each read, the worse side printed per read. Values at SAE
     are taken as SAE starts to rise (a tenth of VDD), before the latch kicks both inputs, with
     FIND ... WHEN: ngspice types a vector into AT=$&time with six digits, which after a long hold
-    moves the time past the kick. Without an SAE edge every measure fails and keeps its starting
-    value, and the signal is set to -1 V."""
+    moves the time past the kick. Each bitline starts on its failing side (10 V for a 1, -10 V for
+    a 0), and without an SAE edge the signal is set to -1 V."""
     return [
         values("read_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
         values("read_word", [word for _, _, word in reads], "{:d}"),
@@ -344,7 +344,7 @@ def signal_checks(reads, schedule):
         "  let signal = 10",
         f"  foreach bit {BITS}",
         f"    {WANT}",
-        "    let rbl = 0",
+        "    let rbl = 20 * want - 10",
         "    meas tran rbl find v(xm.xcol{$bit}.rbl) when v(xm.sae)=tenth rise=1 td=$&t",
         "    let side = want * (vref_at - rbl) + (1 - want) * (rbl - vref_at)",
         "    if (side < signal)",
@@ -523,10 +523,12 @@ def neighbours_deck():
         f"xctrl {inputs} pre_n sae {dq} {address} rden wren vdd 0 semkeep_ctrl",
         f"xrowdec {address} rden wren {rwl} {wwl} vdd vwl 0 semkeep_rowdec",
         "",
-        "* the drawn columns, and the enables' load from the thirteen columns that are not here",
+        "* the drawn columns, and the enables' load from the thirteen columns that are not here: the",
+        "* extracted wiring of one column (7.1 fF on SAE, 0.8 fF on PRE_N) and its gates by hand",
+        "* (about 4 and 2.3 fF), thirteen times",
         f"xdut {rwl} {wwl} pre_n sae {columns} vdd 0 semkeep_column_x3",
-        "xwsae sae 0 cparasitic c=40f",
-        "xwpre pre_n 0 cparasitic c=20f",
+        "xwsae sae 0 cparasitic c=145f",
+        "xwpre pre_n 0 cparasitic c=40f",
         "",
         "* next stage on each Q",
     ]

@@ -69,10 +69,12 @@ xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
 xctrl clk re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 pre_n sae dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 aq0 aq1 aq2 aq3 aq0_n aq1_n aq2_n aq3_n rden wren vdd 0 semkeep_ctrl
 xrowdec aq0 aq1 aq2 aq3 aq0_n aq1_n aq2_n aq3_n rden wren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vwl 0 semkeep_rowdec
 
-* the drawn columns, and the enables' load from the thirteen columns that are not here
+* the drawn columns, and the enables' load from the thirteen columns that are not here: the
+* extracted wiring of one column (7.1 fF on SAE, 0.8 fF on PRE_N) and its gates by hand
+* (about 4 and 2.3 fF), thirteen times
 xdut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_n sae dq0 dq1 dq2 vref q0 q1 q2 vdd 0 semkeep_column_x3
-xwsae sae 0 cparasitic c=40f
-xwpre pre_n 0 cparasitic c=20f
+xwsae sae 0 cparasitic c=145f
+xwpre pre_n 0 cparasitic c=40f
 
 * next stage on each Q
 xlq0 qn0 q0 vdd_bench 0 sg13g2_inv_1
