@@ -188,7 +188,7 @@ quoted, the run is named with it.
      - minor
      - A project row of 7.5 mV at every corner and a 300-sample run (``make offset300``) outside CI.
        The latch was not resized: on the extracted latch the 30-sample sigma is 3.9 to 4.1 mV at every
-       corner (clean-clone CI run at c690dd1), against 9.38 mV on the schematic at ff_hot. The README gives the
+       corner (clean-clone CI run at 9fe9d64), against 9.38 mV on the schematic at ff_hot. The README gives the
        300-sample figures.
      - Rows ``sense_offset`` and ``sense_offset_margin``.
    * - F4
@@ -216,8 +216,8 @@ quoted, the run is named with it.
        30 mV each side in place of 0.5 mV over 50 mV (on the schematic at ff_hot, 1 mV steps gave
        9.38 mV against 9.37 mV over the same 30 samples; on the extracted latch, 2 mV steps gave
        4.09 mV against 4.07 mV at 1 mV), and the power bench reads half the rows of each pattern. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice time. A
-       clean-clone run at c690dd1 took 17 min 6 s on 8 cores and 110 CPU-minutes, of which the pattern
-       bench took 51 (five corners of the whole macro with the extracted column).
+       clean-clone run at 9fe9d64 took 17 min 55 s on 8 cores and 115 CPU-minutes, of which the
+       pattern bench took 54 (five corners of the whole macro with the extracted column).
      - ``.ci/run``.
    * - F8
      - A macro deck's probe into a drawn column (``xm.xcol0.xc3.sn``) finds no vector once the column

@@ -34,8 +34,8 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c690dd1 (2026-12-25, 17 min
-6 s on 8 cores, 110 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`),
+The figures below come from one run of `.ci/run` on a clean clone of commit 9fe9d64 (2026-12-25, 17 min
+55 s on 8 cores, 115 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`),
 unless a row names another run. **Extracted** means the drawn column (sixteen cells, precharge, write driver
 and sense latch) and the drawn latch were extracted with their wiring capacitance and simulated in place of
 their schematics; the control, the row decoder and the kit cells stay schematics in every bench, which is
@@ -47,7 +47,7 @@ why signoff's own tables say "on the schematic". **Schematic** rows have no draw
 | Checkerboard and inverse at 200 MHz | 512 bits | 512 bits at each of the five corners | pattern | extracted column |
 | Sixteen different words, ascending then descending | 0 wrong | 0 wrong bits | address, tt | extracted column |
 | Read access, RWL to Q | at most 3.5 ns | 1.27 ns at tt; 1.02 ns (ff_hot) to 1.98 ns (ss_cold) | column_read | extracted column |
-| Read access, middle of three drawn columns, neighbours reading opposite data | at most 3.5 ns | 1.18 ns at tt; 0.99 ns (ff_hot) to 1.95 ns (ss_cold) | neighbours (semkeep_column.toml) | extracted three columns |
+| Read access, middle of three drawn columns, neighbours reading opposite data | at most 3.5 ns | 1.23 ns at tt; 1.02 ns (ff_hot) to 2.07 ns (ss_cold) | neighbours (semkeep_column.toml) | extracted three columns |
 | Clock to Q | not a row | 2.12 ns at tt; 1.64 ns (ff_hot) to 3.31 ns (ss_cold) | column_read | extracted column |
 | Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1302 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
 | Signal at SAE after 20 us | at least 100 mV | 271.5 mV (the 0 side; the 1 side 498.8 mV) | retention, ff_hot | extracted column |
