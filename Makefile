@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings plots offset300 retention_mismatch
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings plots offset300 retention_mismatch model-params refresh_record refresh_flow datasheet-plots
 
 all: pattern
 
@@ -73,3 +73,26 @@ retention_mismatch:
 # shortest bench of each block at the crossings, outside CI
 crossings:
 	benches/crossings/run.sh
+
+# model parameters for the controller's benches, from the model bench's block runs at tt and ff_hot;
+# the files in model/params are generated and committed
+MODEL_RUNS := build/signoff/semkeep.sim.model/spec/model
+model-params: layout
+	mkdir -p model/params
+	for corner in tt ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner && \
+	  cp $(MODEL_RUNS)/$$corner/parameters.txt model/params/$$corner.txt || exit 1; \
+	done
+
+# 10 ms of traffic through the refresh controller with the model at ff_hot, outside CI
+refresh_record:
+	$(PYTHON) benches/refresh_bench.py --params model/params/ff_hot.txt --record-ms 10 --period-ns 10 --vdd 1.32 --vwl 2.6 --vref 1.07
+
+# the stock OpenROAD flow on the refresh controller, and its slack and violation figures
+refresh_flow:
+	flow/run_flow.sh
+	$(PYTHON) benches/flow_pick.py build/flow
+
+# the datasheet's plots, from the run folders of a whole sign-off run
+datasheet-plots:
+	$(PYTHON) doc/make_plots.py --signoff build/signoff --out doc

@@ -14,9 +14,10 @@ def main(argv):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     untimed = defaultdict(int)
-    for log in sorted(root.glob("*/spec/*/*/run.log")):
-        config, bench = log.parts[-5], log.parts[-3]
-        found = TIME.findall(log.read_text(errors="replace"))
+    # a deck bench logs to run.log; a command bench may run several decks, each with its own log
+    for folder in sorted(path for path in root.glob("*/spec/*/*") if path.is_dir()):
+        config, bench = folder.parts[-4], folder.parts[-2]
+        found = [value for log in sorted(folder.glob("*.log")) for value in TIME.findall(log.read_text(errors="replace"))]
         runs[config, bench] += 1
         if found:
             seconds[config, bench] += sum(float(value) for value in found)
@@ -27,7 +28,7 @@ def main(argv):
         return 1
     print(f"{'configuration':<16} {'bench':<16} {'runs':>5} {'CPU min':>8}")
     for key in sorted(runs, key=lambda key: -seconds[key]):
-        note = f"  ({untimed[key]} runs without a time)" if untimed[key] else ""
+        note = f"  ({untimed[key]} runs without an ngspice time)" if untimed[key] else ""
         print(f"{key[0]:<16} {key[1]:<16} {runs[key]:>5} {seconds[key] / 60:>8.1f}{note}")
     print(f"ngspice analysis time over all benches: {sum(seconds.values()) / 60:.1f} CPU-minutes")
     return 0

@@ -17,51 +17,51 @@ vref_src vref_src 0 {vdd-0.25}
 xrref vref_src vref 0 rppd w=0.5u l=1.8u
 
 * clock and inputs, each through a kit buffer
-vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0)
+vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0)
 xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
-vre re_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+vre re_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
 xbre re re_src vdd_bench 0 sg13g2_buf_1
-vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0)
+vwe we_src 0 pwl(0.0000n {vdd} 12.5000n {vdd} 12.6000n 0)
 xbwe we we_src vdd_bench 0 sg13g2_buf_1
-va0 a0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0)
+va0 a0_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0)
 xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
-va1 a1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0)
+va1 a1_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0)
 xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
-va2 a2_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+va2 a2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd})
 xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
-va3 a3_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+va3 a3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd})
 xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
-vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd0 d0_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
-vd1 d1_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd1 d1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd1 d1 d1_src vdd_bench 0 sg13g2_buf_1
-vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd2 d2_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd2 d2 d2_src vdd_bench 0 sg13g2_buf_1
-vd3 d3_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd3 d3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd3 d3 d3_src vdd_bench 0 sg13g2_buf_1
-vd4 d4_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd4 d4_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd4 d4 d4_src vdd_bench 0 sg13g2_buf_1
-vd5 d5_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd5 d5_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd5 d5 d5_src vdd_bench 0 sg13g2_buf_1
-vd6 d6_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd6 d6_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd6 d6 d6_src vdd_bench 0 sg13g2_buf_1
-vd7 d7_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd7 d7_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd7 d7 d7_src vdd_bench 0 sg13g2_buf_1
-vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd8 d8_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd8 d8 d8_src vdd_bench 0 sg13g2_buf_1
-vd9 d9_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd9 d9_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd9 d9 d9_src vdd_bench 0 sg13g2_buf_1
-vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd10 d10_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd10 d10 d10_src vdd_bench 0 sg13g2_buf_1
-vd11 d11_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd11 d11_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd11 d11 d11_src vdd_bench 0 sg13g2_buf_1
-vd12 d12_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd12 d12_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd12 d12 d12_src vdd_bench 0 sg13g2_buf_1
-vd13 d13_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd13 d13_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd13 d13 d13_src vdd_bench 0 sg13g2_buf_1
-vd14 d14_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd14 d14_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd14 d14 d14_src vdd_bench 0 sg13g2_buf_1
-vd15 d15_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd15 d15_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
 
 * macro
@@ -105,11 +105,11 @@ xwq15 q15 0 cparasitic c=10f
 set num_threads=1
 option method=gear
 save v(vdd) v(clk) v(vref) v(xm.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl) v(xm.rwl3) v(xm.rwl12)
-tran 5p 40.0000n 0 0.2000n
+tran 5p 30.0000n 0 0.2000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
-compose edge_at values 2.5e-08 3e-08
+compose edge_at values 2e-08 2.5e-08
 compose edge_row values 3 12
 compose edge_word values 21845 43690
 let k = 0
@@ -137,7 +137,7 @@ repeat 2
   let k = k + 1
 end
 echo "access_reads_done 2"
-compose read_at values 2.5e-08 3e-08
+compose read_at values 2e-08 2.5e-08
 compose read_word values 21845 43690
 let k = 0
 repeat 2
@@ -165,7 +165,7 @@ repeat 2
   let k = k + 1
 end
 let tkick = -1
-meas tran tkick when v(xm.sae)=tenth rise=1 td=30.0000n
+meas tran tkick when v(xm.sae)=tenth rise=1 td=25.0000n
 let before = tkick - 50p
 let after = tkick + 400p
 meas tran vref_before find v(vref) at=$&before

@@ -396,16 +396,21 @@ def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl"):
     ]
 
 
-def column_read_deck():
+def column_read_schedule():
+    """Checkerboard and its inverse written to rows 3 and 12, then read back in turn, so every Q rises
+    and falls. The model bench runs the same reads in the model."""
     schedule = Schedule()
-    schedule.idle()
     first, second = 3, 12
     schedule.write(first, CHECKER)
     schedule.write(second, inverse(CHECKER))
     schedule.read(second)
     schedule.read(first)
     schedule.read(second)
-    schedule.idle()
+    return schedule
+
+
+def column_read_deck():
+    schedule = column_read_schedule()
     # the first read leaves Q from an unknown state, so its edges are not timed
     reads = schedule.expected_reads()[1:]
     body = edge_log(reads, schedule) + signal_checks(reads, schedule)
@@ -429,7 +434,7 @@ def column_read_deck():
     ]
     saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     saves += [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
-    saves += [f"v(xm.rwl{r})" for r in (first, second)]
+    saves += [f"v(xm.rwl{row})" for _, row, _ in reads]
     lines = header("column_read bench: read access, clock to Q and signal at SAE")
     lines += stimulus(schedule) + [""] + macro_instance()
     lines += control(schedule.end(), body, saves)

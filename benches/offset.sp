@@ -4,8 +4,8 @@
 
 .param vref_level = {vdd - 0.25}
 .param period = 4n
-.param ramp_span = 30m
-.param ramp_cycles = 30
+.param ramp_span = 24m
+.param ramp_cycles = 24
 
 * The PSP models stop on "timestep too small" at the latch edges without gear.
 .options method=gear reltol=1e-4
@@ -48,7 +48,7 @@ xc_q q vss cparasitic c=10f
 .control
 set num_threads=1
 save v(q) v(sae) v(rbl) v(vref) v(vdd)
-tran 5p 135n 0 100p
+tran 5p 111n 0 100p
 
 let half = 0.5*v(vdd)[0]
 let tick = 0.1*v(vdd)[0]
