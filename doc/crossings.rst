@@ -97,4 +97,5 @@ its NAND latch had moved Q. A copy of the deck that sampled Q 1.5 ns after SAE r
 (``read_ok = 1``, same signal), and ``column_hold`` now samples there. The macro's own read at that
 crossing (``column_read``) was correct, with 1.74 ns of access.
 
-The slowest clock to Q, 3.06 ns at ss_cold_bcs, is the figure the datasheet quotes for the whole range.
+The slowest clock to Q at these crossings was 3.06 ns at ss_cold_bcs, on the schematic. The datasheet
+quotes the extracted column at the five corners instead, where ss_cold is slower (3.31 ns).
