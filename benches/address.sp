@@ -105,7 +105,7 @@ xwq15 q15 0 cparasitic c=10f
 set num_threads=1
 option method=gear
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 5p 330.0000n 0 0.2000n
+tran 5p 330.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10

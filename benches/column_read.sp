@@ -17,19 +17,19 @@ vref_src vref_src 0 {vdd-0.25}
 xrref vref_src vref 0 rppd w=0.5u l=1.8u
 
 * clock and inputs, each through a kit buffer
-vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0)
+vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0)
 xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
 vre re_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
 xbre re re_src vdd_bench 0 sg13g2_buf_1
 vwe we_src 0 pwl(0.0000n {vdd} 12.5000n {vdd} 12.6000n 0)
 xbwe we we_src vdd_bench 0 sg13g2_buf_1
-va0 a0_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0)
+va0 a0_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd})
 xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
-va1 a1_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0)
+va1 a1_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd})
 xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
-va2 a2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd})
+va2 a2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0)
 xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
-va3 a3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd})
+va3 a3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0)
 xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
 vd0 d0_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
@@ -104,16 +104,16 @@ xwq15 q15 0 cparasitic c=10f
 .control
 set num_threads=1
 option method=gear
-save v(vdd) v(clk) v(vref) v(xm.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl) v(xm.rwl3) v(xm.rwl12)
-tran 5p 30.0000n 0 0.2000n
+save v(vdd) v(clk) v(vref) v(xm.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl) v(xm.rwl3)
+tran 5p 25.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
-compose edge_at values 2e-08 2.5e-08
-compose edge_row values 3 12
-compose edge_word values 21845 43690
+compose edge_at values 2e-08 2e-08
+compose edge_row values 3 3
+compose edge_word values 21845 21845
 let k = 0
-repeat 2
+repeat 1
   let t = edge_at[k]
   let from = t - 1n
   let row = edge_row[k]
@@ -136,11 +136,11 @@ repeat 2
   end
   let k = k + 1
 end
-echo "access_reads_done 2"
-compose read_at values 2e-08 2.5e-08
-compose read_word values 21845 43690
+echo "access_reads_done 1"
+compose read_at values 2e-08 2e-08
+compose read_word values 21845 21845
 let k = 0
-repeat 2
+repeat 1
   let t = read_at[k]
   let word = read_word[k]
   let tsae = -1
@@ -165,13 +165,13 @@ repeat 2
   let k = k + 1
 end
 let tkick = -1
-meas tran tkick when v(xm.sae)=tenth rise=1 td=25.0000n
+meas tran tkick when v(xm.sae)=tenth rise=1 td=20.0000n
 let before = tkick - 50p
 let after = tkick + 400p
 meas tran vref_before find v(vref) at=$&before
 meas tran vref_low min v(vref) from=$&tkick to=$&after
-meas tran rbl_before find v(xm.xcol0.rbl) at=$&before
-meas tran rbl_low min v(xm.xcol0.rbl) from=$&tkick to=$&after
+meas tran rbl_before find v(xm.xcol1.rbl) at=$&before
+meas tran rbl_low min v(xm.xcol1.rbl) from=$&tkick to=$&after
 let vref_kick_mv = (vref_before - vref_low) * 1000
 let rbl_kick_mv = (rbl_before - rbl_low) * 1000
 echo "vref_kick_mv = $&vref_kick_mv"

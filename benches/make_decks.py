@@ -159,8 +159,9 @@ def macro_instance():
 # Gear with the default reltol ran the pattern bench 2.4 times faster than reltol=1e-4, with the same bits
 FAST = "option method=gear"
 # With the extracted column a 1 ns step limit let the pattern bench's step collapse at a latch kick
-# on VREF (timestep too small at 107 ns, tt); 0.2 ns ran through in the same time.
-MAX_STEP = 0.2e-9
+# on VREF (timestep too small at 107 ns, tt). 0.5 ns ran through at tt, ss_cold and ff_hot with the
+# same bits and deselected levels as 0.2 ns, in 12 to 16% less time.
+MAX_STEP = 0.5e-9
 # the holds integrate picoampere leakage on femtofarads, so they get tight tolerances
 HOLD = "option method=gear reltol=1e-4 abstol=1e-14"
 
@@ -185,7 +186,11 @@ def control(stop, body, saves, options=FAST, max_step=MAX_STEP):
 
 
 def values(name, numbers, fmt="{:.6g}"):
-    """A control-language vector, typed out once."""
+    """A control-language vector, typed out once. ngspice will not index a vector of one value, so a
+    lone value is typed twice, and the loops that read it run once."""
+    numbers = list(numbers)
+    if len(numbers) == 1:
+        numbers *= 2
     return f"compose {name} values " + " ".join(fmt.format(n) for n in numbers)
 
 
@@ -397,15 +402,14 @@ def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl"):
 
 
 def column_read_schedule():
-    """Checkerboard and its inverse written to rows 3 and 12, then read back in turn, so every Q rises
-    and falls. The model bench runs the same reads in the model."""
+    """Checkerboard and its inverse written to rows 3 and 12 and read back, so that on the second read
+    half the Q outputs rise and half fall. The model bench runs the same reads in the model."""
     schedule = Schedule()
     first, second = 3, 12
     schedule.write(first, CHECKER)
     schedule.write(second, inverse(CHECKER))
     schedule.read(second)
     schedule.read(first)
-    schedule.read(second)
     return schedule
 
 

@@ -88,7 +88,7 @@ xwq2 q2 0 cparasitic c=10f
 set num_threads=1
 option method=gear
 save v(vdd) v(clk) v(sae) v(q0) v(q1) v(q2) v(rwl3) v(rwl12)
-tran 5p 40.0000n 0 0.2000n
+tran 5p 40.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10

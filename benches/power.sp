@@ -105,7 +105,7 @@ xwq15 q15 0 cparasitic c=10f
 set num_threads=1
 option method=gear
 save v(vdd) v(vwl) i(vdd) i(vwl)
-tran 5p 255.0000n 0 0.2000n
+tran 5p 255.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
