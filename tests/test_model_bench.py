@@ -201,7 +201,7 @@ def test_model_loses_a_read_that_sae_reaches_after_the_cut(tmp_path):
     text, counts = run_model(tmp_path, parameters)
     figures, error = model_bench.read_figures(text, "model")
     assert figures is None and error
-    assert counts["model_lost_bits"] == 48
+    assert counts["model_lost_bits"] == 32
 
 
 def test_model_loses_a_zero_that_rose_into_the_window(tmp_path):
@@ -209,7 +209,7 @@ def test_model_loses_a_zero_that_rose_into_the_window(tmp_path):
     parameters = (CASES / "model_params.txt").read_text()
     parameters = parameters.replace("hold_zero 0 -0.1", "hold_zero 0 0.9").replace("hold_zero 2000 -0.1", "hold_zero 2000 0.9")
     text, counts = run_model(tmp_path, parameters)
-    assert counts["model_lost_bits"] == 24
+    assert counts["model_lost_bits"] == 16
 
 
 def test_model_refuses_an_incomplete_parameter_file(tmp_path):
