@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Sum ngspice's own analysis time over every run of each bench that a sign-off run left."""
+"""Sum ngspice's own analysis time over every run of each bench that a sign-off run left.
+
+ngspice times its analyses by the clock on the wall, so on a loaded machine these minutes exceed the
+CPU time that .ci/run prints for the whole of make test."""
 
 import re
 import sys
@@ -26,11 +29,11 @@ def main(argv):
     if not runs:
         print(f"bench CPU: no run logs under {root}")
         return 1
-    print(f"{'configuration':<16} {'bench':<16} {'runs':>5} {'CPU min':>8}")
+    print(f"{'configuration':<16} {'bench':<16} {'runs':>5} {'minutes':>8}")
     for key in sorted(runs, key=lambda key: -seconds[key]):
         note = f"  ({untimed[key]} runs without an ngspice time)" if untimed[key] else ""
         print(f"{key[0]:<16} {key[1]:<16} {runs[key]:>5} {seconds[key] / 60:>8.1f}{note}")
-    print(f"ngspice analysis time over all benches: {sum(seconds.values()) / 60:.1f} CPU-minutes")
+    print(f"ngspice analysis time over all benches: {sum(seconds.values()) / 60:.1f} minutes (elapsed, per run)")
     return 0
 
 

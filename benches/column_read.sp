@@ -166,16 +166,20 @@ repeat 1
 end
 let tkick = -1
 meas tran tkick when v(xm.sae)=tenth rise=1 td=20.0000n
-let before = tkick - 50p
-let after = tkick + 400p
-meas tran vref_before find v(vref) at=$&before
-meas tran vref_low min v(vref) from=$&tkick to=$&after
-meas tran rbl_before find v(xm.xcol1.rbl) at=$&before
-meas tran rbl_low min v(xm.xcol1.rbl) from=$&tkick to=$&after
-let vref_kick_mv = (vref_before - vref_low) * 1000
-let rbl_kick_mv = (rbl_before - rbl_low) * 1000
-echo "vref_kick_mv = $&vref_kick_mv"
-echo "rbl_kick_mv = $&rbl_kick_mv"
+if tkick > 0
+  let before = tkick - 50p
+  let after = tkick + 400p
+  meas tran vref_before find v(vref) at=$&before
+  meas tran vref_low min v(vref) from=$&tkick to=$&after
+  meas tran rbl_before find v(xm.xcol1.rbl) at=$&before
+  meas tran rbl_low min v(xm.xcol1.rbl) from=$&tkick to=$&after
+  let vref_kick_mv = (vref_before - vref_low) * 1000
+  let rbl_kick_mv = (rbl_before - rbl_low) * 1000
+  echo "vref_kick_mv = $&vref_kick_mv"
+  echo "rbl_kick_mv = $&rbl_kick_mv"
+else
+  echo "note: no SAE edge on the last read, so its kick is not measured"
+end
 rusage time
 .endc
 .end

@@ -49,7 +49,10 @@ def assemble(deck, header, netlist, kit_cells, c_rbl_ff=None):
     return "\n".join(out) + "\n"
 
 
-def simulate(name, folder, header, netlist, c_rbl_ff=None):
+def simulate(name, folder, header, netlist, c_rbl_ff=None, finished=None):
+    """Run one deck in the run folder and return its log. Any ngspice error stops the bench, except
+    after the line `finished` in the log: the simulation has then run, and errors there belong to
+    measures that found no edge, whose figures are refused later."""
     deck = folder / f"{name}.sp"
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
     if not kit_cells.is_file():
@@ -62,11 +65,15 @@ def simulate(name, folder, header, netlist, c_rbl_ff=None):
     text = log.read_text()
     if result.returncode != 0:
         raise PickError(f"ngspice stopped on {deck.name} (exit {result.returncode}); see {log}")
-    # A measure that finds no edge keeps its failing starting value, which the readers refuse;
-    # any other error stops the bench.
+    # A measure that finds no edge keeps its failing starting value, which the readers refuse.
     for line in text.splitlines():
+        if finished and line.startswith(finished):
+            break
         if re.match(r"\s*error\b", line, re.IGNORECASE) and not re.match(r"\s*error: measure\b", line, re.IGNORECASE):
             raise PickError(f"{deck.name}: {line.strip()}")
+    else:
+        if finished:
+            raise PickError(f"{deck.name} did not finish its reads")
     return text
 
 
@@ -260,8 +267,9 @@ def main(argv=None):
         logs = {"column": simulate("column", folder, header, netlist)}
         c_rbl, hold = parse_column(logs["column"])
         logs["cell"] = simulate("cell", folder, header, netlist, c_rbl)
-        for name in ("timing", "sense", "read"):
+        for name in ("timing", "sense"):
             logs[name] = simulate(name, folder, header, netlist)
+        logs["read"] = simulate("read", folder, header, netlist, finished="access_reads_done")
         timing = parse_timing(logs["timing"])
         drop = parse_drop(logs["cell"])
         decide = parse_sense(logs["sense"])

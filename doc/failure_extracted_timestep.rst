@@ -16,3 +16,8 @@ the run rather than loosening a tolerance.
 Trapezoidal integration ran a cut copy of the pattern deck a quarter faster and was tried to bring CI
 under its CPU budget. It is not used: ``column_read`` at ss_cold with trapezoidal integration
 (``signoff sim``, 2026-12-25) found no rising edge on Q0 in the second read, where gear reads it right.
+
+Later, to make room in CI for the model bench and the controller's flow, the limit was raised to
+0.5 ns. The pattern bench then ran at tt, ss_cold and ff_hot (``signoff sim``, 2026-12-25) with the
+same 512 bits and the same deselected-wordline levels to 0.1 mV as at 0.2 ns, in 12 to 16% less time.
+The 1 ns limit that collapsed stays out of use.
