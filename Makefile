@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings plots offset300 retention_mismatch model-params refresh_record refresh_flow datasheet-plots
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings plots offset300 retention_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
 
 all: pattern
 
@@ -96,3 +96,8 @@ refresh_flow:
 # the datasheet's plots, from the run folders of a whole sign-off run
 datasheet-plots:
 	$(PYTHON) doc/make_plots.py --signoff build/signoff --out doc
+
+# input setup and hold against CLK at the five corners, one at a time, outside CI
+input_timing:
+	signoff sim benches/input_timing/input_timing.toml input_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 1
+	cat build/signoff/input_timing.sim.input_timing/spec/table.md

@@ -20,7 +20,8 @@ vwl vwl 0 {vwl}
 
 * Sources are the complements of the pin levels, because a kit inverter drives every input.
 * CLK rises at 2, 7, 12 and 17 ns: load 0, rising test, load 1, falling test. The loads set the
-* register's old value, so a test that misses cannot pass on what the one before left.
+* register's old value, so a test that misses cannot pass on what the one before left. Every D
+* input follows D0 and A2 follows A0, because the shared drivers take one source for each group.
 vclk clk_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 4.5n 0 4.55n {vdd} 7n {vdd} 7.05n 0 9.5n 0 9.55n {vdd}
 + 12n {vdd} 12.05n 0 14.5n 0 14.55n {vdd} 17n {vdd} 17.05n 0)
 vd d_src 0 pwl(0 {vdd}
@@ -36,6 +37,8 @@ va02 a02_src 0 pwl(0 {vdd}
 + {fall_edge-a_fall_setup} 0 {fall_edge-a_fall_setup+slew} {vdd}
 + {fall_edge+a_fall_hold} {vdd} {fall_edge+a_fall_hold+slew} 0)
 va13 a13_src 0 {vdd}
+
+* WE stays set, so the clock gate passes every edge to the data register, and RE stays clear
 vwe we_src 0 0
 vre re_src 0 {vdd}
 
@@ -196,6 +199,8 @@ while searching
 end
 
 * results at the pins, from the last passing run of each search
+let pass_ns = pass_end * 1e9
+let fail_ns = fail_end * 1e9
 let k = 0
 foreach input d a
   foreach direction rise fall
@@ -209,13 +214,13 @@ foreach input d a
       let value = setup_found[k] * 1e9
       echo "setup_{$input}0_{$direction}_ns = $&value"
     else
-      echo "error: setup of {$input}0 {$direction} not bracketed between -1 and 2 ns"
+      echo "error: setup of {$input}0 {$direction} not bracketed between $&fail_ns and $&pass_ns ns"
     end
     if hold_bracketed[k]
       let value = hold_found[k] * 1e9
       echo "hold_{$input}0_{$direction}_ns = $&value"
     else
-      echo "error: hold of {$input}0 {$direction} not bracketed between -1 and 2 ns"
+      echo "error: hold of {$input}0 {$direction} not bracketed between $&fail_ns and $&pass_ns ns"
     end
     let k = k + 1
   end

@@ -85,12 +85,14 @@ xl15 rbl15 0 cparasitic c={c_rbl}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(vdd) v(rwl) v(xc0.sn) v(rbl0)
 compose deltas values 0.25e-9 0.5e-9 0.75e-9 1e-9 1.5e-9 2e-9 2.5e-9 3e-9
 foreach share 0 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   alterparam level = $share
   reset
+
+  * reset drops the options and saves of the control section, so they are set after it
+  option method=gear reltol=1e-4
+  save v(vdd) v(rwl) v(xc0.sn) v(rbl0)
   tran 5p 10n
   let half = v(vdd)[0]/2
 

@@ -96,9 +96,6 @@ xlq4 q4n q4 vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 abstol=1e-14
-save v(vdd) v(sae) v(q1) v(q2) v(q3) v(q4) v(vref1) v(vref2) v(vref3) v(vref4)
-+ v(xcol1.rbl) v(xcol2.rbl) v(xcol3.rbl) v(xcol4.rbl)
 let stop = tread + 4n
 compose expect values 1 0 1 0
 let ok = vector(4)
@@ -121,6 +118,10 @@ while running
   let offset = units * vref_fine
   alterparam vref_offset = $&offset
   reset
+
+  * reset drops the options and saves of the control section, so they are set after it
+  option method=gear abstol=1e-14
+  save v(vdd) v(sae) v(q1) v(q2) v(q3) v(q4) v(vref1) v(vref2) v(vref3) v(vref4) v(xcol1.rbl) v(xcol2.rbl) v(xcol3.rbl) v(xcol4.rbl)
   tran 5p $&stop 0 100n
   meas tran vdd_level find v(vdd) at=1n
   let tenth = vdd_level/10

@@ -26,11 +26,12 @@ set_output_delay {*}$outside -max 1.0 $processor_outputs
 set_output_delay {*}$outside -min 0.0 $processor_outputs
 
 # Macro side
-# The slowest clock to Q is 3.31 ns, so Q is taken at 3.5 ns. Q moves only after the sense
-# enable of a read, well over 1 ns after the edge at every corner, so 1 ns is its early bound.
+# The slowest clock to Q is 3.38 ns (the middle of three drawn columns, ss_cold), so Q is taken
+# at 3.5 ns. Q moves only after the sense enable of a read, well over 1 ns after the edge at every
+# corner, so 1 ns is its early bound.
 set_input_delay {*}$outside -max 3.5 $macro_data
 set_input_delay {*}$outside -min 1.0 $macro_data
 
-# The macro samples its inputs with 0.3 ns of setup and 0.3 ns of hold
+# The macro's input window, as the datasheet gives it: 0.3 ns of setup and 0.45 ns of hold
 set_output_delay {*}$outside -max 0.3 $macro_outputs
-set_output_delay {*}$outside -min -0.3 $macro_outputs
+set_output_delay {*}$outside -min -0.45 $macro_outputs

@@ -25,10 +25,11 @@ module semkeep (
   // specification asks for at SAE; anything closer reads as X.
   localparam real WINDOW_V = 0.1;
 
-  // Inputs must hold still from SETUP_NS before to HOLD_NS after the rising edge; the datasheet
-  // states this window, and the model marks what a miss touches as X.
+  // Inputs must hold still from SETUP_NS before to HOLD_NS after the rising edge, the window that
+  // the datasheet gives over the measured setup (0.07 ns) and hold (0.40 ns) of the input registers.
+  // The model marks what a miss touches as X.
   localparam real SETUP_NS = 0.3;
-  localparam real HOLD_NS = 0.3;
+  localparam real HOLD_NS = 0.45;
 
   // powered range
   localparam real VDD_MIN = 1.0;
