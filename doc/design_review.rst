@@ -39,9 +39,12 @@ First review
      - A clock stopped for more than about 3.8 us ages one row past its retention before the controller
        comes back to it.
      - serious
-     - Open. The refresh controller is not built yet; its refresh_all burst and the 16 us clock-stop limit
-       belong to it.
-     - Listed in ``signoff/pending``.
+     - A refresh_all burst before the clock stops and another on restart, and a clock-stop limit of
+       16 us in the datasheet. The controller refreshes a row every 80 cycles, chosen for the slowest
+       clock the datasheet allows (100 MHz), where the plan had 200 cycles at 200 MHz.
+     - ``refresh_bench`` stops the clock for 16 us between two bursts, with no failure in the
+       clean-clone CI run at 0fcd6b0. ``make refresh_record`` ran 10 ms at 100 MHz with the model at
+       ff_hot and a 16 us stop every millisecond, and lost no bit.
    * - R4
      - The read enable reaches the NAND3 before the old predecode line falls, so the previous row's RWL
        dips and disturbs a neighbouring 0.
@@ -73,9 +76,9 @@ First review
      - The latch has no reset, so Q is unknown until the first read and a reset test of the controller
        fails.
      - minor
-     - Open. The controller's read-data register is cleared by reset and loads only after a read; the
-       controller is not built yet.
-     - Listed in ``signoff/pending``.
+     - The controller's read-data register is cleared by reset and loads only after a completed read.
+     - The reset test of ``refresh_bench`` (no X or Z on any output after reset, with the model's Q
+       still unknown) passed in the clean-clone CI run at 0fcd6b0.
    * - R9
      - The first offset budget counted only the input pair's threshold, 9.6 mV in all.
      - minor
@@ -188,8 +191,8 @@ quoted, the run is named with it.
      - minor
      - A project row of 7.5 mV at every corner and a 300-sample run (``make offset300``) outside CI.
        The latch was not resized: on the extracted latch the 30-sample sigma is 3.9 to 4.1 mV at every
-       corner (clean-clone CI run at 9fe9d64), against 9.38 mV on the schematic at ff_hot. The README gives the
-       300-sample figures.
+       corner (clean-clone CI run at 0fcd6b0), against 9.38 mV on the schematic at ff_hot. The README
+       gives the 300-sample figures.
      - Rows ``sense_offset`` and ``sense_offset_margin``.
    * - F4
      - The power row read checkerboard only.
@@ -215,9 +218,12 @@ quoted, the run is named with it.
      - Retention benches moved from the macro to the column, the offset ramp steps 2 mV a cycle over
        30 mV each side in place of 0.5 mV over 50 mV (on the schematic at ff_hot, 1 mV steps gave
        9.38 mV against 9.37 mV over the same 30 samples; on the extracted latch, 2 mV steps gave
-       4.09 mV against 4.07 mV at 1 mV), and the power bench reads half the rows of each pattern. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice time. A
-       clean-clone run at 9fe9d64 took 17 min 55 s on 8 cores and 115 CPU-minutes, of which the
-       pattern bench took 54 (five corners of the whole macro with the extracted column).
+       4.09 mV against 4.07 mV at 1 mV), and the power bench reads half the rows of each pattern.
+       To make room for the model bench and the controller's flow, the macro decks step at most
+       0.5 ns, ``column_read`` lost its idle cycles and its third read, and the offset ramp spans
+       24 mV each side. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice
+       analysis time. The clean-clone run at 0fcd6b0 took 21 min 32 s on 8 cores and 109.7
+       CPU-minutes, of which the pattern bench's analyses took about 47 minutes.
      - ``.ci/run``.
    * - F8
      - A macro deck's probe into a drawn column (``xm.xcol0.xc3.sn``) finds no vector once the column
@@ -234,17 +240,23 @@ quoted, the run is named with it.
    * - F10
      - A slip in a block that feeds the model moves model and transistors together.
      - serious
-     - A project row on the model's own access, with the model. Not built yet.
-     - Listed in ``signoff/pending``.
+     - Project rows on the model's own access (``model_access``, every corner) and on the bits it
+       loses (``model_lost_bits``, slow cold corners). The planted fault ``sense_chain_cells.patch``
+       makes two stages of the SAE delay chain delay cells in the control block, still a schematic.
+     - The fault is caught by ``model_lost_bits`` at ss_cold, where SAE then comes after the read
+       enable ends, in the clean-clone CI run at 0fcd6b0.
    * - F11
      - New measurement code could pick the wrong worst and still pass.
      - serious
      - Every pick lives in a small script with tests of a known answer, both orders and a garbled
        input.
      - ``tests/test_retention_pick.py``, ``tests/test_access_power_pick.py``,
-       ``tests/test_window_pick.py``.
+       ``tests/test_window_pick.py``, ``tests/test_model_bench.py`` (the model's error, its block-run
+       readers and the model itself on known parameters), ``tests/test_flow_pick.py`` (slack of both
+       corners in both orders) and ``tests/test_refresh_bench.py``.
    * - F12
      - Plots made from the summary table would show one sigma per corner.
      - minor
-     - Plots come from the run folders, with the datasheet. Not built yet.
-     - Listed in ``signoff/pending``.
+     - ``doc/make_plots.py`` draws the datasheet's plots from the run folders, with tests of its
+       readers in ``tests/test_make_plots.py``.
+     - The plots of ``doc/datasheet.rst``, from the clean-clone CI run at 0fcd6b0.

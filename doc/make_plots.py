@@ -165,10 +165,21 @@ def access(signoff, configuration, bench, cell):
     return Series(f"{bench}, {block_view(folders, cell)}", values)
 
 
+def model_access(signoff):
+    """The model's read access at every corner, from the edges that the model bench's Icarus run logs."""
+    bench_folder = Path(signoff) / "semkeep" / "spec" / "model"
+    values = {}
+    for corner in CORNERS:
+        text = read_text(run_folder(bench_folder, corner) / "model.log")
+        values[corner] = access_pick.figures(access_pick.parse_edges(text))["t_access_ns"]
+    return Series("model bench, model", values)
+
+
 def access_series(signoff):
     return [
         access(signoff, "semkeep", "column_read", "semkeep_column"),
         access(signoff, "semkeep_column", "neighbours", "semkeep_column_x3"),
+        model_access(signoff),
     ]
 
 

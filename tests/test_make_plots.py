@@ -45,6 +45,8 @@ def build(root, offsets=None, access_logs=None, low_supply=True):
         log = access_logs.get(corner, ACCESS_LOG)
         write_run(spec / f"column_read/{corner}", log)
         write_run(root / f"semkeep_column/spec/neighbours/{corner}", log)
+        (spec / f"model/{corner}").mkdir(parents=True)
+        (spec / f"model/{corner}/model.log").write_text(log)
     return root
 
 
@@ -120,13 +122,15 @@ def test_offset_caption_picks_lowest_and_highest_sigma_in_both_orders():
 # Read access: known answers
 
 def test_access_of_the_logged_reads(tmp_path):
-    column_read, neighbours = make_plots.access_series(build(tmp_path))
+    column_read, neighbours, model = make_plots.access_series(build(tmp_path))
     assert column_read.label == "column_read, extracted column"
     assert neighbours.label == "neighbours, extracted three columns"
+    assert model.label == "model bench, model"
     # read 0: Q at 27.2422 ns after RWL at 25.9673 ns
     for corner in make_plots.CORNERS:
         assert column_read.values[corner] == pytest.approx(1.2749, abs=1e-4)
         assert neighbours.values[corner] == pytest.approx(1.2749, abs=1e-4)
+        assert model.values[corner] == pytest.approx(1.2749, abs=1e-4)
 
 
 @pytest.mark.parametrize("slow_corner", ["ss_cold", "tt"])
@@ -270,6 +274,20 @@ def test_garbled_retention_logs_fail(tmp_path, text):
 def test_garbled_access_logs_fail(tmp_path, text):
     root = build(tmp_path)
     (root / "semkeep_column/spec/neighbours/ss_cold/run.log").write_text(text)
+    with pytest.raises(PickError):
+        make_plots.access_series(root)
+
+
+def test_garbled_model_log_fails(tmp_path):
+    root = build(tmp_path)
+    (root / "semkeep/spec/model/ff_hot/model.log").write_text(ACCESS_LOG.replace("access_bit 0 0 2.72422E-08", "access_bit 0 0 -1"))
+    with pytest.raises(PickError):
+        make_plots.access_series(root)
+
+
+def test_missing_model_log_fails(tmp_path):
+    root = build(tmp_path)
+    (root / "semkeep/spec/model/tt/model.log").unlink()
     with pytest.raises(PickError):
         make_plots.access_series(root)
 

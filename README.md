@@ -34,9 +34,11 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9fe9d64 (2026-12-25, 17 min
-55 s on 8 cores, 115 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`),
-unless a row names another run. **Extracted** means the drawn column (sixteen cells, precharge, write driver
+The figures below come from one run of `.ci/run` on a clean clone of commit 0fcd6b0 (2026-12-25, 21 min 32 s on
+8 cores, 109.7 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless
+a row names another run. Both configurations end `SIGNOFF PASS`, and no row of the specification is unmet.
+One project item stays on `signoff/pending`: read access over 30 mismatch samples at ss_cold, which
+costs about 30 CPU-minutes and does not fit in CI. **Extracted** means the drawn column (sixteen cells, precharge, write driver
 and sense latch) and the drawn latch were extracted with their wiring capacitance and simulated in place of
 their schematics; the control, the row decoder and the kit cells stay schematics in every bench, which is
 why signoff's own tables say "on the schematic". **Schematic** rows have no drawn block in them.
@@ -46,23 +48,29 @@ why signoff's own tables say "on the schematic". **Schematic** rows have no draw
 |---|---|---|---|---|
 | Checkerboard and inverse at 200 MHz | 512 bits | 512 bits at each of the five corners | pattern | extracted column |
 | Sixteen different words, ascending then descending | 0 wrong | 0 wrong bits | address, tt | extracted column |
-| Read access, RWL to Q | at most 3.5 ns | 1.27 ns at tt; 1.02 ns (ff_hot) to 1.98 ns (ss_cold) | column_read | extracted column |
+| Read access, RWL to Q | at most 3.5 ns | 1.27 ns at tt; 1.01 ns (ff_hot) to 1.97 ns (ss_cold) | column_read | extracted column |
 | Read access, middle of three drawn columns, neighbours reading opposite data | at most 3.5 ns | 1.23 ns at tt; 1.02 ns (ff_hot) to 2.07 ns (ss_cold) | neighbours (semkeep_column.toml) | extracted three columns |
-| Clock to Q | not a row | 2.12 ns at tt; 1.64 ns (ff_hot) to 3.31 ns (ss_cold) | column_read | extracted column |
+| Clock to Q | not a row | 2.12 ns at tt; 1.63 ns (ff_hot) to 3.31 ns (ss_cold); 3.38 ns on the middle of three columns at ss_cold | column_read, neighbours | extracted column |
 | Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1302 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
 | Signal at SAE after 20 us | at least 100 mV | 271.5 mV (the 0 side; the 1 side 498.8 mV) | retention, ff_hot | extracted column |
 | Retention at 85 C and 1.08 V | at least 20 us | at least 1480 us at ff_hot and fs_hot (no read up to the last fell under 100 mV) | retention, 1.08 V | extracted column |
 | Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.9 mV (fs_hot), 268.5 mV (ff_hot) | retention, 1.08 V | extracted column |
 | Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 485.7 mV (ff_hot, 1.32 V); 416.3 mV (ff_hot) and 409.9 mV (fs_hot) at 1.08 V | retention_ones | extracted column |
 | Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 269.3 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
-| Read window, VREF below nominal that still reads | at least 100 mV | 160 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
-| Read window, VREF above nominal that still reads | at least 100 mV | 160 mV (ff_hot) to 190 mV (sf_cold) | read_window | extracted column |
+| Read window, VREF below nominal that still reads | at least 100 mV | 150 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
+| Read window, VREF above nominal that still reads | at least 100 mV | 160 mV (ff_hot) to 180 mV (tt, sf_cold) | read_window | extracted column |
 | Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.88 to 4.14 mV over the corners (tt highest) | offset | extracted latch |
 | Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.016 mW on all-ones words (0.925 mW on checkerboard), 5.08 pJ a read | power, tt | extracted column |
 | Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.5 uA (ff_hot) | cell_read | schematic |
 | Deselected WWL, highest | at most 0.1 V | 0.022 V (ff_hot) | pattern | extracted column |
 | Deselected RWL, largest dip | at most 100 mV | 44.4 mV (ff_hot) | pattern | extracted column |
 | Signal lost to 4,000 deselected-WWL glitches | at most 10 mV | 1.44 mV (ff_hot), 0.59 mV (fs_hot) | wwl_disturb | schematic |
+| Model read access against the transistors | at most 15% | 0.7% (fs_hot) to 3.9% (ff_hot) | model | model against extracted column |
+| The model's own read access, RWL to Q | at most 3.5 ns | 1.30 ns at tt; 1.05 ns (ff_hot) to 1.91 ns (ss_cold) | model | model |
+| Bits the model loses in the same reads | none | 0 at ss_cold and sf_cold (and every read timed at every corner) | model | model |
+| Refresh controller self-checking bench and reset test | 0 failures | 0 failures (6,231 cycles, 159 refreshes) | refresh_bench | RTL around the model |
+| Refresh controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | setup 0.108 ns (slow), hold 0.094 ns (fast); 0.750 and 0.238 ns at the other corner | refresh_flow | routed with the stock OpenROAD flow |
+| Refresh controller routing violations | 0 | 0 | refresh_flow | routed |
 
 The retention bench reads row 0 of two columns every 20 us on one transient, up to 1.48 ms, and
 `benches/retention_pick.py` interpolates the hold at which the worse side falls to 100 mV. At ff_hot and
@@ -85,6 +93,14 @@ Over 30 mismatch samples at ff_hot and 1.32 V (`make retention_mismatch`, 2026-1
 column of commit 4cfee0f, which later commits leave unchanged), the retention ran from 1190 us to past
 1480 us, with a sigma of 81 us; the mean less 3 sigma is 1105 us. Some samples never crossed within the
 bench's 1.48 ms, so their figure is the last hold and the spread is understated on the high side only.
+
+The model (`model/semkeep.sv`) takes its parameters at each corner from five block runs that the `model`
+bench makes itself, and reads the same two words as `column_read` in Icarus. Its read access is within
+3.9% of the transistors at every corner. The refresh controller (`rtl/semkeep_refresh.sv`)
+refreshes a row every 80 cycles, which keeps every row within 13.1 us at the slowest clock the datasheet
+allows (100 MHz), and its `refresh_all` burst lets the clock stop for up to 16 us. A 10 ms record of
+traffic through the controller with the model at ff_hot (`make refresh_record`) lost no bit. The
+datasheet, `doc/datasheet.rst`, gives every figure with its run and view.
 
 Less common cases are in `doc/`: the crossings of the supply and temperature ranges (`crossings.rst`),
 the stored-0 budget, the cell area, and a note for each design failure.
@@ -118,13 +134,20 @@ plate the 3.04 um row pitch; `doc/cell_area.rst` weighs a smaller MIM.
 | `make test` | rebuilds the generated files and the layout under `build/`, runs pytest and our rule checks, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make offset300`, `make retention_mismatch` | 300 offset samples, and the 3-sigma cell's retention over 30 samples, at ff_hot, outside CI |
+| `make refresh_record` | 10 ms of traffic through the refresh controller with the model at ff_hot, outside CI |
+| `make refresh_flow` | the stock OpenROAD flow on the refresh controller, and its slack and violation figures |
+| `make model-params` | rewrites `model/params/tt.txt` and `ff_hot.txt` from the model bench's block runs |
+| `make datasheet-plots` | redraws the datasheet's plots from the run folders of a whole sign-off run |
+| `make input_timing` | setup and hold of the input registers at the five corners, outside CI |
 
 `make test` is what CI runs, through `.ci/run`, which also prints the wall time, the CPU time and each
 bench's ngspice time.
 
 The project needs these tools, all present on the machine image: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with numpy, pytest and the klayout module (installed from PyPI by `.ci/run`), and
-`signoff`. `signoff` is the project's sign-off command. Its last line is its verdict, and only `SIGNOFF
+`$PDK_ROOT`, Icarus Verilog 13 (the model and the controller's bench), Yosys and OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME` (the controller's flow), Python 3.11 with numpy, pytest and the
+klayout module (installed from PyPI by `.ci/run`), and `signoff`. The datasheet's plots also need
+matplotlib from PyPI; CI does not draw them. `signoff` is the project's sign-off command. Its last line is its verdict, and only `SIGNOFF
 PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. There are two
 configurations: `signoff/semkeep.toml` (kind models) holds every row of the macro, and
 `signoff/semkeep_column.toml` (kind analog) brings DRC, LVS and extraction of three abutting drawn columns
@@ -136,8 +159,11 @@ and holds the read access of the middle one.
 |---|---|
 | `cells/` | one block a file in SPICE; `semkeep_macro.sp` is written by `make_macro.py` |
 | `layout/` | the klayout.db script that draws the column from the kit's PCells, the latch's layout, our rule checks and the picture script |
-| `benches/` | ngspice decks and the scripts that pick their figures; the macro decks and `neighbours.sp` are written by `make_decks.py` |
+| `benches/` | ngspice decks and the scripts that pick their figures; the macro decks and `neighbours.sp` are written by `make_decks.py`; the model bench with its block decks and Icarus testbench; the refresh controller's testbench |
 | `sizing/` | the gm/ID script and its tables, generated and rebuilt in CI |
 | `signoff/` | the configurations, the locked limits copied unchanged, and the pending list |
-| `tests/` | pytest for the sizing script, the pick scripts and the rule checks; `cases/` holds our own test inputs, `faults/` the planted faults |
-| `doc/` | the design review table, the crossings, budgets and notes on design failures (the datasheet is not built yet) |
+| `model/` | the timed real-number SystemVerilog model and its parameter files of tt and ff_hot |
+| `rtl/` | the refresh controller in SystemVerilog |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
+| `tests/` | pytest for the sizing script, the pick scripts, the model bench, the flow reader, the controller's bench reader, the plot readers and the rule checks; `cases/` holds our own test inputs, `faults/` the planted faults |
+| `doc/` | the datasheet, the design review table, the crossings, budgets and notes on design failures |
