@@ -504,7 +504,6 @@ def neighbours_deck():
     """The drawn column between two neighbours, with the control and row decoder driving it: the
     middle column reads a 1 and a 0 while its neighbours read the opposite."""
     schedule = Schedule()
-    schedule.idle()
     first, second = 3, 12
     middle_one = 1 << MIDDLE
     schedule.write(first, middle_one)
@@ -512,7 +511,6 @@ def neighbours_deck():
     schedule.read(second)
     schedule.read(first)
     schedule.read(second)
-    schedule.idle()
     reads = schedule.expected_reads()[1:]
     body = edge_log(reads, schedule, str(MIDDLE), "rwl")
 

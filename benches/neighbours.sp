@@ -18,51 +18,51 @@ xrref vref_src vref 0 rppd w=0.5u l=9.6u
 xcref 0 vref cap_cmim w=7.8u l=7.8u
 
 * clock and inputs, each through a kit buffer
-vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0)
+vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0)
 xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
-vre re_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+vre re_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
 xbre re re_src vdd_bench 0 sg13g2_buf_1
-vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0)
+vwe we_src 0 pwl(0.0000n {vdd} 12.5000n {vdd} 12.6000n 0)
 xbwe we we_src vdd_bench 0 sg13g2_buf_1
-va0 a0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0)
+va0 a0_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0)
 xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
-va1 a1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0)
+va1 a1_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0)
 xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
-va2 a2_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+va2 a2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd})
 xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
-va3 a3_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0)
+va3 a3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd})
 xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
-vd0 d0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
-vd1 d1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0)
+vd1 d1_src 0 pwl(0.0000n {vdd} 7.5000n {vdd} 7.6000n 0)
 xbd1 d1 d1_src vdd_bench 0 sg13g2_buf_1
-vd2 d2_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd2 d2 d2_src vdd_bench 0 sg13g2_buf_1
-vd3 d3_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd3 d3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd3 d3 d3_src vdd_bench 0 sg13g2_buf_1
-vd4 d4_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd4 d4_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd4 d4 d4_src vdd_bench 0 sg13g2_buf_1
-vd5 d5_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd5 d5_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd5 d5 d5_src vdd_bench 0 sg13g2_buf_1
-vd6 d6_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd6 d6_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd6 d6 d6_src vdd_bench 0 sg13g2_buf_1
-vd7 d7_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd7 d7_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd7 d7 d7_src vdd_bench 0 sg13g2_buf_1
-vd8 d8_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd8 d8 d8_src vdd_bench 0 sg13g2_buf_1
-vd9 d9_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd9 d9_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd9 d9 d9_src vdd_bench 0 sg13g2_buf_1
-vd10 d10_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd10 d10 d10_src vdd_bench 0 sg13g2_buf_1
-vd11 d11_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd11 d11_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd11 d11 d11_src vdd_bench 0 sg13g2_buf_1
-vd12 d12_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd12 d12_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd12 d12 d12_src vdd_bench 0 sg13g2_buf_1
-vd13 d13_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd13 d13_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd13 d13 d13_src vdd_bench 0 sg13g2_buf_1
-vd14 d14_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd14 d14_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd14 d14 d14_src vdd_bench 0 sg13g2_buf_1
-vd15 d15_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd})
+vd15 d15_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd})
 xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
 
 * control and row decoder as in the macro
@@ -88,11 +88,11 @@ xwq2 q2 0 cparasitic c=10f
 set num_threads=1
 option method=gear
 save v(vdd) v(clk) v(sae) v(q0) v(q1) v(q2) v(rwl3) v(rwl12)
-tran 5p 40.0000n 0 0.5000n
+tran 5p 30.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
-compose edge_at values 2.5e-08 3e-08
+compose edge_at values 2e-08 2.5e-08
 compose edge_row values 3 12
 compose edge_word values 2 65533
 let k = 0

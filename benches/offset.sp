@@ -5,7 +5,7 @@
 .param vref_level = {vdd - 0.25}
 .param period = 4n
 .param ramp_span = 24m
-.param ramp_cycles = 24
+.param ramp_cycles = 16
 
 * The PSP models stop on "timestep too small" at the latch edges without gear.
 .options method=gear reltol=1e-4
@@ -23,7 +23,7 @@ xc_vref vref vss cap_cmim w=4u l=4u
 * In the macro both inputs are mostly capacitive while the latch decides, so the kick must
 * recover equally on both sides. A 4 kOhm RBL source moved the offset by about 20 mV.
 * Cycles 1 to 3 carry -100, +100 and -100 mV for the decision time, then the ramp starts
-* 2 ns before cycle 4 and falls by 2 mV per cycle.
+* 2 ns before cycle 4 and falls by 3 mV per cycle.
 vrbl_src rbl_far 0 pwl(
 + 0 {vref_level - 0.1}
 + 3n {vref_level - 0.1} 3.05n {vref_level + 0.1}
@@ -48,7 +48,7 @@ xc_q q vss cparasitic c=10f
 .control
 set num_threads=1
 save v(q) v(sae) v(rbl) v(vref) v(vdd)
-tran 5p 111n 0 100p
+tran 5p 79n 0 100p
 
 let half = 0.5*v(vdd)[0]
 let tick = 0.1*v(vdd)[0]
