@@ -450,7 +450,7 @@ def column_read_deck():
 
 
 ALL_ONES = 0xFFFF
-POWER_ROWS = 8
+POWER_ROWS = 4
 
 
 def power_deck():
@@ -460,8 +460,8 @@ def power_deck():
     schedule.idle()
     windows = []
     # Every row holds the pattern, since unselected cells that store 1 draw current into a falling
-    # RBL, but only half the rows are read: the energy of one read does not change, and the bench
-    # stays within CI's CPU budget.
+    # RBL, but only four rows are read: the energy of one read does not change from row to row, and
+    # the bench stays within CI's CPU budget.
     for name, word_of in (("checker", checkerboard), ("ones", lambda row: ALL_ONES)):
         for row in range(ROWS):
             schedule.write(row, word_of(row))

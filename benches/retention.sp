@@ -7,7 +7,11 @@
 * keeps ageing from its one write. Rows 1 to 15 are written again before every read, so that the
 * unselected cells feed RBL as fresh cells would, and WBL goes back to the opposite level after it.
 .param period = 20u
-.param reads = 75
+
+* At 1.08 V no read fell under 100 mV within 1.48 ms (clean-clone CI run at 0fcd6b0), so the
+* low-supply runs stop after 25 reads (480 us) and print that as a lower bound, which keeps CI in
+* its budget.
+.param reads = {vdd > 1.2 ? 75 : 25}
 .param tread = 10n
 .csparam period = {period}
 .csparam reads = {reads}
