@@ -33,7 +33,7 @@ Where the figures come from
 ---------------------------
 
 Every figure in this datasheet comes from one run of the project's CI on a clean clone of commit
-0fcd6b0 (``signoff run`` on ``signoff/semkeep.toml`` and ``signoff/semkeep_column.toml``), unless the
+4645754 (``signoff run`` on ``signoff/semkeep.toml`` and ``signoff/semkeep_column.toml``), unless the
 text names another run. Each table and plot names its view:
 
 - **Extracted column** means the drawn column (sixteen cells, precharge, write driver and sense latch)
@@ -259,9 +259,9 @@ loaded by the wiring and gates of thirteen more columns.
      - 1.61
    * - sf_cold
      - 1.59
-     - 1.60
+     - 1.61
      - 2.69
-     - 2.67
+     - 2.68
    * - fs_hot
      - 1.66
      - 1.67
@@ -386,7 +386,7 @@ model-params``, and the refresh controller's benches run with them.
    :alt: Read access against corner for the extracted column, the middle of three extracted columns and the model
 
    Read access, RWL to Q, at each corner, from ``column_read`` (extracted column), ``neighbours``
-   (extracted three columns) and the ``model`` bench (model), clean-clone CI run at 0fcd6b0. The red
+   (extracted three columns) and the ``model`` bench (model), clean-clone CI run at 4645754. The red
    line is the 3.5 ns limit and the dotted line the 2.5 ns stretch goal.
 
 Retention
@@ -395,8 +395,8 @@ Retention
 The stored charge leaks away between writes. A stored 1 loses charge through the write device towards
 a low write bitline (WBL), and a stored 0 gains charge through the read device's gate and, just after
 the write, through the write device. The ``retention`` bench writes a 1 in one column and a 0 in
-another, holds WBL of each at the opposite level, and reads row 0 every 20 us on one transient up to
-1.48 ms. Retention is the hold time at which the worse signal at SAE, RBL against VREF, falls to
+another, holds WBL of each at the opposite level, and reads row 0 every 20 us on one transient, up to
+1.48 ms at 1.32 V and 480 us at 1.08 V. Retention is the hold time at which the worse signal at SAE, RBL against VREF, falls to
 100 mV. Every figure in the table is from the extracted column at 85 C, the hot end of the range,
 where leakage is highest. Retention was not simulated at lower temperatures.
 
@@ -412,15 +412,16 @@ where leakage is highest. Retention was not simulated at lower temperatures.
      - 498.8
      - 271.5
    * - ff_hot, 1.08 V
-     - at least 1480
+     - at least 480
      - 424.6
      - 268.5
    * - fs_hot, 1.08 V
-     - at least 1480
+     - at least 480
      - 419.4
      - 267.9
 
-At 1.08 V no read fell under 100 mV within the bench's 1.48 ms, so those figures are lower bounds. At
+At 1.08 V no read fell under 100 mV within the bench's 480 us, so those figures are lower bounds. An
+earlier clean-clone CI run (0fcd6b0, same circuit) read on to 1.48 ms at 1.08 V without a failure. At
 ff_hot and 1.32 V the stored 0 sets retention. It starts about 0.2 V below ground after the write and
 rises through the read device's gate current until the read device begins to conduct.
 
@@ -442,8 +443,8 @@ opposite level, and at least 100 mV of signal after it (100 us as a stretch goal
 
    Signal at SAE against hold time at ff_hot (85 C), a stored 1 and a stored 0 with WBL at the
    opposite level, at 1.32 V and 1.08 V, ``retention`` bench, extracted column, clean-clone CI run at
-   0fcd6b0. At 1.32 V the stored 0 crosses 100 mV at 1302 us. At 1.08 V no read fell under 100 mV by
-   1480 us.
+   4645754. At 1.32 V the stored 0 crosses 100 mV at 1302 us. At 1.08 V no read fell under 100 mV by
+   480 us, the last read there.
 
 Refresh
 -------
@@ -477,7 +478,7 @@ The controller's self-checking bench (``refresh_bench``) runs it around the mode
 parameters. It covers refresh colliding with reads and writes, back-to-back refresh and access, 32
 busy cycles forcing a stall, a 16 us clock stop between two bursts, and a reset in the middle of a
 burst, and it checks every read against a reference memory and every row's refresh interval.
-In the clean-clone CI run at 0fcd6b0 it ran 6,231 cycles with 159 refreshes (5 of them forced) and
+In the clean-clone CI run at 4645754 it ran 6,231 cycles with 159 refreshes (5 of them forced) and
 reported no failure. With the planted fault ``refresh_skip_row.patch``, a row counter that wraps after
 row 14, it reports 7 failures.
 
@@ -485,13 +486,14 @@ A longer record runs outside CI (``make refresh_record``): 10 ms of random traff
 the controller, with the model at ff_hot's parameters (the leakiest corner) and a 16 us clock stop
 between two bursts every millisecond. It made 12,904 refreshes (87 of them forced by a busy port) over
 993,671 cycles, the longest gap between two refreshes of a row was 1,312 cycles (13.1 us), and the
-model lost no bit. The run was made on commit 0fcd6b0.
+model lost no bit. The run was made on commit 0fcd6b0, whose controller, model and parameter files
+later commits leave unchanged.
 
 Power
 -----
 
-The ``power`` bench reads continuously at 200 MHz at tt (1.2 V, 2.5 V, 27 C) and averages the current
-of the macro's VDD and VWL over the reads. The input buffers and the Q loads have their own supply and
+The ``power`` bench writes all sixteen rows with a pattern, reads four of them back to back at
+200 MHz at tt (1.2 V, 2.5 V, 27 C), and averages the current of the macro's VDD and VWL over the reads. The input buffers and the Q loads have their own supply and
 are not counted (extracted column).
 
 .. list-table::
@@ -501,11 +503,11 @@ are not counted (extracted column).
      - Power (mW)
      - Energy per read (pJ)
    * - All-ones words
-     - 1.016
-     - 5.08
+     - 1.035
+     - 5.18
    * - Checkerboard
-     - 0.925
-     - 4.63
+     - 0.922
+     - 4.61
 
 The specification allows 1.2 mW for continuous reads at 200 MHz. The power of writes, of idle cycles
 and of a stopped clock was not measured.
@@ -514,7 +516,7 @@ Sense-latch offset
 ------------------
 
 The ``offset`` bench loads the extracted latch with 25 fF on RBL and its share of the VREF network,
-lowers RBL past VREF by 2 mV a cycle, and takes the offset as RBL less VREF at the cycle where the
+lowers RBL past VREF by 3 mV a cycle, and takes the offset as RBL less VREF at the cycle where the
 decision changes. A positive offset means that the latch reads a 1 while RBL is still above VREF.
 Every corner ran the same 30 fixed mismatch seeds (extracted latch). The latch has no trim.
 
@@ -527,30 +529,30 @@ Every corner ran the same 30 fixed mismatch seeds (extracted latch). The latch h
      - Least (mV)
      - Greatest (mV)
    * - tt
-     - 4.14
-     - 1.93
-     - -7.65
-     - 10.40
+     - 4.05
+     - 1.80
+     - -8.50
+     - 9.55
    * - ss_cold
-     - 4.11
-     - 1.28
-     - -9.49
-     - 8.92
+     - 4.36
+     - 1.43
+     - -8.12
+     - 9.91
    * - ff_hot
-     - 4.09
-     - 2.40
-     - -5.77
-     - 10.25
+     - 4.14
+     - 2.55
+     - -5.63
+     - 9.60
    * - sf_cold
-     - 3.88
-     - 1.54
-     - -7.64
-     - 10.39
+     - 4.11
+     - 1.71
+     - -8.50
+     - 9.55
    * - fs_hot
-     - 4.03
-     - 1.82
-     - -7.48
-     - 10.57
+     - 4.07
+     - 1.79
+     - -8.34
+     - 9.73
 
 The specification allows a sigma of 10 mV, and the project holds the latch to 7.5 mV so that the upper
 95% bound of a 30-sample sigma stays under 10 mV. Thirty samples give a rough sigma only. A 300-sample
@@ -562,7 +564,7 @@ side of their spread.
    :alt: Histogram of the sense-latch offset of 30 samples at each of the five corners
 
    Sense-latch input offset of 30 mismatch samples at each of the five corners, stacked, ``offset``
-   bench, extracted latch, clean-clone CI run at 0fcd6b0. Sigma is 3.88 mV (sf_cold) to 4.14 mV (tt).
+   bench, extracted latch, clean-clone CI run at 4645754. Sigma is 4.05 mV (tt) to 4.36 mV (ss_cold).
 
 Refresh controller
 ------------------
@@ -598,7 +600,7 @@ Refresh controller
 The controller went through the stock OpenROAD flow on the ihp-sg13g2 platform (``flow/run_flow.sh``),
 timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, a 5 ns clock,
 Q arriving 3.5 ns after the edge and the macro's inputs needed from 0.3 ns before to 0.3 ns after it.
-In the clean-clone CI run at 0fcd6b0 the routed controller had 558 cells (68 flip-flops and 147
+In the clean-clone CI run at 4645754 the routed controller had 558 cells (68 flip-flops and 147
 timing-repair buffers, 8,370 um2) on a core of 16,780 um2, no routing violation, and these worst
 slacks:
 
@@ -621,7 +623,7 @@ Area and layout
 ---------------
 
 The column is drawn from the kit's devices by a klayout.db script. Its sizes below are measured on the
-layout of the CI run at 0fcd6b0, where three abutting columns passed DRC with no violation and LVS
+layout of the CI run at 4645754, where three abutting columns passed DRC with no violation and LVS
 with 246 devices and 43 ports matched.
 
 .. list-table::
@@ -656,4 +658,4 @@ known. At the drawn pitch, sixteen columns alone take 64.0 um by 104.85 um (6710
    :alt: Three abutting drawn columns turned on their side
 
    Three abutting drawn columns, latch at the left and write driver at the right. The picture was
-   drawn from the layout of commit ce02603, the last change to the layout script before 0fcd6b0.
+   drawn from the layout of commit ce02603, the last change to the layout script before 4645754.

@@ -43,7 +43,7 @@ First review
        16 us in the datasheet. The controller refreshes a row every 80 cycles, chosen for the slowest
        clock the datasheet allows (100 MHz), where the plan had 200 cycles at 200 MHz.
      - ``refresh_bench`` stops the clock for 16 us between two bursts, with no failure in the
-       clean-clone CI run at 0fcd6b0. ``make refresh_record`` ran 10 ms at 100 MHz with the model at
+       clean-clone CI run at 4645754. ``make refresh_record`` ran 10 ms at 100 MHz with the model at
        ff_hot and a 16 us stop every millisecond, and lost no bit.
    * - R4
      - The read enable reaches the NAND3 before the old predecode line falls, so the previous row's RWL
@@ -78,7 +78,7 @@ First review
      - minor
      - The controller's read-data register is cleared by reset and loads only after a completed read.
      - The reset test of ``refresh_bench`` (no X or Z on any output after reset, with the model's Q
-       still unknown) passed in the clean-clone CI run at 0fcd6b0.
+       still unknown) passed in the clean-clone CI run at 4645754.
    * - R9
      - The first offset budget counted only the input pair's threshold, 9.6 mV in all.
      - minor
@@ -171,7 +171,7 @@ quoted, the run is named with it.
        ground, and read wrong.
      - serious
      - ``retention`` now holds two columns with their real periphery and reads row 0 every 20 us on one
-       transient, up to 1.48 ms, with the other rows rewritten before each read.
+       transient, up to 1.48 ms (480 us at 1.08 V), with the other rows rewritten before each read.
        ``benches/retention_pick.py`` interpolates the crossing of the worse side and prints both
        sides apart; only a bench that never crosses prints its last hold, flagged as a lower bound.
        The stored-0 budget is in ``stored_zero_budget.rst``, with MR's gate current in the sizing
@@ -190,8 +190,8 @@ quoted, the run is named with it.
        95% bound of the estimate.
      - minor
      - A project row of 7.5 mV at every corner and a 300-sample run (``make offset300``) outside CI.
-       The latch was not resized: on the extracted latch the 30-sample sigma is 3.9 to 4.1 mV at every
-       corner (clean-clone CI run at 0fcd6b0), against 9.38 mV on the schematic at ff_hot. The README
+       The latch was not resized: on the extracted latch the 30-sample sigma is 4.0 to 4.4 mV at every
+       corner (clean-clone CI run at 4645754), against 9.38 mV on the schematic at ff_hot. The README
        gives the 300-sample figures.
      - Rows ``sense_offset`` and ``sense_offset_margin``.
    * - F4
@@ -220,10 +220,13 @@ quoted, the run is named with it.
        9.38 mV against 9.37 mV over the same 30 samples; on the extracted latch, 2 mV steps gave
        4.09 mV against 4.07 mV at 1 mV), and the power bench reads half the rows of each pattern.
        To make room for the model bench and the controller's flow, the macro decks step at most
-       0.5 ns, ``column_read`` lost its idle cycles and its third read, and the offset ramp spans
-       24 mV each side. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice
-       analysis time. The clean-clone run at 0fcd6b0 took 21 min 32 s on 8 cores and 109.7
-       CPU-minutes, of which the pattern bench's analyses took about 47 minutes.
+       0.5 ns, ``column_read`` and ``neighbours`` lost their idle cycles, the offset ramp steps
+       3 mV a cycle over 24 mV each side, the power bench reads four rows of each pattern, and the
+       retention runs at 1.08 V stop at 480 us. ``.ci/run`` prints the wall time, the CPU time and each bench's ngspice
+       analysis time. The clean-clone run at 4645754 took 20 min 52 s on 8 cores and 102.1
+       CPU-minutes, of which the pattern bench's analyses took about 47 minutes. The host's speed
+       varies: earlier clean-clone runs the same day measured 109.7 to 123.7 CPU-minutes with the
+       pattern bench at 47 to 56 minutes, before the last cuts.
      - ``.ci/run``.
    * - F8
      - A macro deck's probe into a drawn column (``xm.xcol0.xc3.sn``) finds no vector once the column
@@ -244,7 +247,7 @@ quoted, the run is named with it.
        loses (``model_lost_bits``, slow cold corners). The planted fault ``sense_chain_cells.patch``
        makes two stages of the SAE delay chain delay cells in the control block, still a schematic.
      - The fault is caught by ``model_lost_bits`` at ss_cold, where SAE then comes after the read
-       enable ends, in the clean-clone CI run at 0fcd6b0.
+       enable ends, in the clean-clone CI run at 4645754.
    * - F11
      - New measurement code could pick the wrong worst and still pass.
      - serious
@@ -259,4 +262,4 @@ quoted, the run is named with it.
      - minor
      - ``doc/make_plots.py`` draws the datasheet's plots from the run folders, with tests of its
        readers in ``tests/test_make_plots.py``.
-     - The plots of ``doc/datasheet.rst``, from the clean-clone CI run at 0fcd6b0.
+     - The plots of ``doc/datasheet.rst``, from the clean-clone CI run at 4645754.

@@ -34,8 +34,8 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 0fcd6b0 (2026-12-25, 21 min 32 s on
-8 cores, 109.7 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless
+The figures below come from one run of `.ci/run` on a clean clone of commit 4645754 (2026-12-26, 20 min 52 s on
+8 cores, 102.1 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless
 a row names another run. Both configurations end `SIGNOFF PASS`, and no row of the specification is unmet.
 One project item stays on `signoff/pending`: read access over 30 mismatch samples at ss_cold, which
 costs about 30 CPU-minutes and does not fit in CI. **Extracted** means the drawn column (sixteen cells, precharge, write driver
@@ -53,14 +53,14 @@ why signoff's own tables say "on the schematic". **Schematic** rows have no draw
 | Clock to Q | not a row | 2.12 ns at tt; 1.63 ns (ff_hot) to 3.31 ns (ss_cold); 3.38 ns on the middle of three columns at ss_cold | column_read, neighbours | extracted column |
 | Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1302 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
 | Signal at SAE after 20 us | at least 100 mV | 271.5 mV (the 0 side; the 1 side 498.8 mV) | retention, ff_hot | extracted column |
-| Retention at 85 C and 1.08 V | at least 20 us | at least 1480 us at ff_hot and fs_hot (no read up to the last fell under 100 mV) | retention, 1.08 V | extracted column |
+| Retention at 85 C and 1.08 V | at least 20 us | at least 480 us at ff_hot and fs_hot (no read up to the last fell under 100 mV; the run at 0fcd6b0 read on to 1480 us) | retention, 1.08 V | extracted column |
 | Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.9 mV (fs_hot), 268.5 mV (ff_hot) | retention, 1.08 V | extracted column |
 | Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 485.7 mV (ff_hot, 1.32 V); 416.3 mV (ff_hot) and 409.9 mV (fs_hot) at 1.08 V | retention_ones | extracted column |
 | Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 269.3 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
 | Read window, VREF below nominal that still reads | at least 100 mV | 150 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
 | Read window, VREF above nominal that still reads | at least 100 mV | 160 mV (ff_hot) to 180 mV (tt, sf_cold) | read_window | extracted column |
-| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.88 to 4.14 mV over the corners (tt highest) | offset | extracted latch |
-| Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.016 mW on all-ones words (0.925 mW on checkerboard), 5.08 pJ a read | power, tt | extracted column |
+| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 4.05 to 4.36 mV over the corners (ss_cold highest) | offset | extracted latch |
+| Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.035 mW on all-ones words (0.922 mW on checkerboard), 5.18 pJ a read | power, tt | extracted column |
 | Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.5 uA (ff_hot) | cell_read | schematic |
 | Deselected WWL, highest | at most 0.1 V | 0.022 V (ff_hot) | pattern | extracted column |
 | Deselected RWL, largest dip | at most 100 mV | 44.4 mV (ff_hot) | pattern | extracted column |
@@ -72,12 +72,13 @@ why signoff's own tables say "on the schematic". **Schematic** rows have no draw
 | Refresh controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | setup 0.108 ns (slow), hold 0.094 ns (fast); 0.750 and 0.238 ns at the other corner | refresh_flow | routed with the stock OpenROAD flow |
 | Refresh controller routing violations | 0 | 0 | refresh_flow | routed |
 
-The retention bench reads row 0 of two columns every 20 us on one transient, up to 1.48 ms, and
+The retention bench reads row 0 of two columns every 20 us on one transient, up to 1.48 ms at 1.32 V, and
 `benches/retention_pick.py` interpolates the hold at which the worse side falls to 100 mV. At ff_hot and
 1.32 V the stored 0 sets it: it starts about 0.1 V below ground after the write and rises through MR's gate
 current (see `doc/stored_zero_budget.rst`). On the schematic the same bench crossed at 715 us; the drawn
 storage node carries about 2.4 fF of wiring more, which roughly doubles the time. At 1.08 V no read fell
-under 100 mV by 1.48 ms, so that figure is a lower bound and the bench says so (`retention_lower_bound = 1`).
+under 100 mV by 1.48 ms in the clean-clone run at 0fcd6b0, so the low-supply runs now stop after 25 reads
+(480 us) to save CPU, and that figure is a lower bound, which the bench says (`retention_lower_bound = 1`).
 
 The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to 4.09 mV on the extracted latch
 with the same sample seeds. Two differences may explain it, and we have tested neither: the extraction
@@ -85,7 +86,7 @@ splits each 2-finger device into two devices with their own mismatch draws, and 
 latch's inner nodes, which slows the regeneration and may give the input pair more gain over the cross-
 coupled devices. A 300-sample run of the schematic at ff_hot (`make offset300` before the layout key,
 2026-12-25) gave 7.78 mV, and the same run on the extracted latch gave 5.41 mV (samples from -10.1 to 21.2
-mV; the deck then stepped 1 mV a cycle, now 2 mV), so the 30-sample CI figure of the extracted latch is on
+mV; the deck then stepped 1 mV a cycle, now 3 mV), so the 30-sample CI figure of the extracted latch is on
 the low side of its spread. The extracted figure stays under the 7.5 mV project row; the schematic's
 300-sample figure did not.
 
