@@ -153,6 +153,9 @@ def parse_sense(text):
         raise PickError(f"{len(rows)} decisions logged")
     points = []
     for signal, decide, t_sae, t_q in rows:
+        # a signal that failed to measure keeps its starting 9 V
+        if not -1000 < signal < 1000:
+            raise PickError(f"no signal measured at SAE ({signal} mV)")
         if t_sae <= 0 or t_q <= t_sae or not 0 < decide < 4:
             raise PickError(f"no decision within the cycle at {signal} mV")
         points.append((signal, decide))

@@ -18,8 +18,9 @@ vdqb dqb_src 0 pwl(0 0 5n 0 5.1n {vdd})
 xbdqa dqa dqa_src vdd 0 sg13g2_buf_1
 xbdqb dqb dqb_src vdd 0 sg13g2_buf_1
 
-* write wordlines from hv inverters at VWL: row 0 first, then rows 1 to 15 with the opposite data,
-* so that no unselected cell of column a feeds its bitline during the read
+* write wordlines from hv inverters at VWL, sized as in the retention bench: row 0 first, then rows
+* 1 to 15 with the opposite data, so that no unselected cell of column a feeds its bitline during
+* the read
 vwwl0 wwl0_n 0 pwl(0 {vwl} 2n {vwl} 2.1n 0 4n 0 4.1n {vwl})
 xmw0p wwl0 wwl0_n vwl vwl sg13_hv_pmos w=3u l=0.45u
 xmw0n wwl0 wwl0_n 0 0 sg13_hv_nmos w=1.2u l=0.45u

@@ -63,7 +63,7 @@ repeat 14
   let edge = 0.95e-9 + k * 4e-9
   let t_sae = -1
   let t_q = -1
-  let signal = 0
+  let signal = 9
   meas tran t_sae when v(sae)=$&half rise=1 td=$&edge
   meas tran signal find input at=$&edge
   if signal < 0

@@ -274,7 +274,8 @@ rising edge.
 
 In every macro bench the inputs change at the falling clock edge, half a cycle (2.5 ns at 200 MHz)
 before and after the rising edge that samples them. The input registers were timed on their own with
-``make input_timing`` (2026-12-25, schematic control block, which later commits leave unchanged). The
+``make input_timing`` (2026-12-25, schematic control block, with the deck as committed in 190a42a;
+later commits change only its comments and the wording of an error line). The
 bench moves D0 and A0 towards the rising edge of CLK, rising and falling, until the register misses the
 new value or its clock to output grows by 10%. Times are at the pins, from CLK at VDD/2, and a negative
 setup means the input may arrive after CLK.

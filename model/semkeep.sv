@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Semkeep macro, timed real-number model. Each storage node follows the hold curve of its
-// written level, a read moves the bitline by the cell's charge over C_RBL until SAE, and the
-// latch's decision time depends on the signal it sees. Parameters are one corner's block runs.
+// written level, a read moves the bitline by the fall that a cell at that level gives C_RBL until
+// SAE, and the latch's decision time depends on the signal it sees. Parameters are one corner's
+// block runs.
 
 module semkeep (
   input  wire         CLK,

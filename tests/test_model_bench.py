@@ -118,6 +118,7 @@ def test_sense_sorted_by_signal():
         sense_log([(-300, 0.6), (300, 0.55), (-50, 0.7), (50, 5.0)]),
         sense_log([(-300, 0.6), (300, 0.55), (-50, 0.7), (50, 0.65)]).replace("decide 50 0.65 1.7e-08", "decide 50 0.65 -1"),
         sense_log([(-300, 0.6), (300, 0.55), (-50, 0.7), (-50, 0.65)]),
+        sense_log([(-300, 0.6), (300, 0.55), (-50, 0.7), (9000, 0.65)]),
     ],
 )
 def test_sense_refuses_one_side_short_slow_or_missed(text):
