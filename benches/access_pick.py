@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Read access and clock to Q, the slowest bit of every read, from the edges a deck logs."""
+"""Read access and clock to Q, the slowest bit of every read, SAE's margin over the latch's decision,
+and the bitline precharge ahead of each read, from the lines a deck logs."""
 
 import sys
 
@@ -7,9 +8,11 @@ from runlog import PickError, number, run
 
 
 def parse_edges(text):
-    """{read: {"rwl": t, "clk": t or None, "q": {bit: t}}} from access_read and access_bit lines."""
+    """{read: {"rwl": t, "clk": t or None, "sae": (rise, fall) or None, "q": {bit: t},
+    "precharge": {bit: VDD - V(RBL) in mV}}} from access_read, access_sae, access_bit and precharge_bit lines."""
     reads = {}
     expected = None
+    precharge = []
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -21,7 +24,18 @@ def parse_edges(text):
             read = int(number(words[1], line))
             times = [number(word, line) for word in words[2:]]
             clock = times[0] if len(times) == 2 else None
-            reads[read] = {"clk": clock, "rwl": times[-1], "q": {}}
+            reads[read] = {"clk": clock, "rwl": times[-1], "sae": None, "q": {}, "precharge": {}}
+        elif words[0] == "access_sae":
+            if len(words) != 4:
+                raise PickError(f"garbled line: {line!r}")
+            read = int(number(words[1], line))
+            if read not in reads or reads[read]["sae"] is not None:
+                raise PickError(f"SAE of read {read} logged twice or before its read line")
+            reads[read]["sae"] = (number(words[2], line), number(words[3], line))
+        elif words[0] == "precharge_bit":
+            if len(words) != 4:
+                raise PickError(f"garbled line: {line!r}")
+            precharge.append((int(number(words[1], line)), int(number(words[2], line)), number(words[3], line)))
         elif words[0] == "access_bit":
             if len(words) != 4:
                 raise PickError(f"garbled line: {line!r}")
@@ -42,6 +56,14 @@ def parse_edges(text):
     widths = {len(read["q"]) for read in reads.values()}
     if len(widths) != 1 or 0 in widths:
         raise PickError("the reads do not all log the same bits")
+    if len({read["sae"] is None for read in reads.values()}) != 1:
+        raise PickError("some reads log SAE and some do not")
+    for read, bit, droop in precharge:
+        if read not in reads or bit in reads[read]["precharge"]:
+            raise PickError(f"precharge of read {read}, bit {bit}: no such read, or logged twice")
+        reads[read]["precharge"][bit] = droop
+    if precharge and {len(read["precharge"]) for read in reads.values()} != {widths.pop()}:
+        raise PickError("the precharge lines do not cover every bit of every read")
     return reads
 
 
@@ -65,7 +87,41 @@ def figures(reads):
         if len(clock_to_q) != len(access):
             raise PickError("some reads log a clock edge and some do not")
         result["clk_to_q_ns"] = max(clock_to_q) * 1e9
+    result.update(sense_figures(reads))
+    result.update(precharge_figures(reads))
     return result
+
+
+def sense_figures(reads):
+    """SAE's width, the latch and hold latch's decision (SAE rising to the last Q edge of the read),
+    and SAE's fall after that Q edge, the smallest over all reads. SAE must rise after the
+    wordline falls and fall after it rises."""
+    if next(iter(reads.values()))["sae"] is None:
+        return {}
+    widths, decisions, margins = [], [], []
+    for number_, read in sorted(reads.items()):
+        rise, fall = read["sae"]
+        if not read["rwl"] < rise < fall:
+            raise PickError(f"read {number_}: SAE edge missing or out of order")
+        last_q = max(read["q"].values())
+        if last_q <= rise:
+            raise PickError(f"read {number_}: a Q edge ahead of SAE")
+        widths.append(fall - rise)
+        decisions.append(last_q - rise)
+        margins.append(fall - last_q)
+    return {
+        "sae_width_ns": min(widths) * 1e9,
+        "sense_decide_ns": max(decisions) * 1e9,
+        "sae_margin_ns": min(margins) * 1e9,
+    }
+
+
+def precharge_figures(reads):
+    """The largest distance of a read bitline from VDD, either side, as the precharge ends, in mV."""
+    levels = [abs(below) for read in reads.values() for below in read["precharge"].values()]
+    if not levels:
+        return {}
+    return {"rbl_precharge_mv": max(levels)}
 
 
 def main(argv):

@@ -17,51 +17,51 @@ vref_src vref_src 0 {vdd-0.25}
 xrref vref_src vref 0 rppd w=0.5u l=1.8u
 
 * clock and inputs, each through a kit buffer
-vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0 40.0000n 0 40.1000n {vdd} 42.5000n {vdd} 42.6000n 0 45.0000n 0 45.1000n {vdd} 47.5000n {vdd} 47.6000n 0 50.0000n 0 50.1000n {vdd} 52.5000n {vdd} 52.6000n 0 55.0000n 0 55.1000n {vdd} 57.5000n {vdd} 57.6000n 0 60.0000n 0 60.1000n {vdd} 62.5000n {vdd} 62.6000n 0 65.0000n 0 65.1000n {vdd} 67.5000n {vdd} 67.6000n 0 70.0000n 0 70.1000n {vdd} 72.5000n {vdd} 72.6000n 0 75.0000n 0 75.1000n {vdd} 77.5000n {vdd} 77.6000n 0 80.0000n 0 80.1000n {vdd} 82.5000n {vdd} 82.6000n 0 85.0000n 0 85.1000n {vdd} 87.5000n {vdd} 87.6000n 0 90.0000n 0 90.1000n {vdd} 92.5000n {vdd} 92.6000n 0 95.0000n 0 95.1000n {vdd} 97.5000n {vdd} 97.6000n 0 100.0000n 0 100.1000n {vdd} 102.5000n {vdd} 102.6000n 0 105.0000n 0 105.1000n {vdd} 107.5000n {vdd} 107.6000n 0 110.0000n 0 110.1000n {vdd} 112.5000n {vdd} 112.6000n 0 115.0000n 0 115.1000n {vdd} 117.5000n {vdd} 117.6000n 0 120.0000n 0 120.1000n {vdd} 122.5000n {vdd} 122.6000n 0 125.0000n 0 125.1000n {vdd} 127.5000n {vdd} 127.6000n 0 130.0000n 0 130.1000n {vdd} 132.5000n {vdd} 132.6000n 0 135.0000n 0 135.1000n {vdd} 137.5000n {vdd} 137.6000n 0 140.0000n 0 140.1000n {vdd} 142.5000n {vdd} 142.6000n 0 145.0000n 0 145.1000n {vdd} 147.5000n {vdd} 147.6000n 0 150.0000n 0 150.1000n {vdd} 152.5000n {vdd} 152.6000n 0 155.0000n 0 155.1000n {vdd} 157.5000n {vdd} 157.6000n 0 160.0000n 0 160.1000n {vdd} 162.5000n {vdd} 162.6000n 0 165.0000n 0 165.1000n {vdd} 167.5000n {vdd} 167.6000n 0 170.0000n 0 170.1000n {vdd} 172.5000n {vdd} 172.6000n 0 175.0000n 0 175.1000n {vdd} 177.5000n {vdd} 177.6000n 0 180.0000n 0 180.1000n {vdd} 182.5000n {vdd} 182.6000n 0 185.0000n 0 185.1000n {vdd} 187.5000n {vdd} 187.6000n 0 190.0000n 0 190.1000n {vdd} 192.5000n {vdd} 192.6000n 0 195.0000n 0 195.1000n {vdd} 197.5000n {vdd} 197.6000n 0 200.0000n 0 200.1000n {vdd} 202.5000n {vdd} 202.6000n 0 205.0000n 0 205.1000n {vdd} 207.5000n {vdd} 207.6000n 0 210.0000n 0 210.1000n {vdd} 212.5000n {vdd} 212.6000n 0 215.0000n 0 215.1000n {vdd} 217.5000n {vdd} 217.6000n 0 220.0000n 0 220.1000n {vdd} 222.5000n {vdd} 222.6000n 0 225.0000n 0 225.1000n {vdd} 227.5000n {vdd} 227.6000n 0 230.0000n 0 230.1000n {vdd} 232.5000n {vdd} 232.6000n 0 235.0000n 0 235.1000n {vdd} 237.5000n {vdd} 237.6000n 0 240.0000n 0 240.1000n {vdd} 242.5000n {vdd} 242.6000n 0 245.0000n 0 245.1000n {vdd} 247.5000n {vdd} 247.6000n 0 250.0000n 0 250.1000n {vdd} 252.5000n {vdd} 252.6000n 0 255.0000n 0 255.1000n {vdd} 257.5000n {vdd} 257.6000n 0 260.0000n 0 260.1000n {vdd} 262.5000n {vdd} 262.6000n 0 265.0000n 0 265.1000n {vdd} 267.5000n {vdd} 267.6000n 0 270.0000n 0 270.1000n {vdd} 272.5000n {vdd} 272.6000n 0 275.0000n 0 275.1000n {vdd} 277.5000n {vdd} 277.6000n 0 280.0000n 0 280.1000n {vdd} 282.5000n {vdd} 282.6000n 0 285.0000n 0 285.1000n {vdd} 287.5000n {vdd} 287.6000n 0 290.0000n 0 290.1000n {vdd} 292.5000n {vdd} 292.6000n 0 295.0000n 0 295.1000n {vdd} 297.5000n {vdd} 297.6000n 0 300.0000n 0 300.1000n {vdd} 302.5000n {vdd} 302.6000n 0 305.0000n 0 305.1000n {vdd} 307.5000n {vdd} 307.6000n 0 310.0000n 0 310.1000n {vdd} 312.5000n {vdd} 312.6000n 0 315.0000n 0 315.1000n {vdd} 317.5000n {vdd} 317.6000n 0 320.0000n 0 320.1000n {vdd} 322.5000n {vdd} 322.6000n 0 325.0000n 0 325.1000n {vdd} 327.5000n {vdd} 327.6000n 0)
+vclk clk_src 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 7.5000n {vdd} 7.6000n 0 10.0000n 0 10.1000n {vdd} 12.5000n {vdd} 12.6000n 0 15.0000n 0 15.1000n {vdd} 17.5000n {vdd} 17.6000n 0 20.0000n 0 20.1000n {vdd} 22.5000n {vdd} 22.6000n 0 25.0000n 0 25.1000n {vdd} 27.5000n {vdd} 27.6000n 0 30.0000n 0 30.1000n {vdd} 32.5000n {vdd} 32.6000n 0 35.0000n 0 35.1000n {vdd} 37.5000n {vdd} 37.6000n 0 40.0000n 0 40.1000n {vdd} 42.5000n {vdd} 42.6000n 0 45.0000n 0 45.1000n {vdd} 47.5000n {vdd} 47.6000n 0 50.0000n 0 50.1000n {vdd} 52.5000n {vdd} 52.6000n 0 55.0000n 0 55.1000n {vdd} 57.5000n {vdd} 57.6000n 0 60.0000n 0 60.1000n {vdd} 62.5000n {vdd} 62.6000n 0 65.0000n 0 65.1000n {vdd} 67.5000n {vdd} 67.6000n 0 70.0000n 0 70.1000n {vdd} 72.5000n {vdd} 72.6000n 0 75.0000n 0 75.1000n {vdd} 77.5000n {vdd} 77.6000n 0 80.0000n 0 80.1000n {vdd} 82.5000n {vdd} 82.6000n 0 85.0000n 0 85.1000n {vdd} 87.5000n {vdd} 87.6000n 0 90.0000n 0 90.1000n {vdd} 92.5000n {vdd} 92.6000n 0 95.0000n 0 95.1000n {vdd} 97.5000n {vdd} 97.6000n 0 100.0000n 0 100.1000n {vdd} 102.5000n {vdd} 102.6000n 0 105.0000n 0 105.1000n {vdd} 107.5000n {vdd} 107.6000n 0 110.0000n 0 110.1000n {vdd} 112.5000n {vdd} 112.6000n 0 115.0000n 0 115.1000n {vdd} 117.5000n {vdd} 117.6000n 0 120.0000n 0 120.1000n {vdd} 122.5000n {vdd} 122.6000n 0 125.0000n 0 125.1000n {vdd} 127.5000n {vdd} 127.6000n 0 130.0000n 0 130.1000n {vdd} 132.5000n {vdd} 132.6000n 0 135.0000n 0 135.1000n {vdd} 137.5000n {vdd} 137.6000n 0 140.0000n 0 140.1000n {vdd} 142.5000n {vdd} 142.6000n 0 145.0000n 0 145.1000n {vdd} 147.5000n {vdd} 147.6000n 0 150.0000n 0 150.1000n {vdd} 152.5000n {vdd} 152.6000n 0 155.0000n 0 155.1000n {vdd} 157.5000n {vdd} 157.6000n 0 160.0000n 0 160.1000n {vdd} 162.5000n {vdd} 162.6000n 0 165.0000n 0 165.1000n {vdd} 167.5000n {vdd} 167.6000n 0 170.0000n 0 170.1000n {vdd} 172.5000n {vdd} 172.6000n 0 175.0000n 0 175.1000n {vdd} 177.5000n {vdd} 177.6000n 0 180.0000n 0 180.1000n {vdd} 182.5000n {vdd} 182.6000n 0 185.0000n 0 185.1000n {vdd} 187.5000n {vdd} 187.6000n 0 190.0000n 0 190.1000n {vdd} 192.5000n {vdd} 192.6000n 0 195.0000n 0 195.1000n {vdd} 197.5000n {vdd} 197.6000n 0 200.0000n 0 200.1000n {vdd} 202.5000n {vdd} 202.6000n 0 205.0000n 0 205.1000n {vdd} 207.5000n {vdd} 207.6000n 0 210.0000n 0 210.1000n {vdd} 212.5000n {vdd} 212.6000n 0 215.0000n 0 215.1000n {vdd} 217.5000n {vdd} 217.6000n 0 220.0000n 0 220.1000n {vdd} 222.5000n {vdd} 222.6000n 0 225.0000n 0 225.1000n {vdd} 227.5000n {vdd} 227.6000n 0 230.0000n 0 230.1000n {vdd} 232.5000n {vdd} 232.6000n 0 235.0000n 0 235.1000n {vdd} 237.5000n {vdd} 237.6000n 0 240.0000n 0 240.1000n {vdd} 242.5000n {vdd} 242.6000n 0 245.0000n 0 245.1000n {vdd} 247.5000n {vdd} 247.6000n 0 250.0000n 0 250.1000n {vdd} 252.5000n {vdd} 252.6000n 0 255.0000n 0 255.1000n {vdd} 257.5000n {vdd} 257.6000n 0 260.0000n 0 260.1000n {vdd} 262.5000n {vdd} 262.6000n 0 265.0000n 0 265.1000n {vdd} 267.5000n {vdd} 267.6000n 0 270.0000n 0 270.1000n {vdd} 272.5000n {vdd} 272.6000n 0 275.0000n 0 275.1000n {vdd} 277.5000n {vdd} 277.6000n 0 280.0000n 0 280.1000n {vdd} 282.5000n {vdd} 282.6000n 0 285.0000n 0 285.1000n {vdd} 287.5000n {vdd} 287.6000n 0 290.0000n 0 290.1000n {vdd} 292.5000n {vdd} 292.6000n 0 295.0000n 0 295.1000n {vdd} 297.5000n {vdd} 297.6000n 0 300.0000n 0 300.1000n {vdd} 302.5000n {vdd} 302.6000n 0 305.0000n 0 305.1000n {vdd} 307.5000n {vdd} 307.6000n 0 310.0000n 0 310.1000n {vdd} 312.5000n {vdd} 312.6000n 0 315.0000n 0 315.1000n {vdd} 317.5000n {vdd} 317.6000n 0 320.0000n 0 320.1000n {vdd} 322.5000n {vdd} 322.6000n 0 325.0000n 0 325.1000n {vdd} 327.5000n {vdd} 327.6000n 0 330.0000n 0 330.1000n {vdd} 332.5000n {vdd} 332.6000n 0)
 xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
-vre re_src 0 pwl(0.0000n 0 87.5000n 0 87.6000n {vdd} 167.5000n {vdd} 167.6000n 0 247.5000n 0 247.6000n {vdd})
+vre re_src 0 pwl(0.0000n 0 87.5000n 0 87.6000n {vdd} 172.5000n {vdd} 172.6000n 0 252.5000n 0 252.6000n {vdd})
 xbre re re_src vdd_bench 0 sg13g2_buf_1
-vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 87.5000n {vdd} 87.6000n 0 167.5000n 0 167.6000n {vdd} 247.5000n {vdd} 247.6000n 0)
+vwe we_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 87.5000n {vdd} 87.6000n 0 172.5000n 0 172.6000n {vdd} 252.5000n {vdd} 252.6000n 0)
 xbwe we we_src vdd_bench 0 sg13g2_buf_1
-va0 a0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 87.5000n {vdd} 87.6000n 0 92.5000n 0 92.6000n {vdd} 97.5000n {vdd} 97.6000n 0 102.5000n 0 102.6000n {vdd} 107.5000n {vdd} 107.6000n 0 112.5000n 0 112.6000n {vdd} 117.5000n {vdd} 117.6000n 0 122.5000n 0 122.6000n {vdd} 127.5000n {vdd} 127.6000n 0 132.5000n 0 132.6000n {vdd} 137.5000n {vdd} 137.6000n 0 142.5000n 0 142.6000n {vdd} 147.5000n {vdd} 147.6000n 0 152.5000n 0 152.6000n {vdd} 157.5000n {vdd} 157.6000n 0 162.5000n 0 162.6000n {vdd} 172.5000n {vdd} 172.6000n 0 177.5000n 0 177.6000n {vdd} 182.5000n {vdd} 182.6000n 0 187.5000n 0 187.6000n {vdd} 192.5000n {vdd} 192.6000n 0 197.5000n 0 197.6000n {vdd} 202.5000n {vdd} 202.6000n 0 207.5000n 0 207.6000n {vdd} 212.5000n {vdd} 212.6000n 0 217.5000n 0 217.6000n {vdd} 222.5000n {vdd} 222.6000n 0 227.5000n 0 227.6000n {vdd} 232.5000n {vdd} 232.6000n 0 237.5000n 0 237.6000n {vdd} 242.5000n {vdd} 242.6000n 0 247.5000n 0 247.6000n {vdd} 252.5000n {vdd} 252.6000n 0 257.5000n 0 257.6000n {vdd} 262.5000n {vdd} 262.6000n 0 267.5000n 0 267.6000n {vdd} 272.5000n {vdd} 272.6000n 0 277.5000n 0 277.6000n {vdd} 282.5000n {vdd} 282.6000n 0 287.5000n 0 287.6000n {vdd} 292.5000n {vdd} 292.6000n 0 297.5000n 0 297.6000n {vdd} 302.5000n {vdd} 302.6000n 0 307.5000n 0 307.6000n {vdd} 312.5000n {vdd} 312.6000n 0 317.5000n 0 317.6000n {vdd} 322.5000n {vdd} 322.6000n 0)
+va0 a0_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 92.5000n {vdd} 92.6000n 0 97.5000n 0 97.6000n {vdd} 102.5000n {vdd} 102.6000n 0 107.5000n 0 107.6000n {vdd} 112.5000n {vdd} 112.6000n 0 117.5000n 0 117.6000n {vdd} 122.5000n {vdd} 122.6000n 0 127.5000n 0 127.6000n {vdd} 132.5000n {vdd} 132.6000n 0 137.5000n 0 137.6000n {vdd} 142.5000n {vdd} 142.6000n 0 147.5000n 0 147.6000n {vdd} 152.5000n {vdd} 152.6000n 0 157.5000n 0 157.6000n {vdd} 162.5000n {vdd} 162.6000n 0 167.5000n 0 167.6000n {vdd} 177.5000n {vdd} 177.6000n 0 182.5000n 0 182.6000n {vdd} 187.5000n {vdd} 187.6000n 0 192.5000n 0 192.6000n {vdd} 197.5000n {vdd} 197.6000n 0 202.5000n 0 202.6000n {vdd} 207.5000n {vdd} 207.6000n 0 212.5000n 0 212.6000n {vdd} 217.5000n {vdd} 217.6000n 0 222.5000n 0 222.6000n {vdd} 227.5000n {vdd} 227.6000n 0 232.5000n 0 232.6000n {vdd} 237.5000n {vdd} 237.6000n 0 242.5000n 0 242.6000n {vdd} 247.5000n {vdd} 247.6000n 0 252.5000n 0 252.6000n {vdd} 257.5000n {vdd} 257.6000n 0 262.5000n 0 262.6000n {vdd} 267.5000n {vdd} 267.6000n 0 272.5000n 0 272.6000n {vdd} 277.5000n {vdd} 277.6000n 0 282.5000n 0 282.6000n {vdd} 287.5000n {vdd} 287.6000n 0 292.5000n 0 292.6000n {vdd} 297.5000n {vdd} 297.6000n 0 302.5000n 0 302.6000n {vdd} 307.5000n {vdd} 307.6000n 0 312.5000n 0 312.6000n {vdd} 317.5000n {vdd} 317.6000n 0 322.5000n 0 322.6000n {vdd} 327.5000n {vdd} 327.6000n 0)
 xba0 a0 a0_src vdd_bench 0 sg13g2_buf_1
-va1 a1_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 27.5000n {vdd} 27.6000n 0 37.5000n 0 37.6000n {vdd} 47.5000n {vdd} 47.6000n 0 57.5000n 0 57.6000n {vdd} 67.5000n {vdd} 67.6000n 0 77.5000n 0 77.6000n {vdd} 87.5000n {vdd} 87.6000n 0 97.5000n 0 97.6000n {vdd} 107.5000n {vdd} 107.6000n 0 117.5000n 0 117.6000n {vdd} 127.5000n {vdd} 127.6000n 0 137.5000n 0 137.6000n {vdd} 147.5000n {vdd} 147.6000n 0 157.5000n 0 157.6000n {vdd} 177.5000n {vdd} 177.6000n 0 187.5000n 0 187.6000n {vdd} 197.5000n {vdd} 197.6000n 0 207.5000n 0 207.6000n {vdd} 217.5000n {vdd} 217.6000n 0 227.5000n 0 227.6000n {vdd} 237.5000n {vdd} 237.6000n 0 247.5000n 0 247.6000n {vdd} 257.5000n {vdd} 257.6000n 0 267.5000n 0 267.6000n {vdd} 277.5000n {vdd} 277.6000n 0 287.5000n 0 287.6000n {vdd} 297.5000n {vdd} 297.6000n 0 307.5000n 0 307.6000n {vdd} 317.5000n {vdd} 317.6000n 0)
+va1 a1_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 27.5000n {vdd} 27.6000n 0 37.5000n 0 37.6000n {vdd} 47.5000n {vdd} 47.6000n 0 57.5000n 0 57.6000n {vdd} 67.5000n {vdd} 67.6000n 0 77.5000n 0 77.6000n {vdd} 92.5000n {vdd} 92.6000n 0 102.5000n 0 102.6000n {vdd} 112.5000n {vdd} 112.6000n 0 122.5000n 0 122.6000n {vdd} 132.5000n {vdd} 132.6000n 0 142.5000n 0 142.6000n {vdd} 152.5000n {vdd} 152.6000n 0 162.5000n 0 162.6000n {vdd} 182.5000n {vdd} 182.6000n 0 192.5000n 0 192.6000n {vdd} 202.5000n {vdd} 202.6000n 0 212.5000n 0 212.6000n {vdd} 222.5000n {vdd} 222.6000n 0 232.5000n 0 232.6000n {vdd} 242.5000n {vdd} 242.6000n 0 252.5000n 0 252.6000n {vdd} 262.5000n {vdd} 262.6000n 0 272.5000n 0 272.6000n {vdd} 282.5000n {vdd} 282.6000n 0 292.5000n 0 292.6000n {vdd} 302.5000n {vdd} 302.6000n 0 312.5000n 0 312.6000n {vdd} 322.5000n {vdd} 322.6000n 0)
 xba1 a1 a1_src vdd_bench 0 sg13g2_buf_1
-va2 a2_src 0 pwl(0.0000n 0 27.5000n 0 27.6000n {vdd} 47.5000n {vdd} 47.6000n 0 67.5000n 0 67.6000n {vdd} 87.5000n {vdd} 87.6000n 0 107.5000n 0 107.6000n {vdd} 127.5000n {vdd} 127.6000n 0 147.5000n 0 147.6000n {vdd} 187.5000n {vdd} 187.6000n 0 207.5000n 0 207.6000n {vdd} 227.5000n {vdd} 227.6000n 0 247.5000n 0 247.6000n {vdd} 267.5000n {vdd} 267.6000n 0 287.5000n 0 287.6000n {vdd} 307.5000n {vdd} 307.6000n 0)
+va2 a2_src 0 pwl(0.0000n 0 27.5000n 0 27.6000n {vdd} 47.5000n {vdd} 47.6000n 0 67.5000n 0 67.6000n {vdd} 92.5000n {vdd} 92.6000n 0 112.5000n 0 112.6000n {vdd} 132.5000n {vdd} 132.6000n 0 152.5000n 0 152.6000n {vdd} 192.5000n {vdd} 192.6000n 0 212.5000n 0 212.6000n {vdd} 232.5000n {vdd} 232.6000n 0 252.5000n 0 252.6000n {vdd} 272.5000n {vdd} 272.6000n 0 292.5000n 0 292.6000n {vdd} 312.5000n {vdd} 312.6000n 0)
 xba2 a2 a2_src vdd_bench 0 sg13g2_buf_1
-va3 a3_src 0 pwl(0.0000n 0 47.5000n 0 47.6000n {vdd} 87.5000n {vdd} 87.6000n 0 127.5000n 0 127.6000n {vdd} 207.5000n {vdd} 207.6000n 0 247.5000n 0 247.6000n {vdd} 287.5000n {vdd} 287.6000n 0)
+va3 a3_src 0 pwl(0.0000n 0 47.5000n 0 47.6000n {vdd} 92.5000n {vdd} 92.6000n 0 132.5000n 0 132.6000n {vdd} 212.5000n {vdd} 212.6000n 0 252.5000n 0 252.6000n {vdd} 292.5000n {vdd} 292.6000n 0)
 xba3 a3 a3_src vdd_bench 0 sg13g2_buf_1
-vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0 37.5000n 0 37.6000n {vdd} 42.5000n {vdd} 42.6000n 0 47.5000n 0 47.6000n {vdd} 52.5000n {vdd} 52.6000n 0 57.5000n 0 57.6000n {vdd} 62.5000n {vdd} 62.6000n 0 67.5000n 0 67.6000n {vdd} 72.5000n {vdd} 72.6000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 172.5000n 0 172.6000n {vdd} 177.5000n {vdd} 177.6000n 0 182.5000n 0 182.6000n {vdd} 187.5000n {vdd} 187.6000n 0 192.5000n 0 192.6000n {vdd} 197.5000n {vdd} 197.6000n 0 202.5000n 0 202.6000n {vdd} 207.5000n {vdd} 207.6000n 0 212.5000n 0 212.6000n {vdd} 217.5000n {vdd} 217.6000n 0 222.5000n 0 222.6000n {vdd} 227.5000n {vdd} 227.6000n 0 232.5000n 0 232.6000n {vdd} 237.5000n {vdd} 237.6000n 0 242.5000n 0 242.6000n {vdd})
+vd0 d0_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0 37.5000n 0 37.6000n {vdd} 42.5000n {vdd} 42.6000n 0 47.5000n 0 47.6000n {vdd} 52.5000n {vdd} 52.6000n 0 57.5000n 0 57.6000n {vdd} 62.5000n {vdd} 62.6000n 0 67.5000n 0 67.6000n {vdd} 72.5000n {vdd} 72.6000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 177.5000n 0 177.6000n {vdd} 182.5000n {vdd} 182.6000n 0 187.5000n 0 187.6000n {vdd} 192.5000n {vdd} 192.6000n 0 197.5000n 0 197.6000n {vdd} 202.5000n {vdd} 202.6000n 0 207.5000n 0 207.6000n {vdd} 212.5000n {vdd} 212.6000n 0 217.5000n 0 217.6000n {vdd} 222.5000n {vdd} 222.6000n 0 227.5000n 0 227.6000n {vdd} 232.5000n {vdd} 232.6000n 0 237.5000n 0 237.6000n {vdd} 242.5000n {vdd} 242.6000n 0 247.5000n 0 247.6000n {vdd})
 xbd0 d0 d0_src vdd_bench 0 sg13g2_buf_1
-vd1 d1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0 177.5000n 0 177.6000n {vdd} 187.5000n {vdd} 187.6000n 0 197.5000n 0 197.6000n {vdd} 207.5000n {vdd} 207.6000n 0 217.5000n 0 217.6000n {vdd} 227.5000n {vdd} 227.6000n 0 237.5000n 0 237.6000n {vdd})
+vd1 d1_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0 182.5000n 0 182.6000n {vdd} 192.5000n {vdd} 192.6000n 0 202.5000n 0 202.6000n {vdd} 212.5000n {vdd} 212.6000n 0 222.5000n 0 222.6000n {vdd} 232.5000n {vdd} 232.6000n 0 242.5000n 0 242.6000n {vdd})
 xbd1 d1 d1_src vdd_bench 0 sg13g2_buf_1
-vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 27.5000n {vdd} 27.6000n 0 47.5000n 0 47.6000n {vdd} 67.5000n {vdd} 67.6000n 0 167.5000n 0 167.6000n {vdd} 187.5000n {vdd} 187.6000n 0 207.5000n 0 207.6000n {vdd} 227.5000n {vdd} 227.6000n 0)
+vd2 d2_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 27.5000n {vdd} 27.6000n 0 47.5000n 0 47.6000n {vdd} 67.5000n {vdd} 67.6000n 0 172.5000n 0 172.6000n {vdd} 192.5000n {vdd} 192.6000n 0 212.5000n 0 212.6000n {vdd} 232.5000n {vdd} 232.6000n 0)
 xbd2 d2 d2_src vdd_bench 0 sg13g2_buf_1
-vd3 d3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 47.5000n {vdd} 47.6000n 0 167.5000n 0 167.6000n {vdd} 207.5000n {vdd} 207.6000n 0)
+vd3 d3_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 47.5000n {vdd} 47.6000n 0 172.5000n 0 172.6000n {vdd} 212.5000n {vdd} 212.6000n 0)
 xbd3 d3 d3_src vdd_bench 0 sg13g2_buf_1
-vd4 d4_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 172.5000n {vdd} 172.6000n 0 177.5000n 0 177.6000n {vdd} 182.5000n {vdd} 182.6000n 0 187.5000n 0 187.6000n {vdd} 192.5000n {vdd} 192.6000n 0 197.5000n 0 197.6000n {vdd} 202.5000n {vdd} 202.6000n 0 207.5000n 0 207.6000n {vdd} 212.5000n {vdd} 212.6000n 0 217.5000n 0 217.6000n {vdd} 222.5000n {vdd} 222.6000n 0 227.5000n 0 227.6000n {vdd} 232.5000n {vdd} 232.6000n 0 237.5000n 0 237.6000n {vdd} 242.5000n {vdd} 242.6000n 0)
+vd4 d4_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 177.5000n {vdd} 177.6000n 0 182.5000n 0 182.6000n {vdd} 187.5000n {vdd} 187.6000n 0 192.5000n 0 192.6000n {vdd} 197.5000n {vdd} 197.6000n 0 202.5000n 0 202.6000n {vdd} 207.5000n {vdd} 207.6000n 0 212.5000n 0 212.6000n {vdd} 217.5000n {vdd} 217.6000n 0 222.5000n 0 222.6000n {vdd} 227.5000n {vdd} 227.6000n 0 232.5000n 0 232.6000n {vdd} 237.5000n {vdd} 237.6000n 0 242.5000n 0 242.6000n {vdd} 247.5000n {vdd} 247.6000n 0)
 xbd4 d4 d4_src vdd_bench 0 sg13g2_buf_1
-vd5 d5_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 27.5000n {vdd} 27.6000n 0 37.5000n 0 37.6000n {vdd} 47.5000n {vdd} 47.6000n 0 57.5000n 0 57.6000n {vdd} 67.5000n {vdd} 67.6000n 0 77.5000n 0 77.6000n {vdd} 177.5000n {vdd} 177.6000n 0 187.5000n 0 187.6000n {vdd} 197.5000n {vdd} 197.6000n 0 207.5000n 0 207.6000n {vdd} 217.5000n {vdd} 217.6000n 0 227.5000n 0 227.6000n {vdd} 237.5000n {vdd} 237.6000n 0)
+vd5 d5_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 27.5000n {vdd} 27.6000n 0 37.5000n 0 37.6000n {vdd} 47.5000n {vdd} 47.6000n 0 57.5000n 0 57.6000n {vdd} 67.5000n {vdd} 67.6000n 0 77.5000n 0 77.6000n {vdd} 182.5000n {vdd} 182.6000n 0 192.5000n 0 192.6000n {vdd} 202.5000n {vdd} 202.6000n 0 212.5000n 0 212.6000n {vdd} 222.5000n {vdd} 222.6000n 0 232.5000n 0 232.6000n {vdd} 242.5000n {vdd} 242.6000n 0)
 xbd5 d5 d5_src vdd_bench 0 sg13g2_buf_1
-vd6 d6_src 0 pwl(0.0000n 0 27.5000n 0 27.6000n {vdd} 47.5000n {vdd} 47.6000n 0 67.5000n 0 67.6000n {vdd} 167.5000n {vdd} 167.6000n 0 187.5000n 0 187.6000n {vdd} 207.5000n {vdd} 207.6000n 0 227.5000n 0 227.6000n {vdd})
+vd6 d6_src 0 pwl(0.0000n 0 27.5000n 0 27.6000n {vdd} 47.5000n {vdd} 47.6000n 0 67.5000n 0 67.6000n {vdd} 172.5000n {vdd} 172.6000n 0 192.5000n 0 192.6000n {vdd} 212.5000n {vdd} 212.6000n 0 232.5000n 0 232.6000n {vdd})
 xbd6 d6 d6_src vdd_bench 0 sg13g2_buf_1
-vd7 d7_src 0 pwl(0.0000n 0 47.5000n 0 47.6000n {vdd} 167.5000n {vdd} 167.6000n 0 207.5000n 0 207.6000n {vdd})
+vd7 d7_src 0 pwl(0.0000n 0 47.5000n 0 47.6000n {vdd} 172.5000n {vdd} 172.6000n 0 212.5000n 0 212.6000n {vdd})
 xbd7 d7 d7_src vdd_bench 0 sg13g2_buf_1
-vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0 37.5000n 0 37.6000n {vdd} 42.5000n {vdd} 42.6000n 0 47.5000n 0 47.6000n {vdd} 52.5000n {vdd} 52.6000n 0 57.5000n 0 57.6000n {vdd} 62.5000n {vdd} 62.6000n 0 67.5000n 0 67.6000n {vdd} 72.5000n {vdd} 72.6000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 172.5000n 0 172.6000n {vdd} 177.5000n {vdd} 177.6000n 0 182.5000n 0 182.6000n {vdd} 187.5000n {vdd} 187.6000n 0 192.5000n 0 192.6000n {vdd} 197.5000n {vdd} 197.6000n 0 202.5000n 0 202.6000n {vdd} 207.5000n {vdd} 207.6000n 0 212.5000n 0 212.6000n {vdd} 217.5000n {vdd} 217.6000n 0 222.5000n 0 222.6000n {vdd} 227.5000n {vdd} 227.6000n 0 232.5000n 0 232.6000n {vdd} 237.5000n {vdd} 237.6000n 0 242.5000n 0 242.6000n {vdd})
+vd8 d8_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 12.5000n {vdd} 12.6000n 0 17.5000n 0 17.6000n {vdd} 22.5000n {vdd} 22.6000n 0 27.5000n 0 27.6000n {vdd} 32.5000n {vdd} 32.6000n 0 37.5000n 0 37.6000n {vdd} 42.5000n {vdd} 42.6000n 0 47.5000n 0 47.6000n {vdd} 52.5000n {vdd} 52.6000n 0 57.5000n 0 57.6000n {vdd} 62.5000n {vdd} 62.6000n 0 67.5000n 0 67.6000n {vdd} 72.5000n {vdd} 72.6000n 0 77.5000n 0 77.6000n {vdd} 82.5000n {vdd} 82.6000n 0 177.5000n 0 177.6000n {vdd} 182.5000n {vdd} 182.6000n 0 187.5000n 0 187.6000n {vdd} 192.5000n {vdd} 192.6000n 0 197.5000n 0 197.6000n {vdd} 202.5000n {vdd} 202.6000n 0 207.5000n 0 207.6000n {vdd} 212.5000n {vdd} 212.6000n 0 217.5000n 0 217.6000n {vdd} 222.5000n {vdd} 222.6000n 0 227.5000n 0 227.6000n {vdd} 232.5000n {vdd} 232.6000n 0 237.5000n 0 237.6000n {vdd} 242.5000n {vdd} 242.6000n 0 247.5000n 0 247.6000n {vdd})
 xbd8 d8 d8_src vdd_bench 0 sg13g2_buf_1
-vd9 d9_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0 177.5000n 0 177.6000n {vdd} 187.5000n {vdd} 187.6000n 0 197.5000n 0 197.6000n {vdd} 207.5000n {vdd} 207.6000n 0 217.5000n 0 217.6000n {vdd} 227.5000n {vdd} 227.6000n 0 237.5000n 0 237.6000n {vdd})
+vd9 d9_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 17.5000n {vdd} 17.6000n 0 27.5000n 0 27.6000n {vdd} 37.5000n {vdd} 37.6000n 0 47.5000n 0 47.6000n {vdd} 57.5000n {vdd} 57.6000n 0 67.5000n 0 67.6000n {vdd} 77.5000n {vdd} 77.6000n 0 182.5000n 0 182.6000n {vdd} 192.5000n {vdd} 192.6000n 0 202.5000n 0 202.6000n {vdd} 212.5000n {vdd} 212.6000n 0 222.5000n 0 222.6000n {vdd} 232.5000n {vdd} 232.6000n 0 242.5000n 0 242.6000n {vdd})
 xbd9 d9 d9_src vdd_bench 0 sg13g2_buf_1
-vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 27.5000n {vdd} 27.6000n 0 47.5000n 0 47.6000n {vdd} 67.5000n {vdd} 67.6000n 0 167.5000n 0 167.6000n {vdd} 187.5000n {vdd} 187.6000n 0 207.5000n 0 207.6000n {vdd} 227.5000n {vdd} 227.6000n 0)
+vd10 d10_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 27.5000n {vdd} 27.6000n 0 47.5000n 0 47.6000n {vdd} 67.5000n {vdd} 67.6000n 0 172.5000n 0 172.6000n {vdd} 192.5000n {vdd} 192.6000n 0 212.5000n 0 212.6000n {vdd} 232.5000n {vdd} 232.6000n 0)
 xbd10 d10 d10_src vdd_bench 0 sg13g2_buf_1
-vd11 d11_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 47.5000n {vdd} 47.6000n 0 167.5000n 0 167.6000n {vdd} 207.5000n {vdd} 207.6000n 0)
+vd11 d11_src 0 pwl(0.0000n 0 7.5000n 0 7.6000n {vdd} 47.5000n {vdd} 47.6000n 0 172.5000n 0 172.6000n {vdd} 212.5000n {vdd} 212.6000n 0)
 xbd11 d11 d11_src vdd_bench 0 sg13g2_buf_1
-vd12 d12_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 172.5000n {vdd} 172.6000n 0 177.5000n 0 177.6000n {vdd} 182.5000n {vdd} 182.6000n 0 187.5000n 0 187.6000n {vdd} 192.5000n {vdd} 192.6000n 0 197.5000n 0 197.6000n {vdd} 202.5000n {vdd} 202.6000n 0 207.5000n 0 207.6000n {vdd} 212.5000n {vdd} 212.6000n 0 217.5000n 0 217.6000n {vdd} 222.5000n {vdd} 222.6000n 0 227.5000n 0 227.6000n {vdd} 232.5000n {vdd} 232.6000n 0 237.5000n 0 237.6000n {vdd} 242.5000n {vdd} 242.6000n 0)
+vd12 d12_src 0 pwl(0.0000n 0 12.5000n 0 12.6000n {vdd} 17.5000n {vdd} 17.6000n 0 22.5000n 0 22.6000n {vdd} 27.5000n {vdd} 27.6000n 0 32.5000n 0 32.6000n {vdd} 37.5000n {vdd} 37.6000n 0 42.5000n 0 42.6000n {vdd} 47.5000n {vdd} 47.6000n 0 52.5000n 0 52.6000n {vdd} 57.5000n {vdd} 57.6000n 0 62.5000n 0 62.6000n {vdd} 67.5000n {vdd} 67.6000n 0 72.5000n 0 72.6000n {vdd} 77.5000n {vdd} 77.6000n 0 82.5000n 0 82.6000n {vdd} 177.5000n {vdd} 177.6000n 0 182.5000n 0 182.6000n {vdd} 187.5000n {vdd} 187.6000n 0 192.5000n 0 192.6000n {vdd} 197.5000n {vdd} 197.6000n 0 202.5000n 0 202.6000n {vdd} 207.5000n {vdd} 207.6000n 0 212.5000n 0 212.6000n {vdd} 217.5000n {vdd} 217.6000n 0 222.5000n 0 222.6000n {vdd} 227.5000n {vdd} 227.6000n 0 232.5000n 0 232.6000n {vdd} 237.5000n {vdd} 237.6000n 0 242.5000n 0 242.6000n {vdd} 247.5000n {vdd} 247.6000n 0)
 xbd12 d12 d12_src vdd_bench 0 sg13g2_buf_1
-vd13 d13_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 27.5000n {vdd} 27.6000n 0 37.5000n 0 37.6000n {vdd} 47.5000n {vdd} 47.6000n 0 57.5000n 0 57.6000n {vdd} 67.5000n {vdd} 67.6000n 0 77.5000n 0 77.6000n {vdd} 177.5000n {vdd} 177.6000n 0 187.5000n 0 187.6000n {vdd} 197.5000n {vdd} 197.6000n 0 207.5000n 0 207.6000n {vdd} 217.5000n {vdd} 217.6000n 0 227.5000n 0 227.6000n {vdd} 237.5000n {vdd} 237.6000n 0)
+vd13 d13_src 0 pwl(0.0000n 0 17.5000n 0 17.6000n {vdd} 27.5000n {vdd} 27.6000n 0 37.5000n 0 37.6000n {vdd} 47.5000n {vdd} 47.6000n 0 57.5000n 0 57.6000n {vdd} 67.5000n {vdd} 67.6000n 0 77.5000n 0 77.6000n {vdd} 182.5000n {vdd} 182.6000n 0 192.5000n 0 192.6000n {vdd} 202.5000n {vdd} 202.6000n 0 212.5000n 0 212.6000n {vdd} 222.5000n {vdd} 222.6000n 0 232.5000n 0 232.6000n {vdd} 242.5000n {vdd} 242.6000n 0)
 xbd13 d13 d13_src vdd_bench 0 sg13g2_buf_1
-vd14 d14_src 0 pwl(0.0000n 0 27.5000n 0 27.6000n {vdd} 47.5000n {vdd} 47.6000n 0 67.5000n 0 67.6000n {vdd} 167.5000n {vdd} 167.6000n 0 187.5000n 0 187.6000n {vdd} 207.5000n {vdd} 207.6000n 0 227.5000n 0 227.6000n {vdd})
+vd14 d14_src 0 pwl(0.0000n 0 27.5000n 0 27.6000n {vdd} 47.5000n {vdd} 47.6000n 0 67.5000n 0 67.6000n {vdd} 172.5000n {vdd} 172.6000n 0 192.5000n 0 192.6000n {vdd} 212.5000n {vdd} 212.6000n 0 232.5000n 0 232.6000n {vdd})
 xbd14 d14 d14_src vdd_bench 0 sg13g2_buf_1
-vd15 d15_src 0 pwl(0.0000n 0 47.5000n 0 47.6000n {vdd} 167.5000n {vdd} 167.6000n 0 207.5000n 0 207.6000n {vdd})
+vd15 d15_src 0 pwl(0.0000n 0 47.5000n 0 47.6000n {vdd} 172.5000n {vdd} 172.6000n 0 212.5000n 0 212.6000n {vdd})
 xbd15 d15 d15_src vdd_bench 0 sg13g2_buf_1
 
 * macro
@@ -105,11 +105,11 @@ xwq15 q15 0 cparasitic c=10f
 set num_threads=1
 option method=gear
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 5p 330.0000n 0 0.5000n
+tran 5p 335.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let tenth = vdd_level/10
-compose sample_at values 9.46e-08 9.96e-08 1.046e-07 1.096e-07 1.146e-07 1.196e-07 1.246e-07 1.296e-07 1.346e-07 1.396e-07 1.446e-07 1.496e-07 1.546e-07 1.596e-07 1.646e-07 1.696e-07 2.546e-07 2.596e-07 2.646e-07 2.696e-07 2.746e-07 2.796e-07 2.846e-07 2.896e-07 2.946e-07 2.996e-07 3.046e-07 3.096e-07 3.146e-07 3.196e-07 3.246e-07 3.296e-07
+compose sample_at values 9.96e-08 1.046e-07 1.096e-07 1.146e-07 1.196e-07 1.246e-07 1.296e-07 1.346e-07 1.396e-07 1.446e-07 1.496e-07 1.546e-07 1.596e-07 1.646e-07 1.696e-07 1.746e-07 2.596e-07 2.646e-07 2.696e-07 2.746e-07 2.796e-07 2.846e-07 2.896e-07 2.946e-07 2.996e-07 3.046e-07 3.096e-07 3.146e-07 3.196e-07 3.246e-07 3.296e-07 3.346e-07
 compose expected values 3855 7710 11565 15420 19275 23130 26985 30840 34695 38550 42405 46260 50115 53970 57825 61680 15420 11565 7710 3855 30840 26985 23130 19275 46260 42405 38550 34695 61680 57825 53970 50115
 let correct = 0
 let wrong = 0

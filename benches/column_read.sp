@@ -104,7 +104,7 @@ xwq15 q15 0 cparasitic c=10f
 .control
 set num_threads=1
 option method=gear
-save v(vdd) v(clk) v(vref) v(xm.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl) v(xm.rwl3)
+save v(vdd) v(clk) v(vref) v(xm.sae) v(xm.pre_n) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(xm.xcol15.rbl) v(xm.rwl3)
 tran 5p 25.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
@@ -124,6 +124,13 @@ repeat 1
   meas tran tclk when v(clk)=half rise=1 td=$&from
   meas tran trwl when v(xm.rwl$row)=half fall=1 td=$&t
   echo "access_read $&k $&tclk $&trwl"
+  let tsae_rise = -1
+  let tsae_fall = -1
+  meas tran tsae_rise when v(xm.sae)=half rise=1 td=$&t
+  if (tsae_rise > 0)
+    meas tran tsae_fall when v(xm.sae)=half fall=1 td=$&tsae_rise
+  end
+  echo "access_sae $&k $&tsae_rise $&tsae_fall"
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
     let tq = -1
@@ -162,6 +169,22 @@ repeat 1
   end
   let signal_mv = signal * 1000
   echo "signal_mv_read$&k = $&signal_mv"
+  let k = k + 1
+end
+compose enable_at values 2e-08 2e-08
+let k = 0
+repeat 1
+  let t = enable_at[k]
+  let toff = -1
+  meas tran toff when v(xm.pre_n)=tenth rise=1 td=$&t
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let rbl = -10
+    if (toff > 0)
+      meas tran rbl find v(xm.xcol{$bit}.rbl) when v(xm.pre_n)=tenth rise=1 td=$&t
+    end
+    let below_mv = (vdd_level - rbl) * 1000
+    echo "precharge_bit $&k $bit $&below_mv"
+  end
   let k = k + 1
 end
 let tkick = -1

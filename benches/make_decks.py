@@ -29,6 +29,10 @@ def ns(seconds):
     return f"{seconds * 1e9:.4f}n"
 
 
+class ScheduleError(ValueError):
+    pass
+
+
 class Schedule:
     """Cycles of the macro port: each has a rising-edge time and one operation."""
 
@@ -36,15 +40,16 @@ class Schedule:
         self.cycles = []
         self.next_edge = FIRST_EDGE
 
-    def add(self, op, row=0, word=0):
-        self.cycles.append({"t": self.next_edge, "op": op, "row": row, "word": word})
+    def add(self, op, row=0, word=0, checked=False):
+        self.cycles.append({"t": self.next_edge, "op": op, "row": row, "word": word, "checked": checked})
         self.next_edge += PERIOD
 
     def write(self, row, word):
         self.add("W", row, word)
 
-    def read(self, row):
-        self.add("R", row)
+    def read(self, row, checked=True):
+        """A read that is not checked only sets Q ahead of the reads that are."""
+        self.add("R", row, checked=checked)
 
     def idle(self):
         self.add("N")
@@ -57,14 +62,28 @@ class Schedule:
         return self.next_edge
 
     def expected_reads(self):
-        """(cycle, row, word) for every read, with the word last written to that row."""
+        """(cycle, row, word) for every checked read, with the word last written to that row.
+
+        A read that fails leaves Q as the read before it left it, so a checked read must expect
+        another word than that read, and the first read of a run, which follows Q's unknown
+        power-up state, must not be checked. A schedule that breaks this is refused."""
         memory = {}
         reads = []
+        previous = None
         for index, cycle in enumerate(self.cycles):
             if cycle["op"] == "W":
                 memory[cycle["row"]] = cycle["word"]
             elif cycle["op"] == "R":
-                reads.append((index, cycle["row"], memory.get(cycle["row"])))
+                word = memory.get(cycle["row"])
+                if word is None:
+                    raise ScheduleError(f"cycle {index} reads row {cycle['row']}, which was never written")
+                if cycle["checked"]:
+                    if previous is None:
+                        raise ScheduleError(f"cycle {index} checks the first read, which Q's power-up state could pass")
+                    if word == previous:
+                        raise ScheduleError(f"cycle {index} expects {word:#06x}, the word of the read before it")
+                    reads.append((index, cycle["row"], word))
+                previous = word
         return reads
 
 
@@ -288,14 +307,23 @@ def row_nodes():
     return [f"v(xm.rwl{r})" for r in range(ROWS)] + [f"v(xm.wwl{r})" for r in range(ROWS)]
 
 
-def pattern_deck():
+def pattern_schedule():
+    """Checkerboard written and read back ascending, then its inverse read back descending, so
+    that every read returns the complement of the read before it. The first read only sets Q."""
     schedule = Schedule()
     schedule.idle()
     for invert in (False, True):
         for row in range(ROWS):
             schedule.write(row, checkerboard(row, invert))
-        for row in range(ROWS):
+        if not invert:
+            schedule.read(ROWS - 1, checked=False)
+        for row in (reversed(range(ROWS)) if invert else range(ROWS)):
             schedule.read(row)
+    return schedule
+
+
+def pattern_deck():
+    schedule = pattern_schedule()
     body = bit_checks(schedule) + disturb_checks(schedule)
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)] + row_nodes()
     lines = header("pattern bench: checkerboard and its inverse at 200 MHz")
@@ -310,17 +338,23 @@ def address_word(row, second):
     return word ^ (0x3C3C if second else 0x0F0F)
 
 
-def address_deck():
+def address_schedule():
     schedule = Schedule()
     schedule.idle()
     for row in range(ROWS):
         schedule.write(row, address_word(row, False))
+    schedule.read(ROWS - 1, checked=False)
     for row in range(ROWS):
         schedule.read(row)
     for row in reversed(range(ROWS)):
         schedule.write(row, address_word(row, True))
     for row in reversed(range(ROWS)):
         schedule.read(row)
+    return schedule
+
+
+def address_deck():
+    schedule = address_schedule()
     body = bit_checks(schedule)
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     lines = header("address bench: sixteen different words, up and down")
@@ -366,9 +400,21 @@ def signal_checks(reads, schedule):
     ]
 
 
-def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl"):
-    """One line per read with the clock and read-wordline edges, and one per bit with Q's edge,
-    for benches/access_pick.py. Edges that are not found stay at -1, which the pick refuses."""
+def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl", sae=None):
+    """One line per read with the clock and read-wordline edges, one with SAE's rise and fall where
+    the deck names SAE, and one per bit with Q's edge, for benches/access_pick.py. Edges that are
+    not found stay at -1, which the pick refuses."""
+    sae_lines = []
+    if sae:
+        sae_lines = [
+            "  let tsae_rise = -1",
+            "  let tsae_fall = -1",
+            f"  meas tran tsae_rise when v({sae})=half rise=1 td=$&t",
+            "  if (tsae_rise > 0)",
+            f"    meas tran tsae_fall when v({sae})=half fall=1 td=$&tsae_rise",
+            "  end",
+            '  echo "access_sae $&k $&tsae_rise $&tsae_fall"',
+        ]
     return [
         values("edge_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
         values("edge_row", [row for _, row, _ in reads], "{:d}"),
@@ -385,6 +431,7 @@ def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl"):
         "  meas tran tclk when v(clk)=half rise=1 td=$&from",
         f"  meas tran trwl when v({wordline}$row)=half fall=1 td=$&t",
         '  echo "access_read $&k $&tclk $&trwl"',
+        *sae_lines,
         f"  foreach bit {bits}",
         f"    {WANT}",
         "    let tq = -1",
@@ -401,6 +448,31 @@ def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl"):
     ]
 
 
+def precharge_checks(reads, schedule):
+    """Each column's RBL against VDD as PRE_N starts to rise for every read, at the end of the
+    precharge that follows the read or write before it, ahead of PRE_N's own kick on the bitline.
+    Each level starts 10 V low, so a measure that fails shows as volts; benches/access_pick.py
+    keeps the worst."""
+    return [
+        values("enable_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = enable_at[k]",
+        "  let toff = -1",
+        "  meas tran toff when v(xm.pre_n)=tenth rise=1 td=$&t",
+        f"  foreach bit {BITS}",
+        "    let rbl = -10",
+        "    if (toff > 0)",
+        "      meas tran rbl find v(xm.xcol{$bit}.rbl) when v(xm.pre_n)=tenth rise=1 td=$&t",
+        "    end",
+        "    let below_mv = (vdd_level - rbl) * 1000",
+        '    echo "precharge_bit $&k $bit $&below_mv"',
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+
+
 def column_read_schedule():
     """Checkerboard and its inverse written to rows 3 and 12 and read back, so that on the second read
     half the Q outputs rise and half fall. The model bench runs the same reads in the model."""
@@ -408,16 +480,15 @@ def column_read_schedule():
     first, second = 3, 12
     schedule.write(first, CHECKER)
     schedule.write(second, inverse(CHECKER))
-    schedule.read(second)
+    schedule.read(second, checked=False)
     schedule.read(first)
     return schedule
 
 
 def column_read_deck():
     schedule = column_read_schedule()
-    # the first read leaves Q from an unknown state, so its edges are not timed
-    reads = schedule.expected_reads()[1:]
-    body = edge_log(reads, schedule) + signal_checks(reads, schedule)
+    reads = schedule.expected_reads()
+    body = edge_log(reads, schedule, sae="xm.sae") + signal_checks(reads, schedule) + precharge_checks(reads, schedule)
 
     # kickback at SAE on the last read: VREF against the bitline of a stored 0
     index, row, word = reads[-1]
@@ -440,7 +511,7 @@ def column_read_deck():
         '  echo "note: no SAE edge on the last read, so its kick is not measured"',
         "end",
     ]
-    saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)"] + [f"v(q{b})" for b in range(WORD_BITS)]
+    saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)", "v(xm.pre_n)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     saves += [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
     saves += [f"v(xm.rwl{row})" for _, row, _ in reads]
     lines = header("column_read bench: read access, clock to Q and signal at SAE")
@@ -508,11 +579,11 @@ def neighbours_deck():
     middle_one = 1 << MIDDLE
     schedule.write(first, middle_one)
     schedule.write(second, inverse(middle_one))
-    schedule.read(second)
+    schedule.read(second, checked=False)
     schedule.read(first)
     schedule.read(second)
-    reads = schedule.expected_reads()[1:]
-    body = edge_log(reads, schedule, str(MIDDLE), "rwl")
+    reads = schedule.expected_reads()
+    body = edge_log(reads, schedule, str(MIDDLE), "rwl", sae="sae")
 
     inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
     dq = " ".join(f"dq{b}" for b in range(WORD_BITS))

@@ -107,6 +107,13 @@ repeat 2
   meas tran tclk when v(clk)=half rise=1 td=$&from
   meas tran trwl when v(rwl$row)=half fall=1 td=$&t
   echo "access_read $&k $&tclk $&trwl"
+  let tsae_rise = -1
+  let tsae_fall = -1
+  meas tran tsae_rise when v(sae)=half rise=1 td=$&t
+  if (tsae_rise > 0)
+    meas tran tsae_fall when v(sae)=half fall=1 td=$&tsae_rise
+  end
+  echo "access_sae $&k $&tsae_rise $&tsae_fall"
   foreach bit 1
     let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
     let tq = -1

@@ -8,7 +8,6 @@
 * clock buffers
 xclkin clk_n CLK VDD VSS sg13g2_inv_4
 xclkff clk_flop clk_n VDD VSS sg13g2_inv_8
-xprech PRE_N clk_n VDD VSS sg13g2_inv_8
 
 * reset held inactive
 xtie reset_n VDD VSS sg13g2_tiehi
@@ -58,10 +57,24 @@ xdeln sense_del_n sense_del VDD VSS sg13g2_inv_1
 xrden rden_n rd_pre sense_del_n VDD VSS sg13g2_nand2_1
 xrdenb RDEN rden_n VDD VSS sg13g2_inv_4
 
-* SAE trails the wordline close by two stages
-xdel2 sense_go sense_del_n VDD VSS sg13g2_inv_1
-xsae sae_n rd_pre sense_go VDD VSS sg13g2_nand2_2
+* sense enable, timed from its own rise
+* SAE must outlast the latch's decision wherever CLK falls, so a flop sets it at the end of the
+* chain, as the wordline closes, and its own delayed output clears it. At ss, 1.08 V, 85 C the
+* SAE that ended with CLK was 0.64 ns wide against a decision of about 1 ns.
+xsaeff sae_q sae_q_n chain2 reset_n sae_clear_n VDD VSS sg13g2_dfrbp_1
+xsaebuf sae_n sae_q VDD VSS sg13g2_inv_4
 xsaeb SAE sae_n VDD VSS sg13g2_inv_16
+
+* SAE width: two delay cells and the flop's reset
+xwidth1 width1 sae_q VDD VSS sg13g2_dlygate4sd3_1
+xwidth2 width2 width1 VDD VSS sg13g2_dlygate4sd3_1
+xclear sae_clear_n width2 VDD VSS sg13g2_inv_1
+
+* bitline precharge from the end of SAE to the next read enable
+* SAE may end in the clock's low phase, close to the next edge at the slow corners, so precharge
+* stays on through that edge until rd_pre starts the next read.
+xprenor pre_on rd_pre SAE VDD VSS sg13g2_nor2_2
+xprech PRE_N pre_on VDD VSS sg13g2_inv_8
 
 * write enable
 * The write path has fewer stages than the read path, so a delay cell restores its lag.
