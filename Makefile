@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff clean crossings plots offset300 retention_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
 
 all: pattern
 
@@ -58,7 +58,11 @@ pytest:
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: build pytest rules signoff
+# the refresh controller's SDC against the slowest clock to Q of the sign-off run
+sdc_check:
+	$(PYTHON) flow/sdc_check.py flow/semkeep_refresh.sdc build/signoff/semkeep/spec/column_read build/signoff/semkeep_column/spec/neighbours
+
+test: build pytest rules signoff sdc_check
 
 clean:
 	rm -rf build
@@ -70,9 +74,14 @@ offset300:
 retention_mismatch:
 	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32
 
-# shortest bench of each block at the crossings, outside CI
+# shortest bench of each block at the crossings, outside CI; CORNERS="ss_hot ff_cold" runs some
 crossings:
 	benches/crossings/run.sh
+
+# column_read at the twenty corners of the crossing matrix, four at a time, outside CI
+MATRIX_CORNERS = $(shell sed -n 's/^name = "\(.*_[0-9]*c_[0-9]*\)"/\1/p' benches/crossings/matrix.toml | paste -sd,)
+crossing_matrix: layout
+	signoff sim benches/crossings/matrix.toml column_read --corner $(MATRIX_CORNERS) -j 4 | tee build/crossing_matrix.log
 
 # model parameters for the controller's benches, from the model bench's block runs at tt and ff_hot;
 # the files in model/params are generated and committed

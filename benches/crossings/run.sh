@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 
 config=benches/crossings/crossings.toml
-corners="ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs"
+corners="${CORNERS:-ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs ss_hot ff_cold sf_hot fs_cold}"
 benches="cell_read rowdec offset column_hold wwl_disturb column_read"
 
 # one bench a worker, its corners in turn, since a bench keeps one run folder; nominal
