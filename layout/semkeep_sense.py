@@ -174,8 +174,8 @@ def draw_sense(layout):
     SAE   Metal3  rail, x 0 to 4.0, y 35.83 to 36.23
     VDD   Metal3  rail, x 0 to 4.0, y 18.49 to 18.89
 
-    Metal3 also carries two short jumpers inside x 1.0 to 3.0 (y 8.1 and 27.5). Metal4 and
-    above are free. A second call returns the cell drawn by the first.
+    Metal3 also carries two short jumpers inside x 1.0 to 3.0 (y 8.1 and 27.5) and a plate on RBL
+    at x 0.15 to 1.05, y 42.7 to 45.3. Metal4 and above are free. A second call returns the cell drawn by the first.
     """
     if layout.has_cell("semkeep_sense"):
         return layout.cell("semkeep_sense")
@@ -294,9 +294,11 @@ def draw_sense(layout):
     for gate in (0.89, 1.40, 2.47, 2.98):
         box("GatPoly", gate, y - 0.2, gate + 0.13, y)
     sketch.poly_contact(NEAR_X, y - 0.3, True, (0, 0.15, 0, 0))
+    sketch.poly_contact(WIDTH - NEAR_X, y - 0.3, True, (0.15, 0, 0, 0))
     for strip in (1.21, 2.79):
         m1(strip, y + 0.15, strip, y + 0.6)
-    m1(1.21, y + 0.6, VDD_X, y + 0.6)
+    # the VDD line runs the full width, over both devices alike
+    m1(VSS_X, y + 0.6, VDD_X, y + 0.6)
     via1(VDD_X, y + 0.6)
     for strip in (LEFT_X, 1.72, 2.28, RIGHT_X):
         via1(strip, y + 0.15)
@@ -304,7 +306,7 @@ def draw_sense(layout):
     m2(DL_X, y + 0.15, 1.72, y + 0.15)
     m2(DR_X, y + 0.15, 2.28, y + 0.15)
     # SAE comes down the centre line, between di_l and di_r, and steps over to the poly bar on
-    # Metal3 just above the NWell. The step and its drop are copied on the right as an open stub,
+    # Metal3 just above the NWell. The step, its drop and the poly contact are mirrored on the right,
     # so that SAE couples to di_l and di_r, and to out_l and out_r, alike.
     for drop in (NEAR_X, WIDTH - NEAR_X):
         m2(drop, y - 0.3, drop, SAE_STEP_Y)
@@ -338,7 +340,8 @@ def draw_sense(layout):
         gate_out(sketch, 0.5, x, y, LEFT_X)
     for y in (b_low_gate, b_high_gate):
         gate_out(sketch, 0.5, x + fw, y, RIGHT_X)
-    m2(LEFT_X, 16.75, LEFT_X, b_high[0])
+    # out_r's track runs on to the height of out_l's, for the same length beside its trunk
+    m2(LEFT_X, 16.75, LEFT_X, b_high_gate)
     m2(RIGHT_X, 16.75, RIGHT_X, b_high_gate)
 
     # tail switch, turned so that its gate is horizontal; SAE reaches it from the rail below
@@ -349,6 +352,9 @@ def draw_sense(layout):
     gate_out(sketch, 0.13, 2.3, gates[0], 2.6, via=False)
     m1(2.6, gates[0], 2.6, sae_y)
     m1(CENTRE_X, sae_y, 2.6, sae_y)
+    # SAE poly and Metal1 mirrored on the left as open stubs, so that they pass under di_l as under di_r
+    box("GatPoly", 1.4, gates[0] - 0.065, 1.7, gates[0] + 0.065)
+    m1(1.4, sae_y, CENTRE_X, sae_y)
     via1(CENTRE_X, sae_y)
     via2(CENTRE_X, sae_y)
     m2(CENTRE_X, SAE_STEP_Y, CENTRE_X, sae_y)
@@ -374,13 +380,19 @@ def draw_sense(layout):
         via1(CENTRE_X, y)
     m2(CENTRE_X, tail_y, CENTRE_X, last[1])
     m2(DL_X, PRECHARGE_Y + 0.15, DL_X, last[0])
-    m2(DR_X, PRECHARGE_Y + 0.15, DR_X, middle[2])
+    # di_r's track runs on to the last finger, as di_l's must, so both pass the tail track alike
+    m2(DR_X, PRECHARGE_Y + 0.15, DR_X, last[0])
     # below the VREF rail, RBL and VREF come down mirrored tracks of one length, each to two gates
     for y in (first_gates[0], last_gates[0]):
         gate_out(sketch, 0.5, x, y, LEFT_X)
     for y in middle_gates:
         gate_out(sketch, 0.5, x + fw, y, RIGHT_X)
     m2(LEFT_X, first_gates[0], LEFT_X, HEIGHT - 0.1)
+    # The VREF rail loads VREF more than RBL, and the kick of the input pair then lands unequally on
+    # the two inputs, which reads as offset. A Metal3 plate on RBL over the VSS trunk, clear of di_l,
+    # evens out the two inputs.
+    box("Metal3", 0.15, VSS_Y - 3.05, 1.05, VSS_Y - 0.45)
+    via2(LEFT_X, VSS_Y - 0.6)
     m2(RIGHT_X, first_gates[0], RIGHT_X, VREF_Y)
     via2(RIGHT_X, VREF_Y)
 
