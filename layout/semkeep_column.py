@@ -220,6 +220,10 @@ def draw_precharge(column, kit, floor):
     box("Metal4", VDD_STRAP_X[0], vdd_y - 0.2, VDD_STRAP_X[1], array)
     column.square("Via3", 3.45, vdd_y, 0.19)
 
+    # The VDD strap passes over out_l and VREF in the latch. A VSS strip mirrors it over out_r and
+    # RBL, so that the latch's two sides see the same Metal4.
+    box("Metal4", WIDTH - VDD_STRAP_X[1], vdd_y - 0.2, WIDTH - VDD_STRAP_X[0], vss_y + 0.2)
+
 
 def draw_driver(column, kit, floor):
     """Two inverters above the array: DQ from the top edge, WBL down into the array."""
