@@ -20,9 +20,13 @@ BENCHES = ROOT / "benches"
 LISTED = {"semkeep_column", "semkeep_sense", "semkeep_ctrl", "semkeep_rowdec"}
 # the transistor read is the column_read bench's deck, run here again at the same corner
 DECK_FILES = {"column": "model_column.sp", "timing": "model_timing.sp", "cell": "model_cell.sp",
-              "sense": "model_sense.sp", "read": "column_read.sp"}
+              "sense": "model_sense.sp", "pulse": "model_sense_width.sp", "read": "column_read.sp"}
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-TIMING = ("t_clk_wwl_ns", "t_clk_rwl_ns", "t_rwl_sae_ns", "t_cut_ns")
+DELAYS = ("t_clk_wwl_ns", "t_clk_rwl_ns", "t_rwl_sae_ns")
+TIMING = DELAYS + ("t_sae_width_ns", "t_sae_width_short_ns", "t_cut_ns")
+# SAE widths of the long and the short read that differ by less than this are one width, so CLK
+# falling did not end SAE
+SAME_WIDTH_NS = 0.05
 DELTAS = 8
 LEVELS = 9
 HOLD_POINTS = 18
@@ -96,10 +100,29 @@ def named_values(text, names):
 
 def parse_timing(text):
     values = named_values(text, TIMING)
-    for name, value in values.items():
-        if not 0 < value < 10:
-            raise PickError(f"{name} = {value} is not a delay within the 10 ns high phase")
+    for name in DELAYS:
+        if not 0 < values[name] < 10:
+            raise PickError(f"{name} = {values[name]} is not a delay within the 10 ns high phase")
+    for name in ("t_sae_width_ns", "t_sae_width_short_ns"):
+        if not 0 < values[name] < 12:
+            raise PickError(f"{name} = {values[name]}: no SAE pulse in that read")
+    if not -10 < values["t_cut_ns"] < 10:
+        raise PickError(f"t_cut_ns = {values['t_cut_ns']}: no SAE fall near CLK's on the short read")
     return values
+
+
+def sae_end(timing):
+    """SAE's own width, and the delay from CLK falling to SAE falling if CLK ends SAE, else None.
+    The long read keeps CLK high past SAE's own end; the short read drops CLK 4 ns after its edge."""
+    own = timing["t_sae_width_ns"]
+    short = timing["t_sae_width_short_ns"]
+    if short > own + SAME_WIDTH_NS:
+        raise PickError(f"SAE is wider on the short read ({short} ns) than on the long one ({own} ns)")
+    if short > own - SAME_WIDTH_NS:
+        return own, None
+    if timing["t_cut_ns"] <= 0:
+        raise PickError("SAE ended early on the short read, but before CLK fell")
+    return own, timing["t_cut_ns"]
 
 
 def lines_of(text, key, fields):
@@ -168,6 +191,30 @@ def parse_sense(text):
     return points
 
 
+def parse_pulse(text):
+    """[(signal mV, shortest SAE that read, ns)] sorted by signal, from 'sae_min SIGNAL_MV READ_NS
+    LOST_NS PRESET_LOST' lines. LOST_NS is the longest pulse that did not read, or -1 if all read."""
+    rows = lines_of(text, "sae_min", 4)
+    if len(rows) < 4:
+        raise PickError(f"{len(rows)} shortest SAE pulses logged")
+    points = []
+    for signal, read, lost, preset_lost in rows:
+        if preset_lost != 0:
+            raise PickError(f"the presetting read did not set Q at {signal} mV")
+        if not 0 < read < 4:
+            raise PickError(f"no SAE pulse read at {signal} mV")
+        if lost != -1 and not 0 <= lost < read:
+            raise PickError(f"at {signal} mV a {lost} ns pulse was lost and a {read} ns one read")
+        points.append((signal, read))
+    negative = sum(1 for signal, _ in points if signal < 0)
+    if negative == 0 or negative == len(points):
+        raise PickError("SAE pulses searched on one side of VREF only")
+    points.sort()
+    if len({signal for signal, _ in points}) != len(points):
+        raise PickError("two searches at the same signal")
+    return points
+
+
 def parse_column(text):
     """C_RBL in fF and the hold curves [(age us, one V, zero V)]."""
     reads = lines_of(text, "rbl_read", 3)
@@ -190,12 +237,16 @@ def parse_column(text):
     return charge_fc / drop_mv * 1000, curve
 
 
-def write_parameters(path, corner, vdd, timing, c_rbl, drop, decide, hold):
+def write_parameters(path, corner, vdd, timing, c_rbl, drop, decide, pulse, hold):
+    width, cut = sae_end(timing)
     lines = [
         f"# Semkeep model parameters at {corner}, written by benches/model_bench.py from the block runs",
         f"corner {corner}",
         f"vdd {vdd:g}",
-        *(f"{name} {timing[name]:.6g}" for name in TIMING if name != "t_clk_wwl_ns"),
+        f"t_clk_rwl_ns {timing['t_clk_rwl_ns']:.6g}",
+        f"t_rwl_sae_ns {timing['t_rwl_sae_ns']:.6g}",
+        f"t_sae_width_ns {width:.6g}",
+        f"t_cut_ns {'none' if cut is None else f'{cut:.6g}'}",
         f"c_rbl_ff {c_rbl:.6g}",
         f"sn_one_v {hold[0][1]:.6g}",
         f"sn_zero_v {hold[0][2]:.6g}",
@@ -203,6 +254,7 @@ def write_parameters(path, corner, vdd, timing, c_rbl, drop, decide, hold):
     lines += [f"hold_one {age:g} {one:.6g}" for age, one, _ in hold]
     lines += [f"hold_zero {age:g} {zero:.6g}" for age, _, zero in hold]
     lines += [f"decide {signal:.6g} {ns:.6g}" for signal, ns in decide]
+    lines += [f"sae_min {signal:.6g} {ns:.6g}" for signal, ns in pulse]
     for node in sorted(drop):
         lines += [f"drop {node:.6g} {delta:g} {mv:.6g}" for delta, mv in drop[node]]
     path.write_text("\n".join(lines) + "\n")
@@ -233,6 +285,14 @@ def run_model(folder, parameters, vdd, vwl):
 
 def model_counts(text):
     return {name: int(value) for name, value in named_values(text, ("model_lost_bits", "model_timing_errors")).items()}
+
+
+def sae_margin(text):
+    """The model's narrowest margin of SAE over the pulse a bit needed, in ns."""
+    margin = named_values(text, ("model_sae_margin_ns",))["model_sae_margin_ns"]
+    if not -10 < margin < 10:
+        raise PickError(f"model_sae_margin_ns = {margin}: no bit was judged")
+    return margin
 
 
 # comparison
@@ -270,28 +330,38 @@ def main(argv=None):
         logs = {"column": simulate("column", folder, header, netlist)}
         c_rbl, hold = parse_column(logs["column"])
         logs["cell"] = simulate("cell", folder, header, netlist, c_rbl)
-        for name in ("timing", "sense"):
+        for name in ("timing", "sense", "pulse"):
             logs[name] = simulate(name, folder, header, netlist)
         logs["read"] = simulate("read", folder, header, netlist, finished="access_reads_done")
         timing = parse_timing(logs["timing"])
         drop = parse_drop(logs["cell"])
         decide = parse_sense(logs["sense"])
+        pulse = parse_pulse(logs["pulse"])
+        width, cut = sae_end(timing)
         parameters = folder / "parameters.txt"
-        write_parameters(parameters, corner, vdd, timing, c_rbl, drop, decide, hold)
+        write_parameters(parameters, corner, vdd, timing, c_rbl, drop, decide, pulse, hold)
         model_log = run_model(folder, parameters, vdd, vwl)
         counts = model_counts(model_log)
+        margin = sae_margin(model_log)
     except (PickError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: model_bench: {error}")
         return 1
 
     # parameters, for the record
-    for name in TIMING:
+    for name in DELAYS:
         print(f"{name} = {timing[name]:.6g}")
+    print(f"t_sae_width_ns = {width:.6g}")
+    if cut is None:
+        print("note: CLK falling does not end SAE")
+    else:
+        print(f"t_cut_ns = {cut:.6g}")
+    print(f"sae_min_ns = {max(ns for _, ns in pulse):.6g}")
     print(f"c_rbl_ff = {c_rbl:.6g}")
     print(f"sn_one_v = {hold[0][1]:.6g}")
     print(f"sn_zero_v = {hold[0][2]:.6g}")
     print(f"model_lost_bits = {counts['model_lost_bits']}")
     print(f"model_timing_errors = {counts['model_timing_errors']}")
+    print(f"model_sae_margin_ns = {margin:.6g}")
 
     # A read that did not finish leaves its figures out, and the rows on them fail; the bench
     # itself ran, so it still ends well.

@@ -99,6 +99,7 @@ module model_tb;
     $display("access_reads_done %0d", timed);
     $display("model_lost_bits = %0d", dut.lost_bits);
     $display("model_timing_errors = %0d", dut.timing_errors);
+    $display("model_sae_margin_ns = %.4f", dut.sae_margin_ns);
     $finish;
   end
 

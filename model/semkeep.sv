@@ -2,8 +2,8 @@
 
 // Semkeep macro, timed real-number model. Each storage node follows the hold curve of its
 // written level, a read moves the bitline by the fall that a cell at that level gives C_RBL until
-// SAE, and the latch's decision time depends on the signal it sees. Parameters are one corner's
-// block runs.
+// SAE, and the latch's decision time depends on the signal it sees. A bit whose SAE pulse is
+// shorter than the latch needs at its signal reads as X. Parameters are one corner's block runs.
 
 module semkeep (
   input  wire         CLK,
@@ -39,18 +39,23 @@ module semkeep (
   // corner parameters
   real t_clk_rwl;     // CLK rising to RWL at VDD/2
   real t_rwl_sae;     // RWL at VDD/2 to SAE at VDD/2
-  real t_cut;         // CLK falling to the end of the read enable
+  real t_sae_width;   // SAE rising to SAE falling while CLK stays high
+  real t_cut;         // CLK falling to SAE falling, where CLK ends SAE
+  logic clk_ends_sae;
   real c_rbl;         // fF, the load of the drop table
   real sn_one;        // storage node just after a write, V
   real sn_zero;
 
   // tables, x against y: the hold curves give the storage node (V) against the time since the
-  // write (us), and the decision table gives SAE to Q (ns) against V(RBL) - V(VREF) (mV)
+  // write (us), the decision table SAE to Q (ns) and the pulse table the shortest SAE that still
+  // reads (ns), both against V(RBL) - V(VREF) (mV)
   localparam int HOLD_ONE = 0;
   localparam int HOLD_ZERO = 1;
   localparam int DECIDE = 2;
-  real table_x[3][POINTS], table_y[3][POINTS];
-  int table_n[3];
+  localparam int SAE_MIN = 3;
+  localparam int TABLES = 4;
+  real table_x[TABLES][POINTS], table_y[TABLES][POINTS];
+  int table_n[TABLES];
 
   // fall of a precharged RBL of c_rbl under one cell, from RWL at VDD/2: storage node (V) by
   // time (ns), in mV
@@ -69,26 +74,32 @@ module semkeep (
   real rwl_fall_time = -1.0;
   real last_access_ns = 0.0;
   real last_signal_mv = 0.0;
+  real sae_margin_ns = 1.0e9;
 
   real last_edge = -1.0e9;
-  real last_fall = -1.0e9;
   real last_input_change = -1.0e9;
+
+  // CLK falling after each of the last four rising edges, for reads still running
+  int edges = 0;
+  real fall_after[4];
 
   initial Q = 'x;
 
   // parameter file
   function automatic void load(string path);
-    int file, count;
-    string line, key;
+    int file, count, words;
+    string line, key, word;
     real a, b, c;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "semkeep: cannot open parameter file %s", path);
-    for (int k = 0; k < 3; k++) table_n[k] = 0;
+    for (int k = 0; k < TABLES; k++) table_n[k] = 0;
     drop_sn_n = 0;
     drop_delta_n = 0;
     t_clk_rwl = -1;
     t_rwl_sae = -1;
+    t_sae_width = -1;
     t_cut = -1;
+    clk_ends_sae = 1'bx;
     c_rbl = -1;
     sn_one = -9;
     sn_zero = -9;
@@ -99,19 +110,27 @@ module semkeep (
       if (key == "corner" || key == "vdd") continue;
       else if (key == "t_clk_rwl_ns") t_clk_rwl = a;
       else if (key == "t_rwl_sae_ns") t_rwl_sae = a;
-      else if (key == "t_cut_ns") t_cut = a;
+      else if (key == "t_sae_width_ns") t_sae_width = a;
+      else if (key == "t_cut_ns") begin
+        // "none" where CLK falling leaves SAE to its own width
+        words = $sscanf(line, "%s %s", key, word);
+        clk_ends_sae = !(words == 2 && word == "none");
+        if (clk_ends_sae && count > 1) t_cut = a;
+      end
       else if (key == "c_rbl_ff") c_rbl = a;
       else if (key == "sn_one_v") sn_one = a;
       else if (key == "sn_zero_v") sn_zero = a;
       else if (key == "hold_one") add_point(HOLD_ONE, a, b);
       else if (key == "hold_zero") add_point(HOLD_ZERO, a, b);
       else if (key == "decide") add_point(DECIDE, a, b);
+      else if (key == "sae_min") add_point(SAE_MIN, a, b);
       else if (key == "drop") add_drop(a, b, c);
       else $fatal(1, "semkeep: unknown parameter %s in %s", key, path);
     end
     $fclose(file);
-    if (t_clk_rwl <= 0 || t_rwl_sae <= 0 || t_cut <= 0 || c_rbl <= 0 || sn_one < -1 || sn_zero < -1 || table_n[HOLD_ONE] < 2 ||
-        table_n[HOLD_ZERO] < 2 || table_n[DECIDE] < 2 || drop_sn_n < 2 || drop_delta_n < 2)
+    if (t_clk_rwl <= 0 || t_rwl_sae <= 0 || t_sae_width <= 0 || $isunknown(clk_ends_sae) || (clk_ends_sae && t_cut <= 0) ||
+        c_rbl <= 0 || sn_one < -1 || sn_zero < -1 || table_n[HOLD_ONE] < 2 || table_n[HOLD_ZERO] < 2 ||
+        table_n[DECIDE] < 2 || table_n[SAE_MIN] < 2 || drop_sn_n < 2 || drop_delta_n < 2)
       $fatal(1, "semkeep: parameter file %s is incomplete", path);
   endfunction
 
@@ -183,13 +202,13 @@ module semkeep (
   endfunction
 
   // held at the ends of the table, where the latch is as fast as it gets
-  function automatic real decision(real signal_mv);
+  function automatic real held(int which, real signal_mv);
     real low, high;
-    low = table_x[DECIDE][0];
-    high = table_x[DECIDE][table_n[DECIDE] - 1];
+    low = table_x[which][0];
+    high = table_x[which][table_n[which] - 1];
     if (signal_mv < low) signal_mv = low;
     if (signal_mv > high) signal_mv = high;
-    return lookup(DECIDE, signal_mv);
+    return lookup(which, signal_mv);
   endfunction
 
   function automatic logic powered();
@@ -202,7 +221,7 @@ module semkeep (
     last_input_change = $realtime;
   end
 
-  always @(negedge CLK) last_fall = $realtime;
+  always @(negedge CLK) fall_after[edges % 4] = $realtime;
 
   // one access a rising edge; WE wins over RE
   always @(posedge CLK) begin
@@ -210,11 +229,13 @@ module semkeep (
     setup_ok = $realtime - last_input_change >= SETUP_NS;
     if (!setup_ok) timing_errors++;
     last_edge = $realtime;
+    edges++;
+    fall_after[edges % 4] = 1.0e9;
     if (WE === 1'b1 || (WE !== 1'b0 && RE !== 1'b0))
       write_row(A, D, setup_ok && WE === 1'b1 && !$isunknown(A));
     else if (RE === 1'b1)
       fork
-        read_row(A, $realtime, setup_ok && !$isunknown(A));
+        read_row(A, $realtime, edges % 4, setup_ok && !$isunknown(A));
       join_none
   end
 
@@ -237,10 +258,11 @@ module semkeep (
     end
   endtask
 
-  task automatic read_row(logic [3:0] row, real clock_edge, logic clean);
-    real sae, sn, signal, size, access, worst, weakest;
-    logic value;
-    int errors_at_edge;
+  task automatic read_row(logic [3:0] row, real clock_edge, int cycle, logic clean);
+    real sae, sn, signal, size, worst, weakest, sae_end, wait_ns, longest;
+    real decide_ns[BITS], pulse_ns[BITS];
+    logic value[BITS], waiting[BITS];
+    int errors_at_edge, next;
     errors_at_edge = timing_errors;
 
     rwl_fall_time = clock_edge + t_clk_rwl;
@@ -249,12 +271,11 @@ module semkeep (
     if (timing_errors != errors_at_edge) clean = 0;
     #(sae - $realtime);
 
-    // The read enable ends a fixed time after CLK falls, and SAE must come before it.
-    if (last_fall > clock_edge && last_fall + t_cut < sae) clean = 0;
-
+    // signal and latch times of every bit that can read
     worst = 0;
     weakest = 1.0e9;
     for (int b = 0; b < BITS; b++) begin
+      waiting[b] = 0;
       if (!clean || !powered() || !known[row][b]) begin
         lost_bits++;
         Q[b] <= 1'bx;
@@ -262,21 +283,61 @@ module semkeep (
       end
       sn = storage_node(stored[row][b], ($realtime - written_at[row][b]) / 1000.0);
       signal = VDD - bitline_drop(sn, t_rwl_sae) / 1000.0 - VREF;
-      if (signal <= -WINDOW_V) value = 1'b1;
-      else if (signal >= WINDOW_V) value = 1'b0;
+      if (signal <= -WINDOW_V) value[b] = 1'b1;
+      else if (signal >= WINDOW_V) value[b] = 1'b0;
       else begin
         lost_bits++;
         Q[b] <= 1'bx;
         continue;
       end
-      access = t_rwl_sae + decision(signal * 1000.0);
+      decide_ns[b] = held(DECIDE, signal * 1000.0);
+      pulse_ns[b] = held(SAE_MIN, signal * 1000.0);
+      waiting[b] = 1;
       size = signal < 0 ? -signal : signal;
-      if (access > worst) worst = access;
       if (size < weakest) weakest = size;
-      Q[b] <= #(access - t_rwl_sae) value;
+
+      // Q can move before the pulse is known to be long enough; a short one turns it to X after
+      if (decide_ns[b] < pulse_ns[b]) Q[b] <= #(decide_ns[b]) value[b];
+    end
+
+    // Each bit is judged once SAE has lasted the pulse it needs. SAE ends at its own width or,
+    // where CLK ends it, t_cut after CLK falls; CLK falls before the judgement if it matters.
+    longest = 0;
+    forever begin
+      next = -1;
+      for (int b = 0; b < BITS; b++)
+        if (waiting[b] && (next < 0 || pulse_ns[b] < pulse_ns[next])) next = b;
+      if (next < 0) break;
+      waiting[next] = 0;
+      wait_ns = sae + pulse_ns[next] - $realtime;
+      if (wait_ns > 0) #(wait_ns);
+      sae_end = sae + t_sae_width;
+      if (clk_ends_sae && fall_after[cycle] < sae_end - t_cut) sae_end = fall_after[cycle] + t_cut;
+      if (pulse_ns[next] > longest) longest = pulse_ns[next];
+      if (sae_end - sae < pulse_ns[next]) begin
+        lost_bits++;
+        Q[next] <= 1'bx;
+      end else begin
+        if (decide_ns[next] >= pulse_ns[next]) Q[next] <= #(decide_ns[next] - pulse_ns[next]) value[next];
+        if (t_rwl_sae + decide_ns[next] > worst) worst = t_rwl_sae + decide_ns[next];
+      end
     end
     last_access_ns = worst;
     last_signal_mv = weakest * 1000.0;
+
+    // The margin needs SAE's end, which a later CLK fall may still set.
+    if (longest > 0) begin
+      wait_ns = sae + t_sae_width - t_cut - $realtime;
+      if (clk_ends_sae && fall_after[cycle] > 1.0e8 && wait_ns > 0)
+        fork
+          #(wait_ns);
+          @(negedge CLK);
+        join_any
+      sae_end = sae + t_sae_width;
+      if (clk_ends_sae && fall_after[cycle] > 1.0e8 && $realtime < sae_end - t_cut) sae_end = $realtime + t_cut;
+      else if (clk_ends_sae && fall_after[cycle] < sae_end - t_cut) sae_end = fall_after[cycle] + t_cut;
+      if (sae_end - sae - longest < sae_margin_ns) sae_margin_ns = sae_end - sae - longest;
+    end
   endtask
 
 endmodule

@@ -34,29 +34,58 @@ def test_error_refuses_times_that_are_not_positive(model, transistor):
 
 # timing deck
 
-TIMING = "t_clk_wwl_ns = 1.02\nt_clk_rwl_ns = 0.86\nt_rwl_sae_ns = 0.69\nt_cut_ns = 0.34\n"
+TIMING = ("t_clk_wwl_ns = 1.02\nt_clk_rwl_ns = 0.86\nt_rwl_sae_ns = 0.69\nt_sae_width_ns = 8.79\n"
+          "t_sae_width_short_ns = 2.79\nt_cut_ns = 0.34\n")
 
 
 def test_timing_known_answer():
     values = model_bench.parse_timing("noise = 3\n" + TIMING)
     assert values["t_rwl_sae_ns"] == pytest.approx(0.69)
     assert values["t_cut_ns"] == pytest.approx(0.34)
+    assert values["t_sae_width_short_ns"] == pytest.approx(2.79)
 
 
 @pytest.mark.parametrize(
     "text",
     [
         TIMING.replace("t_cut_ns = 0.34\n", ""),
+        TIMING.replace("t_sae_width_ns = 8.79\n", ""),
         TIMING + "t_cut_ns = 0.35\n",
         TIMING.replace("0.69", "0.6x9"),
         TIMING.replace("0.69", "-1e+09"),
         TIMING.replace("0.69", "nan"),
+        TIMING.replace("2.79", "-1e+09"),
+        TIMING.replace("0.34", "9.9e+10"),
         "",
     ],
 )
 def test_timing_refuses_missing_twice_garbled_or_failed(text):
     with pytest.raises(PickError):
         model_bench.parse_timing(text)
+
+
+# end of SAE: its own width, and CLK's delay where CLK ends it
+
+def timing(own, short, cut):
+    return {"t_sae_width_ns": own, "t_sae_width_short_ns": short, "t_cut_ns": cut}
+
+
+def test_sae_cut_by_clk_falling():
+    # today's control: SAE lasts until CLK falls, so the short read's pulse is 6 ns narrower
+    assert model_bench.sae_end(timing(8.79, 2.79, 0.34)) == (8.79, 0.34)
+
+
+def test_sae_of_its_own_width():
+    # SAE set by its own rise ends alike on both reads, whether or not CLK fell while it was high
+    assert model_bench.sae_end(timing(0.9, 0.9, -1.2)) == (0.9, None)
+    assert model_bench.sae_end(timing(0.9, 0.93, 0.4)) == (0.9, None)
+    assert model_bench.sae_end(timing(0.9, 0.87, 0.4)) == (0.9, None)
+
+
+@pytest.mark.parametrize("values", [timing(0.9, 2.9, 0.3), timing(8.79, 2.79, -0.2), timing(8.79, 2.79, 0.0)])
+def test_sae_end_refuses_a_wider_short_read_or_an_early_end(values):
+    with pytest.raises(PickError):
+        model_bench.sae_end(values)
 
 
 # cell deck: bitline drop against storage node and time
@@ -126,6 +155,46 @@ def test_sense_refuses_one_side_short_slow_or_missed(text):
         model_bench.parse_sense(text)
 
 
+# pulse deck: shortest SAE that reads against signal
+
+def pulse_log(points):
+    return "".join(f"sae_min {signal} {read} {lost} {preset}\n" for signal, read, lost, preset in points)
+
+
+PULSES = [(-400, 0.62, 0.61, 0), (-100, 0.71, 0.70, 0), (100, 0.69, 0.67, 0), (400, 0.60, 0.59, 0)]
+
+
+def test_pulse_known_answer_sorted_by_signal():
+    points = model_bench.parse_pulse(pulse_log(PULSES[::-1]))
+    assert points == [(-400, 0.62), (-100, 0.71), (100, 0.69), (400, 0.60)]
+
+
+def test_pulse_takes_the_pulse_that_read_when_every_one_read():
+    points = model_bench.parse_pulse(pulse_log(PULSES[:3] + [(400, 0.16, -1, 0)]))
+    assert points[-1] == (400, 0.16)
+
+
+@pytest.mark.parametrize(
+    "points",
+    [
+        PULSES[:3],
+        [(-400, 0.62, 0.61, 0), (-100, 0.71, 0.70, 0), (-50, 0.8, 0.79, 0), (-20, 0.9, 0.89, 0)],
+        PULSES[:3] + [(400, -1, 1.79, 0)],
+        PULSES[:3] + [(400, 0.60, 0.59, 1)],
+        PULSES[:3] + [(400, 0.60, 0.65, 0)],
+        PULSES[:3] + [(100, 0.60, 0.59, 0)],
+    ],
+)
+def test_pulse_refuses_one_side_none_read_unset_or_crossed(points):
+    with pytest.raises(PickError):
+        model_bench.parse_pulse(pulse_log(points))
+
+
+def test_pulse_refuses_a_garbled_line():
+    with pytest.raises(PickError):
+        model_bench.parse_pulse(pulse_log(PULSES).replace("sae_min 100 0.69", "sae_min 100 0.6.9"))
+
+
 # column deck: C_RBL and hold curves
 
 def column_log(charge=11.2376, drop=474.234, ages=None, t_write=4.1e-9):
@@ -193,6 +262,8 @@ def test_model_access_is_the_sum_of_its_parts(tmp_path):
     assert figures["t_access_ns"] == pytest.approx(1.3, abs=2e-3)
     assert figures["clk_to_q_ns"] == pytest.approx(2.1, abs=2e-3)
     assert counts == {"model_lost_bits": 0, "model_timing_errors": 0}
+    # SAE from 0.8 + 0.9 ns to CLK falling at 2.5 ns and 0.5 ns more, against the 0.3 ns needed
+    assert model_bench.sae_margin(text) == pytest.approx(1.0, abs=2e-3)
 
 
 def test_model_loses_a_read_that_sae_reaches_after_the_cut(tmp_path):
@@ -217,3 +288,64 @@ def test_model_refuses_an_incomplete_parameter_file(tmp_path):
     parameters = (CASES / "model_params.txt").read_text().replace("c_rbl_ff 24\n", "")
     with pytest.raises(PickError):
         run_model(tmp_path, parameters)
+
+
+# SAE against the pulse the latch needs
+
+def with_pulse(parameters, negative, positive):
+    for signal, pulse in ((-400, negative), (-100, negative), (100, positive), (400, positive)):
+        parameters = parameters.replace(f"sae_min {signal} 0.3", f"sae_min {signal} {pulse}")
+    return parameters
+
+
+def test_model_loses_every_bit_under_an_sae_shorter_than_the_latch_needs(tmp_path):
+    # SAE lasts 1.3 ns, from 1.7 ns after the edge to 0.5 ns after CLK falls at 2.5 ns
+    parameters = with_pulse((CASES / "model_params.txt").read_text(), 1.35, 1.35)
+    text, counts = run_model(tmp_path, parameters)
+    figures, error = model_bench.read_figures(text, "model")
+    assert figures is None and error
+    assert counts["model_lost_bits"] == 32
+    assert model_bench.sae_margin(text) == pytest.approx(-0.05, abs=2e-3)
+    assert "access_bit 0 0 -1" in text
+
+
+def test_model_reads_under_an_sae_just_long_enough(tmp_path):
+    parameters = with_pulse((CASES / "model_params.txt").read_text(), 1.29, 1.29)
+    text, counts = run_model(tmp_path, parameters)
+    figures, error = model_bench.read_figures(text, "model")
+    assert error is None
+    assert figures["t_access_ns"] == pytest.approx(1.3, abs=2e-3)
+    assert counts["model_lost_bits"] == 0
+    assert model_bench.sae_margin(text) == pytest.approx(0.01, abs=2e-3)
+
+
+@pytest.mark.parametrize("negative, positive, lost_bit, read_bit", [(1.4, 0.3, 0, 1), (0.3, 1.4, 1, 0)])
+def test_model_loses_only_the_side_whose_pulse_is_too_short(tmp_path, negative, positive, lost_bit, read_bit):
+    # The timed read is of row 3, checkerboard 0x5555: even bits store 1, whose signal is negative.
+    text, counts = run_model(tmp_path, with_pulse((CASES / "model_params.txt").read_text(), negative, positive))
+    assert counts["model_lost_bits"] == 16
+    assert f"access_bit 0 {lost_bit} -1" in text
+    assert f"access_bit 0 {read_bit} -1" not in text
+
+
+def test_model_keeps_an_sae_of_its_own_width_past_clk_falling(tmp_path):
+    # SAE from 0.8 + 1.9 ns, after CLK falls at 2.5 ns, with a width of its own of 0.35 ns
+    parameters = (CASES / "model_params.txt").read_text().replace("t_rwl_sae_ns 0.9", "t_rwl_sae_ns 1.9")
+    parameters = parameters.replace("t_sae_width_ns 5", "t_sae_width_ns 0.35").replace("t_cut_ns 0.5", "t_cut_ns none")
+    text, counts = run_model(tmp_path, parameters)
+    figures, error = model_bench.read_figures(text, "model")
+    assert error is None
+    assert figures["t_access_ns"] == pytest.approx(2.3, abs=2e-3)
+    assert counts["model_lost_bits"] == 0
+
+    text, counts = run_model(tmp_path, parameters.replace("t_sae_width_ns 0.35", "t_sae_width_ns 0.25"))
+    assert counts["model_lost_bits"] == 32
+
+
+@pytest.mark.parametrize("old, new", [("sae_min -400 0.3\nsae_min -100 0.3\nsae_min 100 0.3\nsae_min 400 0.3\n", ""), ("t_sae_width_ns 5\n", ""),
+                                      ("t_cut_ns 0.5", "t_cut_ns"), ("t_cut_ns 0.5", "t_cut_ns -0.5")])
+def test_model_refuses_a_file_without_its_sae_figures(tmp_path, old, new):
+    parameters = (CASES / "model_params.txt").read_text()
+    assert old in parameters
+    with pytest.raises(PickError):
+        run_model(tmp_path, parameters.replace(old, new))
