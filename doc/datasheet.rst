@@ -326,16 +326,26 @@ Model
 (VREF, VDD, VWL and VSS are reals). Each storage node follows the hold curve of the level last written
 to it. A read moves RBL by the fall that a cell at that storage node gives the drawn column's bitline
 capacitance in the time from RWL to SAE, a bit whose signal at SAE lies within 100 mV of VREF reads as
-X, and Q moves after the latch's decision time at that signal. A read whose SAE would come after the
-read enable ends (a fixed time after CLK falls) reads as X, and an input that moves inside its window,
-from 0.3 ns before to 0.45 ns after the rising edge, stores or reads X. The model counts every X in ``lost_bits`` and every input-timing miss in
-``timing_errors``.
+X, and Q moves after the latch's decision time at that signal. SAE ends at its own width from its
+rise or, where the control ends it on CLK, a fixed time after CLK falls, whichever comes first. A bit
+whose SAE pulse is shorter than the latch needs at its signal reads as X, and so does every bit of a
+read whose SAE would come after its end. An input that moves inside its window, from 0.3 ns before to
+0.45 ns after the rising edge, stores or reads X. The model counts every X in ``lost_bits`` and every
+input-timing miss in ``timing_errors``.
 
-The parameters of one corner come in as a file. The ``model`` bench makes them at each corner from five
-short block runs: the control and row decoder (CLK to RWL, RWL to SAE, the end of the read enable after
-CLK falls), one row of cells on a row-decoder wordline driver (the bitline fall against storage node and
-time), the drawn latch (decision time against signal), and two drawn columns (the bitline capacitance,
-and the hold curves of a 1 and a 0 with WBL at the opposite level over 2 ms). It then reads the case of
+The pulse the latch needs is shorter than its decision time, because the latch's outputs recover only
+slowly through the small precharge devices after SAE falls and the hold latch finishes from them. At
+ss_cold, for example, SAE is 0.70 ns wide at 200 MHz and Q follows SAE by 0.92 to 1.19 ns, yet the
+extracted latch reads after a pulse of 0.60 to 0.68 ns (the model bench's block runs on commit
+5c2a9e5, the pulse search by hand on the same netlist). See ``doc/failure_model_sae_pulse.rst``.
+
+The parameters of one corner come in as a file. The ``model`` bench makes them at each corner from six
+short block runs: the control and row decoder (CLK to RWL, RWL to SAE, SAE's width with CLK held high
+for 10 ns, and a second read with CLK high for 4 ns that shows whether CLK falling ends SAE), one row of
+cells on a row-decoder wordline driver (the bitline fall against storage node and time), the drawn
+latch twice (decision time against signal, and the shortest SAE pulse that still reads at six signals,
+found by halving the interval seven times), and two drawn columns (the bitline capacitance, and the
+hold curves of a 1 and a 0 with WBL at the opposite level over 2 ms). It then reads the case of
 ``column_read`` in the model (in Icarus) and on the transistors at the same corner.
 
 .. list-table::

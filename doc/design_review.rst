@@ -263,3 +263,13 @@ quoted, the run is named with it.
      - ``doc/make_plots.py`` draws the datasheet's plots from the run folders, with tests of its
        readers in ``tests/test_make_plots.py``.
      - The plots of ``doc/datasheet.rst``, from the clean-clone CI run at 4645754.
+   * - F13
+     - The model read every bit at ss, 1.08 V, 85 C, where the macro loses its stored 1s and SAE is
+       0.60 ns wide in the model's timing, so a controller bench on the model would pass on a failing
+       macro.
+     - serious
+     - The model reads X for a bit whose SAE is shorter than the pulse the drawn latch needs at its
+       signal, which the model bench searches for, and takes SAE's end from the control run (see
+       ``failure_model_sae_pulse.rst``).
+     - ``model_lost_bits_ss_hot``, which fails with today's control: the model bench at ss, 85 C on
+       commit e008422 lost 32 bits.

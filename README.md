@@ -95,9 +95,14 @@ column of commit 4cfee0f, which later commits leave unchanged), the retention ra
 1480 us, with a sigma of 81 us; the mean less 3 sigma is 1105 us. Some samples never crossed within the
 bench's 1.48 ms, so their figure is the last hold and the spread is understated on the high side only.
 
-The model (`model/semkeep.sv`) takes its parameters at each corner from five block runs that the `model`
+The model (`model/semkeep.sv`) takes its parameters at each corner from six block runs that the `model`
 bench makes itself, and reads the same two words as `column_read` in Icarus. Its read access is within
-3.9% of the transistors at every corner. The refresh controller (`rtl/semkeep_refresh.sv`)
+3.9% of the transistors at every corner. The model also reads X for a bit whose SAE pulse is shorter
+than the drawn latch needs at its signal. At ss, 1.08 V, 85 C, SAE is 0.60 ns wide in the model
+against 0.62 to 0.71 ns needed, so the model bench on commit e008422 lost all 32 bits there. The
+transistors lost the 8 stored 1s of their 16-bit timed read, because the precharge pulls their
+bitlines back above VREF while SAE is still high (`doc/failure_model_sae_pulse.rst`). The project row
+`model_lost_bits_ss_hot` fails until the control sets SAE's width itself and keeps PRE_N off under SAE. The refresh controller (`rtl/semkeep_refresh.sv`)
 refreshes a row every 80 cycles, which keeps every row within 13.1 us at the slowest clock the datasheet
 allows (100 MHz), and its `refresh_all` burst lets the clock stop for up to 16 us. A 10 ms record of
 traffic through the controller with the model at ff_hot (`make refresh_record`) lost no bit. The
