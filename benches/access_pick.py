@@ -24,7 +24,7 @@ def parse_edges(text):
             read = int(number(words[1], line))
             times = [number(word, line) for word in words[2:]]
             clock = times[0] if len(times) == 2 else None
-            reads[read] = {"clk": clock, "rwl": times[-1], "sae": None, "q": {}, "precharge": {}}
+            reads[read] = {"clk": clock, "rwl": times[-1], "sae": None, "pre_n": None, "q": {}, "precharge": {}}
         elif words[0] == "access_sae":
             if len(words) != 4:
                 raise PickError(f"garbled line: {line!r}")
@@ -32,6 +32,13 @@ def parse_edges(text):
             if read not in reads or reads[read]["sae"] is not None:
                 raise PickError(f"SAE of read {read} logged twice or before its read line")
             reads[read]["sae"] = (number(words[2], line), number(words[3], line))
+        elif words[0] == "access_precharge":
+            if len(words) != 4:
+                raise PickError(f"garbled line: {line!r}")
+            read = int(number(words[1], line))
+            if read not in reads or reads[read]["pre_n"] is not None:
+                raise PickError(f"PRE_N of read {read} logged twice or before its read line")
+            reads[read]["pre_n"] = (number(words[2], line), number(words[3], line))
         elif words[0] == "precharge_bit":
             if len(words) != 4:
                 raise PickError(f"garbled line: {line!r}")
@@ -56,8 +63,9 @@ def parse_edges(text):
     widths = {len(read["q"]) for read in reads.values()}
     if len(widths) != 1 or 0 in widths:
         raise PickError("the reads do not all log the same bits")
-    if len({read["sae"] is None for read in reads.values()}) != 1:
-        raise PickError("some reads log SAE and some do not")
+    for key in ("sae", "pre_n"):
+        if len({read[key] is None for read in reads.values()}) != 1:
+            raise PickError(f"some reads log {key.upper()} and some do not")
     for read, bit, droop in precharge:
         if read not in reads or bit in reads[read]["precharge"]:
             raise PickError(f"precharge of read {read}, bit {bit}: no such read, or logged twice")
@@ -109,11 +117,29 @@ def sense_figures(reads):
         widths.append(fall - rise)
         decisions.append(last_q - rise)
         margins.append(fall - last_q)
-    return {
+    result = {
+        "rwl_to_sae_ns": max(read["sae"][0] - read["rwl"] for read in reads.values()) * 1e9,
         "sae_width_ns": min(widths) * 1e9,
         "sense_decide_ns": max(decisions) * 1e9,
         "sae_margin_ns": min(margins) * 1e9,
     }
+    if next(iter(reads.values()))["pre_n"] is not None:
+        result.update(precharge_timing(reads))
+    return result
+
+
+def precharge_timing(reads):
+    """PRE_N rising ahead of the wordline, and PRE_N falling, which turns the precharge on, after SAE
+    falls, the smallest of each over all reads. A PRE_N that falls while SAE is high gives a negative
+    figure."""
+    ahead, after = [], []
+    for number_, read in sorted(reads.items()):
+        off, on = read["pre_n"]
+        if not 0 < off < read["sae"][0] < on:
+            raise PickError(f"read {number_}: PRE_N edge missing or out of order")
+        ahead.append(read["rwl"] - off)
+        after.append(on - read["sae"][1])
+    return {"pre_n_off_before_rwl_ns": min(ahead) * 1e9, "pre_n_on_after_sae_ns": min(after) * 1e9}
 
 
 def precharge_figures(reads):

@@ -131,6 +131,13 @@ repeat 1
     meas tran tsae_fall when v(xm.sae)=half fall=1 td=$&tsae_rise
   end
   echo "access_sae $&k $&tsae_rise $&tsae_fall"
+  let tpre_off = -1
+  let tpre_on = -1
+  meas tran tpre_off when v(xm.pre_n)=half rise=1 td=$&from
+  if (tsae_rise > 0)
+    meas tran tpre_on when v(xm.pre_n)=half fall=1 td=$&tsae_rise
+  end
+  echo "access_precharge $&k $&tpre_off $&tpre_on"
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
     let tq = -1

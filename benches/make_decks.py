@@ -400,10 +400,11 @@ def signal_checks(reads, schedule):
     ]
 
 
-def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl", sae=None):
-    """One line per read with the clock and read-wordline edges, one with SAE's rise and fall where
-    the deck names SAE, and one per bit with Q's edge, for benches/access_pick.py. Edges that are
-    not found stay at -1, which the pick refuses."""
+def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl", sae=None, pre_n=None):
+    """One line per read with the clock and read-wordline edges, one with SAE's rise and fall and
+    one with PRE_N's rise ahead of the read and its first fall after SAE rises, where the deck names
+    them, and one per bit with Q's edge, for benches/access_pick.py. Edges that are not found stay
+    at -1, which the pick refuses."""
     sae_lines = []
     if sae:
         sae_lines = [
@@ -414,6 +415,16 @@ def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl", sae=None):
             f"    meas tran tsae_fall when v({sae})=half fall=1 td=$&tsae_rise",
             "  end",
             '  echo "access_sae $&k $&tsae_rise $&tsae_fall"',
+        ]
+    if sae and pre_n:
+        sae_lines += [
+            "  let tpre_off = -1",
+            "  let tpre_on = -1",
+            f"  meas tran tpre_off when v({pre_n})=half rise=1 td=$&from",
+            "  if (tsae_rise > 0)",
+            f"    meas tran tpre_on when v({pre_n})=half fall=1 td=$&tsae_rise",
+            "  end",
+            '  echo "access_precharge $&k $&tpre_off $&tpre_on"',
         ]
     return [
         values("edge_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
@@ -488,7 +499,8 @@ def column_read_schedule():
 def column_read_deck():
     schedule = column_read_schedule()
     reads = schedule.expected_reads()
-    body = edge_log(reads, schedule, sae="xm.sae") + signal_checks(reads, schedule) + precharge_checks(reads, schedule)
+    body = edge_log(reads, schedule, sae="xm.sae", pre_n="xm.pre_n")
+    body += signal_checks(reads, schedule) + precharge_checks(reads, schedule)
 
     # kickback at SAE on the last read: VREF against the bitline of a stored 0
     index, row, word = reads[-1]
@@ -583,7 +595,7 @@ def neighbours_deck():
     schedule.read(first)
     schedule.read(second)
     reads = schedule.expected_reads()
-    body = edge_log(reads, schedule, str(MIDDLE), "rwl", sae="sae")
+    body = edge_log(reads, schedule, str(MIDDLE), "rwl", sae="sae", pre_n="pre_n")
 
     inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
     dq = " ".join(f"dq{b}" for b in range(WORD_BITS))
@@ -617,7 +629,7 @@ def neighbours_deck():
     for b in range(NEIGHBOURS):
         lines.append(f"xlq{b} qn{b} q{b} vdd_bench 0 sg13g2_inv_1")
         lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
-    saves = ["v(vdd)", "v(clk)", "v(sae)"] + [f"v(q{b})" for b in range(NEIGHBOURS)]
+    saves = ["v(vdd)", "v(clk)", "v(sae)", "v(pre_n)"] + [f"v(q{b})" for b in range(NEIGHBOURS)]
     saves += [f"v(rwl{r})" for r in (first, second)]
     lines += control(schedule.end(), body, saves)
     return lines

@@ -87,7 +87,7 @@ xwq2 q2 0 cparasitic c=10f
 .control
 set num_threads=1
 option method=gear
-save v(vdd) v(clk) v(sae) v(q0) v(q1) v(q2) v(rwl3) v(rwl12)
+save v(vdd) v(clk) v(sae) v(pre_n) v(q0) v(q1) v(q2) v(rwl3) v(rwl12)
 tran 5p 30.0000n 0 0.5000n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
@@ -114,6 +114,13 @@ repeat 2
     meas tran tsae_fall when v(sae)=half fall=1 td=$&tsae_rise
   end
   echo "access_sae $&k $&tsae_rise $&tsae_fall"
+  let tpre_off = -1
+  let tpre_on = -1
+  meas tran tpre_off when v(pre_n)=half rise=1 td=$&from
+  if (tsae_rise > 0)
+    meas tran tpre_on when v(pre_n)=half fall=1 td=$&tsae_rise
+  end
+  echo "access_precharge $&k $&tpre_off $&tpre_on"
   foreach bit 1
     let want = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
     let tq = -1

@@ -10,14 +10,16 @@ import access_pick  # noqa: E402
 import make_decks  # noqa: E402
 
 
-def read_log(reads, precharge=None):
+def read_log(reads, precharge=None, pre_n=None):
     """reads: list of (tclk, trwl, (sae rise, sae fall), [tq per bit]); precharge: list per read of
-    VDD - V(RBL) in mV per bit."""
+    VDD - V(RBL) in mV per bit; pre_n: list per read of (PRE_N rise, PRE_N fall)."""
     lines = ["vdd_level = 1.08"]
     for number, (tclk, trwl, sae, edges) in enumerate(reads):
         lines.append(f"access_read {number} {tclk} {trwl}")
         if sae is not None:
             lines.append(f"access_sae {number} {sae[0]} {sae[1]}")
+        if pre_n is not None and pre_n[number] is not None:
+            lines.append(f"access_precharge {number} {pre_n[number][0]} {pre_n[number][1]}")
         lines += [f"access_bit {number} {bit} {edge}" for bit, edge in enumerate(edges)]
     lines.append(f"access_reads_done {len(reads)}")
     for number, levels in enumerate(precharge or []):
@@ -91,6 +93,58 @@ def test_sae_logged_twice_fails(tmp_path):
 @pytest.mark.parametrize("line", ["access_sae 0 22.2e-9", "access_sae 0 22.2e-9 fall"])
 def test_garbled_sae_line_fails(tmp_path, line):
     text = read_log([(20e-9, 21.3e-9, None, [23.1e-9])]).replace("access_bit", line + "\naccess_bit", 1)
+    assert pick(text, tmp_path) == 1
+
+
+# PRE_N against the wordline and SAE: known answers
+
+def test_pre_n_edges_against_rwl_and_sae():
+    reads = [(20e-9, 21.3e-9, (22.2e-9, 23.8e-9), [23.1e-9])]
+    values = figures(read_log(reads, pre_n=[(20.9e-9, 23.95e-9)]))
+    assert values["pre_n_off_before_rwl_ns"] == pytest.approx(0.4)
+    assert values["pre_n_on_after_sae_ns"] == pytest.approx(0.15)
+    assert values["rwl_to_sae_ns"] == pytest.approx(0.9)
+
+
+def test_pre_n_smallest_in_both_orders():
+    early = (20e-9, 21.3e-9, (22.2e-9, 23.8e-9), [23.1e-9])
+    late = (25e-9, 26.3e-9, (27.3e-9, 28.8e-9), [28.1e-9])
+    wide, tight = (20.9e-9, 24.3e-9), (26.1e-9, 28.85e-9)
+    for reads, pre_n in (([early, late], [wide, tight]), ([late, early], [tight, wide])):
+        values = figures(read_log(reads, pre_n=pre_n))
+        assert values["pre_n_off_before_rwl_ns"] == pytest.approx(0.2)
+        assert values["pre_n_on_after_sae_ns"] == pytest.approx(0.05)
+        assert values["rwl_to_sae_ns"] == pytest.approx(1.0)
+
+
+def test_precharge_on_under_sae_is_negative():
+    reads = [(20e-9, 21.3e-9, (22.2e-9, 23.8e-9), [23.1e-9])]
+    values = figures(read_log(reads, pre_n=[(20.9e-9, 23.5e-9)]))
+    assert values["pre_n_on_after_sae_ns"] == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize(
+    "pre_n",
+    [
+        [(-1, 23.9e-9)],             # PRE_N never rose
+        [(20.9e-9, -1)],             # PRE_N never fell after SAE
+        [(23.9e-9, 20.9e-9)],        # rise and fall swapped
+        [(20.9e-9, 22.0e-9)],        # PRE_N fell before SAE rose
+    ],
+)
+def test_missing_or_swapped_pre_n_fails(tmp_path, pre_n):
+    reads = [(20e-9, 21.3e-9, (22.2e-9, 23.8e-9), [23.1e-9])]
+    assert pick(read_log(reads, pre_n=pre_n), tmp_path) == 1
+
+
+def test_pre_n_for_one_read_only_fails(tmp_path):
+    reads = [(20e-9, 21.3e-9, (22.2e-9, 23.8e-9), [23.1e-9]), (25e-9, 26.3e-9, (27.2e-9, 28.8e-9), [28.1e-9])]
+    assert pick(read_log(reads, pre_n=[(20.9e-9, 23.9e-9), None]), tmp_path) == 1
+
+
+@pytest.mark.parametrize("line", ["access_precharge 0 20.9e-9", "access_precharge 0 20.9e-9 on"])
+def test_garbled_pre_n_line_fails(tmp_path, line):
+    text = read_log([(20e-9, 21.3e-9, (22.2e-9, 23.8e-9), [23.1e-9])]).replace("access_bit", line + "\naccess_bit", 1)
     assert pick(text, tmp_path) == 1
 
 
