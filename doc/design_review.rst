@@ -245,9 +245,11 @@ quoted, the run is named with it.
      - serious
      - Project rows on the model's own access (``model_access``, every corner) and on the bits it
        loses (``model_lost_bits``, slow cold corners). The planted fault ``sense_chain_cells.patch``
-       makes two stages of the SAE delay chain delay cells in the control block, still a schematic.
-     - The fault is caught by ``model_lost_bits`` at ss_cold, where SAE then comes after the read
-       enable ends, in the clean-clone CI run at 4645754.
+       made two stages of the SAE delay chain delay cells in the control block, still a schematic.
+       Since SAE times itself (G1) it draws the two stages that set SAE's width as inverters.
+     - The first patch was caught by ``model_lost_bits`` at ss_cold, where SAE then came after the
+       read enable ended, in the clean-clone CI run at 4645754; the second is caught by the same row
+       (G10).
    * - F11
      - New measurement code could pick the wrong worst and still pass.
      - serious
@@ -263,13 +265,77 @@ quoted, the run is named with it.
      - ``doc/make_plots.py`` draws the datasheet's plots from the run folders, with tests of its
        readers in ``tests/test_make_plots.py``.
      - The plots of ``doc/datasheet.rst``, from the clean-clone CI run at 4645754.
-   * - F13
-     - The model read every bit at ss, 1.08 V, 85 C, where the macro loses its stored 1s and SAE is
-       0.60 ns wide in the model's timing, so a controller bench on the model would pass on a failing
-       macro.
+
+Review of the built macro
+-------------------------
+
+The built macro, with every locked row met at the five locked corners, was read as netlists, benches
+and layout, and short single-corner runs were made on it, some at ss, 1.08 V and 85 C. That point lies
+inside the specified ranges, but no locked corner reaches it, because the locked corners pair the slow
+process with 0 C only. The lock now holds the main rows there too. The review of the plan for the
+64-row bank (G4 to G8) belongs to that bank and is not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - SAE ended when CLK fell, so its width was the clock's high phase less the sense chain. At ss,
+       85 C it rose 0.13 ns before CLK fell, and ``column_read`` found no Q edge on the stored 1s of
+       its timed read (commit 5c2a9e5, extracted column). CLK falling also turned the precharge on
+       under SAE.
      - serious
-     - The model reads X for a bit whose SAE is shorter than the pulse the drawn latch needs at its
-       signal, which the model bench searches for, and takes SAE's end from the control run (see
-       ``failure_model_sae_pulse.rst``).
-     - ``model_lost_bits_ss_hot``, which fails with today's control: the model bench at ss, 85 C on
-       commit e008422 lost 32 bits.
+     - A kit flop at the end of the sense chain sets SAE and two delay cells from its own output clear
+       it, so SAE may run into the clock's low phase. The precharge stays off from the read enable until
+       SAE has fallen (``failure_sae_clock_phase.rst``). The refresh controller's constraints take Q at
+       3.6 ns, the slowest measured clock to Q plus 0.16 ns, and the flow still closes.
+     - Rows ``read_access_ss_hot``, ``function_ss_hot`` and ``read_access_neighbours_ss_hot``; project
+       rows ``sae_margin``, ``precharge_level``, ``precharge_after_sae`` and ``clk_to_q``, each also at
+       ss, 85 C; ``flow/sdc_check.py`` after every sign-off run; ``make crossing_matrix``.
+   * - G2
+     - Two reads of the pattern bench passed if Q held: the inverse pass's first read expected the
+       word that the read before it returned, and the first read of the run could match Q's power-up
+       state.
+     - moderate
+     - The inverse pass reads back in descending order, so every read returns the complement of the
+       one before it, and a first read that is not checked sets Q. The deck generator refuses a
+       checked first read and a checked read that expects the word of the read before it.
+     - ``tests/test_sense_pick.py`` feeds the generator both schedules; ``pattern`` and ``address``.
+   * - G3
+     - The drawn latch had a systematic offset of about +3.5 mV, which sigma rows cannot see and which
+       is taken from the stored 0. The offset ramp stepped 3 mV, as coarse as the offset.
+     - moderate
+     - The asymmetry was all in the wiring: the di, out, RBL and VREF nodes and SAE's routing, each now
+       mirrored in the layout (``failure_latch_asymmetry.rst``). A bisection bench resolves the nominal
+       offset to 0.25 mV on the extracted latch; it read -0.08 to -0.23 mV at every corner (commit
+       7006508), against +1.6 to +3.0 mV before.
+     - Project rows ``sense_offset_nominal`` and ``sense_offset_nominal_ss_hot`` (at most 1 mV either
+       side), with tests of the bisection's pick in ``tests/test_offset_pick.py``.
+   * - G9
+     - The write wordline fell late at ss, 85 C: 2.0 ns from WREN falling to 0.1 V, because the level
+       shifter's 0.2 um PMOS lifted ls_x slowly. The written row's WWL was still at 0.33 to 0.39 V at
+       the next clock edge in ``pattern``, and ``rowdec`` did not see it.
+     - moderate
+     - The turn-off no longer waits for the level shifter (``failure_wwl_late_off.rst``). The rowdec
+       bench measures the written rows from the clock edge after each write and prints the write's
+       hold margin.
+     - Rows ``deselected_wwl`` and ``deselected_wwl_ss_hot``, and the rowdec rows on the written row's
+       WWL at the next edge and on the hold margin, each also at ss, 85 C.
+   * - G10
+     - The model read every bit at ss, 85 C, where the macro lost its stored 1s, so a controller bench
+       on the model would pass on a failing macro. The model never compared SAE's width with the
+       latch.
+     - moderate
+     - The model takes SAE's width and the shortest SAE pulse that the drawn latch needs at its signal
+       from its block runs, and reads X for a bit whose SAE is shorter (``failure_model_sae_pulse.rst``).
+       With the control of commit 5c2a9e5 the model bench lost all 32 bits at ss, 85 C (commit
+       e008422); with the self-timed SAE it loses none there and agrees with the transistors within
+       0.9% (commit 24aed3b).
+     - Rows ``model_agreement_ss_hot`` and ``model_lost_bits_ss_hot``; tests of the short pulse in
+       ``tests/test_model_bench.py``; the planted fault ``sense_chain_cells.patch``, which draws the
+       two SAE width stages as inverters and is caught by ``model_lost_bits`` (32 bits lost at ss_cold).
