@@ -1,4 +1,4 @@
-* semkeep_ctrl and semkeep_rowdec: wordline timing, levels and row-change disturb
+* semkeep_ctrl and semkeep_rowdec: wordline timing, levels, row-change disturb and write hold
 
 .include ../cells/semkeep_ctrl.sp
 .include ../cells/semkeep_rowdec.sp
@@ -20,9 +20,13 @@ vd d_src 0 pwl(0 0 4.5n 0 4.55n {vdd})
 
 .include rowdec_loads.sp
 
+* threshold of the write device at this corner: 100 nA times W/L into a diode-connected copy
+ivth vdd vth 50n
+xmvth vth vth 0 0 sg13_hv_nmos w=0.3u l=0.6u
+
 .control
 set num_threads=1
-save i(vrbl10) v(vdd) v(vwl) v(clk) v(rden) v(wren) v(sae) v(pre_n) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(xrowdec.pa1) v(xrowdec.pa2) v(xrowdec.pb1) v(xrowdec.pb2)
+save i(vrbl10) v(vdd) v(vwl) v(vth) v(wbl0) v(clk) v(rden) v(wren) v(sae) v(pre_n) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(xrowdec.pa1) v(xrowdec.pa2) v(xrowdec.pb1) v(xrowdec.pb2)
 option method=gear klu
 tran 25p 21n 0 0.2n
 let half = v(vdd)[0]/2
@@ -114,6 +118,37 @@ let wwl_highest[5] = vecmax(v(wwl5) * (write10 + read5 + read10))
 let wwl_highest[10] = vecmax(v(wwl10) * (write5 + read5 + read10))
 let desel_wwl = vecmax(wwl_highest)
 
+* written rows from the clock edge after their write: row 5 is written at 2 ns and row 10 at 7 ns,
+* so the next edge comes about 2 ns after the row number
+let written_wwl_next = -10
+let written_wwl_cycle = -10
+foreach row 5 10
+  let td_edge = ($row + 1) * 1e-9
+  let t_edge = 0
+  let wwl_at_edge = vecmax(v(vwl))
+  meas tran t_edge when v(clk)=$&half rise=1 td=$&td_edge
+  meas tran wwl_at_edge find v(wwl$row) when v(clk)=$&half rise=1 td=$&td_edge
+  let t_cycle_end = t_edge + 5n
+  let wwl_in_cycle = vecmax(v(vwl))
+  meas tran wwl_in_cycle max v(wwl$row) from=$&t_edge to=$&t_cycle_end
+  if wwl_at_edge > written_wwl_next
+    let written_wwl_next = wwl_at_edge
+  end
+  if wwl_in_cycle > written_wwl_cycle
+    let written_wwl_cycle = wwl_in_cycle
+  end
+end
+
+* hold of row 5's write: WWL under the write device's threshold, then WBL leaving VDD by 0.1 V for
+* the next write's 0
+let vth_write = v(vth)[0]
+let wbl_moved = v(vdd)[0] - 0.1
+let t_wwl_cut = 1
+let t_wbl_move = -1
+meas tran t_wwl_cut when v(wwl5)=$&vth_write fall=1 td=2n
+meas tran t_wbl_move when v(wbl0)=$&wbl_moved fall=1 td=6n
+let write_hold = t_wbl_move - t_wwl_cut
+
 let wwl_delay_ns = t_wwl_en * 1e9
 let wwl_after_clk_ns = t_wwl_clk * 1e9
 let wwl_off_after_clk_ns = t_wwl_off * 1e9
@@ -138,6 +173,11 @@ echo "enable_lag_write_ns = $&enable_lag_write_ns"
 echo "enable_lag_read_ns = $&enable_lag_read_ns"
 echo "desel_rwl_min_v = $&desel_rwl"
 echo "desel_wwl_max_v = $&desel_wwl"
+let write_hold_ns = write_hold * 1e9
+echo "written_wwl_next_v = $&written_wwl_next"
+echo "written_wwl_cycle_max_v = $&written_wwl_cycle"
+echo "vth_write_v = $&vth_write"
+echo "write_hold_ns = $&write_hold_ns"
 rusage time
 .endc
 

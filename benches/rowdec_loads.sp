@@ -1,5 +1,7 @@
 * Drivers of the control inputs and the loads of semkeep_ctrl and semkeep_rowdec, shared by benches
 
+.include ../cells/semkeep_wdrv.sp
+
 * input drivers
 xdclk clk clk_src vdd 0 sg13g2_inv_4
 xda0 a0 a02_src vdd 0 sg13g2_inv_1
@@ -33,8 +35,8 @@ xrowdec aq0 aq1 aq2 aq3 aq0_n aq1_n aq2_n aq3_n rden wren
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vwl 0 semkeep_rowdec
 
-* write drivers on DQ
-xldq0 dq0_n dq0 vdd 0 sg13g2_inv_1
+* write drivers on DQ; column 0 has the real one, the others its input stage
+xwdrv0 dq0 wbl0 vdd 0 semkeep_wdrv
 xldq1 dq1_n dq1 vdd 0 sg13g2_inv_1
 xldq2 dq2_n dq2 vdd 0 sg13g2_inv_1
 xldq3 dq3_n dq3 vdd 0 sg13g2_inv_1
@@ -112,7 +114,7 @@ vrbl5 vdd rbl5 0
 vrbl10 vdd rbl10 0
 vwbl wbl_src 0 0
 xdwbl wbl wbl_src vdd 0 sg13g2_inv_8
-xcell5_0 wbl wwl5 rbl5 rwl5 0 semkeep_cell
+xcell5_0 wbl0 wwl5 rbl5 rwl5 0 semkeep_cell
 xcell5_1 wbl wwl5 rbl5 rwl5 0 semkeep_cell
 xcell5_2 wbl wwl5 rbl5 rwl5 0 semkeep_cell
 xcell5_3 wbl wwl5 rbl5 rwl5 0 semkeep_cell
@@ -128,7 +130,7 @@ xcell5_12 wbl wwl5 rbl5 rwl5 0 semkeep_cell
 xcell5_13 wbl wwl5 rbl5 rwl5 0 semkeep_cell
 xcell5_14 wbl wwl5 rbl5 rwl5 0 semkeep_cell
 xcell5_15 wbl wwl5 rbl5 rwl5 0 semkeep_cell
-xcell10_0 wbl wwl10 rbl10 rwl10 0 semkeep_cell
+xcell10_0 wbl0 wwl10 rbl10 rwl10 0 semkeep_cell
 xcell10_1 wbl wwl10 rbl10 rwl10 0 semkeep_cell
 xcell10_2 wbl wwl10 rbl10 rwl10 0 semkeep_cell
 xcell10_3 wbl wwl10 rbl10 rwl10 0 semkeep_cell
@@ -145,7 +147,28 @@ xcell10_13 wbl wwl10 rbl10 rwl10 0 semkeep_cell
 xcell10_14 wbl wwl10 rbl10 rwl10 0 semkeep_cell
 xcell10_15 wbl wwl10 rbl10 rwl10 0 semkeep_cell
 
+* column 0's write bitline: the other fourteen cells, off on RWL, and the drawn column's wire
+* (8.4 fF from the extracted column)
+xcell0_0 wbl0 wwl0 vdd vdd 0 semkeep_cell
+xcell1_0 wbl0 wwl1 vdd vdd 0 semkeep_cell
+xcell2_0 wbl0 wwl2 vdd vdd 0 semkeep_cell
+xcell3_0 wbl0 wwl3 vdd vdd 0 semkeep_cell
+xcell4_0 wbl0 wwl4 vdd vdd 0 semkeep_cell
+xcell6_0 wbl0 wwl6 vdd vdd 0 semkeep_cell
+xcell7_0 wbl0 wwl7 vdd vdd 0 semkeep_cell
+xcell8_0 wbl0 wwl8 vdd vdd 0 semkeep_cell
+xcell9_0 wbl0 wwl9 vdd vdd 0 semkeep_cell
+xcell11_0 wbl0 wwl11 vdd vdd 0 semkeep_cell
+xcell12_0 wbl0 wwl12 vdd vdd 0 semkeep_cell
+xcell13_0 wbl0 wwl13 vdd vdd 0 semkeep_cell
+xcell14_0 wbl0 wwl14 vdd vdd 0 semkeep_cell
+xcell15_0 wbl0 wwl15 vdd vdd 0 semkeep_cell
+xwwbl0 wbl0 0 cparasitic c=8.4f
+
 * 20 um of wire on every row line, and for the other rows the cell load as a lumped estimate
+* The WWL of rows 5 and 10 carries the macro's instead, 10 fF across the columns and 1.58 fF in each
+* extracted column, so their edges are timed on the full line. The others keep the light estimate,
+* the worse case for a glitch.
 xwrwl0 rwl0 0 cparasitic c=4f
 xwwwl0 wwl0 0 cparasitic c=4f
 xwrwl1 rwl1 0 cparasitic c=4f
@@ -157,7 +180,7 @@ xwwwl3 wwl3 0 cparasitic c=4f
 xwrwl4 rwl4 0 cparasitic c=4f
 xwwwl4 wwl4 0 cparasitic c=4f
 xwrwl5 rwl5 0 cparasitic c=4f
-xwwwl5 wwl5 0 cparasitic c=4f
+xwwwl5 wwl5 0 cparasitic c=35f
 xwrwl6 rwl6 0 cparasitic c=4f
 xwwwl6 wwl6 0 cparasitic c=4f
 xwrwl7 rwl7 0 cparasitic c=4f
@@ -167,7 +190,7 @@ xwwwl8 wwl8 0 cparasitic c=4f
 xwrwl9 rwl9 0 cparasitic c=4f
 xwwwl9 wwl9 0 cparasitic c=4f
 xwrwl10 rwl10 0 cparasitic c=4f
-xwwwl10 wwl10 0 cparasitic c=4f
+xwwwl10 wwl10 0 cparasitic c=35f
 xwrwl11 rwl11 0 cparasitic c=4f
 xwwwl11 wwl11 0 cparasitic c=4f
 xwrwl12 rwl12 0 cparasitic c=4f
