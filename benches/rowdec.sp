@@ -118,8 +118,8 @@ let wwl_highest[5] = vecmax(v(wwl5) * (write10 + read5 + read10))
 let wwl_highest[10] = vecmax(v(wwl10) * (write5 + read5 + read10))
 let desel_wwl = vecmax(wwl_highest)
 
-* written rows from the clock edge after their write: row 5 is written at 2 ns and row 10 at 7 ns,
-* so the next edge comes about 2 ns after the row number
+* written rows, from the clock edge after their write (rows 5 and 10 are written at 2 and 7 ns, so the
+* edges are looked for after 6 and 11 ns)
 let written_wwl_next = -10
 let written_wwl_cycle = -10
 foreach row 5 10

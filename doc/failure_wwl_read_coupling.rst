@@ -23,3 +23,5 @@ heavier line now showed it. A truncated copy of the ss_cold deck put WWL at 0.11
 write cycle's clock edge, and at 0.009 V with a 1 um hv NMOS from WWL to VSS gated by ``wr_n``, which
 rises 1 ns before ls_x. That pull-down is now in ``semkeep_wordline``; the rowdec bench kept every row
 at every corner with it (write wordline delay 0.73 ns at ss_cold against 0.70 ns before, 1 ns allowed).
+That pull-down has since given way to a turn-off path of its own, described in "Write wordline turning
+off late".
