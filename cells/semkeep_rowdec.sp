@@ -15,21 +15,21 @@ xmrwln RWL rd VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8
 xwr wr_n WREN PA PB VDD VSS sg13g2_nand3_1
 xwrb wr wr_n VDD VSS sg13g2_inv_2 $ drives the 6 um pull-down alone, so wr_n carries one gate
 xwrd wr_d wr VDD VSS sg13g2_inv_2
-xmlsna ls_x wr VSS VSS sg13_hv_nmos w=6u l=0.45u $ 30 times the cross-coupled PMOS; ls_x under VWL/2 0.5 ns after WREN at ss, 85 C
+xmlsna ls_x wr VSS VSS sg13_hv_nmos w=6u l=0.45u $ ls_x under VWL/2 0.5 ns after WREN at ss, 85 C, and 30 times the cross-coupled PMOS
 xmlsnb ls_y wr_d VSS VSS sg13_hv_nmos w=2.4u l=0.45u $ 12 times the cross-coupled PMOS, so it wins at sf_cold
 xmlspa ls_x ls_y VWL VWL sg13_hv_pmos w=0.2u l=0.45u $ narrow, to lose against the pull-down
 xmlspb ls_y ls_x VWL VWL sg13_hv_pmos w=0.2u l=0.45u
 xmwwlp WWL ls_x VWL VWL sg13_hv_pmos w=4u l=0.45u $ 16 columns of cells and wire (about 55 fF) to VWL/2 within 0.85 ns of WREN at ss, 85 C
-xmwwln WWL ls_x VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ the same line under 0.1 V 0.6 ns before the next edge at ss, 85 C
+xmwwln WWL ls_x VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ the same line under 0.1 V 0.7 ns before the next edge at ss, 85 C
 
 * turn-off
 * The level shifter's narrow PMOS lifts ls_x too slowly, so while WWL is still high, wr_d rising
 * pulls off_n down and a wide PMOS lifts ls_x instead. off_n recovers once WWL is low, and it stays
 * high while the row is selected, so nothing opposes the turn-on.
-xmoffn off_n wr_d off_m VSS sg13_hv_nmos w=2u l=0.45u $ VDD on its gate; off_n under VWL/2 0.5 ns after wr_d at ss, 85 C
+xmoffn off_n wr_d off_m VSS sg13_hv_nmos w=2u l=0.45u $ VDD on its gate, off_n under VWL/2 0.3 ns after wr_d at ss, 85 C
 xmoffw off_m WWL VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmoffp off_n WWL VWL VWL sg13_hv_pmos w=0.3u l=0.45u $ only restores off_n between cycles, and loses to the stack meanwhile
-xmlsup ls_x off_n VWL VWL sg13_hv_pmos w=3u l=0.45u $ ls_x past VWL/2 0.15 ns after off_n at ss, 85 C
+xmlsup ls_x off_n VWL VWL sg13_hv_pmos w=3u l=0.45u $ ls_x past VWL/2 0.2 ns after off_n at ss, 85 C
 
 .ends semkeep_wordline
 
