@@ -5,7 +5,9 @@ The locked corners pair slow process with low supply and cold, and fast process 
 hot. The specification's ranges also allow the other pairings, so each block's shortest bench was run
 once at four crossings with ``make crossings`` (``benches/crossings/crossings.toml``), outside CI. Every
 figure below is from the schematic, with nominal devices, from that run on 2026-12-25 at commit 6b9129a
-(the decks of that commit, before the column was drawn).
+(the decks of that commit, before the column was drawn). The rowdec rows come from a later run of
+``rowdec`` alone at 2bafb5d, after the write wordline gained its own turn-off path and the bench the
+macro's WWL load (see "Write wordline turning off late").
 
 .. list-table::
    :header-rows: 1
@@ -44,16 +46,28 @@ figure below is from the schematic, with nominal devices, from that run on 2026-
      - 84.0
    * - rowdec, WWL delay through the level shifter (ns)
      - at most 1
-     - 0.41
-     - 0.47
-     - 0.68
-     - 0.34
+     - 0.49
+     - 0.52
+     - 0.77
+     - 0.39
    * - rowdec, selected RWL while 16 cells conduct (mV)
      - at most 100
-     - 46.5
-     - 47.4
-     - 26.8
-     - 75.8
+     - 43.7
+     - 44.1
+     - 25.2
+     - 71.3
+   * - rowdec, written WWL at the next clock edge (mV)
+     - at most 100
+     - -0.1
+     - -0.1
+     - -0.2
+     - 0.0
+   * - rowdec, write hold margin (ns)
+     - at least 0
+     - 1.99
+     - 1.93
+     - 1.92
+     - 1.98
    * - offset, nominal latch (mV)
      -
      - 0.23
