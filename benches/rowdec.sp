@@ -28,7 +28,7 @@ xmvth vth vth 0 0 sg13_hv_nmos w=0.3u l=0.6u
 set num_threads=1
 save i(vrbl10) v(vdd) v(vwl) v(vth) v(wbl0) v(clk) v(rden) v(wren) v(sae) v(pre_n) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(xrowdec.pa1) v(xrowdec.pa2) v(xrowdec.pb1) v(xrowdec.pb2)
 option method=gear klu
-tran 25p 21n 0 0.2n
+tran 25p 23n 0 0.2n
 let half = v(vdd)[0]/2
 let half_wl = v(vwl)[0]/2
 
@@ -43,7 +43,6 @@ meas tran t_sae_rwl trig v(rwl10) val=$&half fall=1 td=17n targ v(sae) val=$&hal
 meas tran t_close trig v(sae) val=$&half rise=1 td=17n targ v(rwl10) val=$&half rise=1 td=17n
 meas tran t_pre_rwl trig v(pre_n) val=$&half rise=1 td=17n targ v(rwl10) val=$&half fall=1 td=17n
 meas tran t_rwl_pre trig v(rwl10) val=$&half rise=1 td=17n targ v(pre_n) val=$&half fall=1 td=17n
-meas tran t_sae_clk trig v(sae) val=$&half rise=1 td=17n targ v(clk) val=$&half fall=1 td=17n
 meas tran t_rwl_fall when v(rwl10)=$&half fall=1 td=17n
 meas tran t_sae_rise when v(sae)=$&half rise=1 td=17n
 
@@ -157,7 +156,6 @@ let sae_after_rwl_ns = t_sae_rwl * 1e9
 let rwl_close_after_sae_ns = t_close * 1e9
 let pre_n_before_rwl_ns = t_pre_rwl * 1e9
 let pre_n_after_rwl_ns = t_rwl_pre * 1e9
-let sae_before_clk_fall_ns = t_sae_clk * 1e9
 let enable_lag_write_ns = lag_write * 1e9
 let enable_lag_read_ns = lag_read * 1e9
 echo "wwl_delay_ns = $&wwl_delay_ns"
@@ -168,7 +166,6 @@ echo "sae_after_rwl_ns = $&sae_after_rwl_ns"
 echo "rwl_close_after_sae_ns = $&rwl_close_after_sae_ns"
 echo "pre_n_before_rwl_ns = $&pre_n_before_rwl_ns"
 echo "pre_n_after_rwl_ns = $&pre_n_after_rwl_ns"
-echo "sae_before_clk_fall_ns = $&sae_before_clk_fall_ns"
 echo "enable_lag_write_ns = $&enable_lag_write_ns"
 echo "enable_lag_read_ns = $&enable_lag_read_ns"
 echo "desel_rwl_min_v = $&desel_rwl"
