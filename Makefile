@@ -78,10 +78,14 @@ retention_mismatch:
 crossings:
 	benches/crossings/run.sh
 
-# column_read at the twenty corners of the crossing matrix, four at a time, outside CI
-MATRIX_CORNERS = $(shell sed -n 's/^name = "\(.*_[0-9]*c_[0-9]*\)"/\1/p' benches/crossings/matrix.toml | paste -sd,)
+# column_read at the twenty corners of the crossing matrix, outside CI. Each half is run at its own
+# temperature with --at, because --corner alone also runs every row's 85 C point at each corner.
+MATRIX_JOBS ?= 4
 crossing_matrix: layout
-	signoff sim benches/crossings/matrix.toml column_read --corner $(MATRIX_CORNERS) -j 4 | tee build/crossing_matrix.log
+	for temp in 0 85; do \
+	  signoff sim benches/crossings/matrix.toml column_read --corner $$(sed -n "s/^name = \"\(.*_$${temp}c_[0-9]*\)\"/\1/p" benches/crossings/matrix.toml | paste -sd,) \
+	    --at temp=$$temp -j $(MATRIX_JOBS) --out build/crossing_matrix_$$temp || exit 1; \
+	done
 
 # model parameters for the controller's benches, from the model bench's block runs at tt and ff_hot;
 # the files in model/params are generated and committed
