@@ -623,12 +623,61 @@ def neighbours_deck():
     return lines
 
 
+def column_access_deck():
+    """One drawn column behind the control and row decoder reads a 1 and a 0, short enough to run
+    over mismatch samples: two writes, a read that only sets Q, and the two timed reads."""
+    schedule = Schedule()
+    first, second = 3, 12
+    schedule.write(first, 1)
+    schedule.write(second, 0)
+    schedule.read(second, checked=False)
+    schedule.read(first)
+    schedule.read(second)
+    reads = schedule.expected_reads()
+    body = edge_log(reads, schedule, "0", "rwl", sae="sae")
+
+    inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
+    dq = " ".join(f"dq{b}" for b in range(WORD_BITS))
+    address = " ".join(f"aq{b}" for b in range(4)) + " " + " ".join(f"aq{b}_n" for b in range(4))
+    rwl = " ".join(f"rwl{r}" for r in range(ROWS))
+    wwl = " ".join(f"wwl{r}" for r in range(ROWS))
+    cells = ("semkeep_sense", "semkeep_column", "semkeep_ctrl", "semkeep_rowdec")
+    reference = [
+        "* reference, one column's share of the macro's 1 kOhm source and VREF reservoir",
+        "vref_src vref_src 0 {vdd-0.25}",
+        "xrref vref_src vref 0 rppd w=0.5u l=28u",
+        "xcref 0 vref cap_cmim w=4.5u l=4.5u",
+    ]
+    lines = header("column_access bench: read access of one drawn column, short enough for mismatch", cells, reference)
+    lines += stimulus(schedule) + [""]
+    lines += [
+        "* control and row decoder as in the macro",
+        f"xctrl {inputs} pre_n sae {dq} {address} rden wren vdd 0 semkeep_ctrl",
+        f"xrowdec {address} rden wren {rwl} {wwl} vdd vwl 0 semkeep_rowdec",
+        "",
+        "* the drawn column, and the enables' load from the fifteen columns that are not here: the",
+        "* extracted wiring of one column (7.4 fF on SAE, 0.8 fF on PRE_N) and its gates by hand",
+        "* (about 4 and 2.3 fF), fifteen times",
+        f"xdut {rwl} {wwl} pre_n sae dq0 vref q0 vdd 0 semkeep_column",
+        "xwsae sae 0 cparasitic c=171f",
+        "xwpre pre_n 0 cparasitic c=47f",
+        "",
+        "* next stage on Q",
+        "xlq0 qn0 q0 vdd_bench 0 sg13g2_inv_1",
+        "xwq0 q0 0 cparasitic c=10f",
+    ]
+    saves = ["v(vdd)", "v(clk)", "v(sae)", "v(q0)"] + [f"v(rwl{r})" for r in (first, second)]
+    lines += control(schedule.end(), body, saves)
+    return lines
+
+
 DECKS = {
     "pattern": pattern_deck,
     "address": address_deck,
     "column_read": column_read_deck,
     "power": power_deck,
     "neighbours": neighbours_deck,
+    "column_access": column_access_deck,
 }
 
 
