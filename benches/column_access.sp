@@ -69,8 +69,8 @@ xctrl clk re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d1
 xrowdec aq0 aq1 aq2 aq3 aq0_n aq1_n aq2_n aq3_n rden wren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vwl 0 semkeep_rowdec
 
 * the drawn column, and the enables' load from the fifteen columns that are not here: the
-* extracted wiring of one column (7.4 fF on SAE, 0.8 fF on PRE_N) and its gates by hand
-* (about 4 and 2.3 fF), fifteen times
+* wiring of one column as extracted at 24aed3b (7.4 fF on SAE, 0.8 fF on PRE_N) and its
+* gates by hand (about 4 and 2.3 fF), fifteen times
 xdut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_n sae dq0 vref q0 vdd 0 semkeep_column
 xwsae sae 0 cparasitic c=171f
 xwpre pre_n 0 cparasitic c=47f
