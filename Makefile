@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
 
 all: pattern
 
@@ -73,6 +73,11 @@ offset300:
 
 retention_mismatch:
 	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32
+
+# read access of one drawn column over 30 mismatch samples, at ss_cold and at ss, 1.08 V, 85 C
+read_access_mismatch: layout
+	signoff sim benches/mismatch/read_access_mismatch.toml column_access -j 2
+	cat build/signoff/read_access_mismatch.sim.column_access/spec/table.md
 
 # shortest bench of each block at the crossings, outside CI; CORNERS="ss_hot ff_cold" runs some
 crossings:
