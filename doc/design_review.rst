@@ -293,7 +293,7 @@ process with 0 C only. The lock now holds the main rows there too. The review of
      - A kit flop at the end of the sense chain sets SAE and two delay cells from its own output clear
        it, so SAE may run into the clock's low phase. The precharge stays off from the read enable until
        SAE has fallen (``failure_sae_clock_phase.rst``). The refresh controller's constraints take Q at
-       3.6 ns, the slowest measured clock to Q plus 0.16 ns, and the flow still closes.
+       3.7 ns, the slowest measured clock to Q plus 0.26 ns, and the flow still closes.
      - Rows ``read_access_ss_hot``, ``function_ss_hot`` and ``read_access_neighbours_ss_hot``; project
        rows ``sae_margin``, ``precharge_level``, ``precharge_after_sae`` and ``clk_to_q``, each also at
        ss, 85 C; ``flow/sdc_check.py`` after every sign-off run; ``make crossing_matrix``.

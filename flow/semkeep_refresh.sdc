@@ -27,10 +27,11 @@ set_output_delay {*}$outside -min 0.0 $processor_outputs
 
 # Macro side
 # The slowest clock to Q that column_read and neighbours measure is 3.44 ns (the middle of three
-# drawn columns, ss, 1.08 V, 85 C), so Q is taken at 3.6 ns, and the rows clk_to_q and
-# clk_to_q_neighbours hold the macro 0.1 ns inside that. Q moves only after the sense enable of
-# a read, well over 1 ns after the edge at every corner, so 1 ns is its early bound.
-set_input_delay {*}$outside -max 3.6 $macro_data
+# drawn columns, ss, 1.08 V, 85 C), and one column over 30 mismatch samples reached 3.46 ns there,
+# so Q is taken at 3.7 ns, and the rows clk_to_q and clk_to_q_neighbours hold the macro 0.1 ns
+# inside that. Q moves only after the sense enable of a read, well over 1 ns after the edge at every
+# corner, so 1 ns is its early bound.
+set_input_delay {*}$outside -max 3.7 $macro_data
 set_input_delay {*}$outside -min 1.0 $macro_data
 
 # The macro's input window, as the datasheet gives it: 0.3 ns of setup and 0.45 ns of hold

@@ -68,7 +68,7 @@ module semkeep_refresh #(
   // as soon as it falls.
   assign refresh_busy = burst_request || burst || burst_end;
 
-  // The write-back takes the word straight from Q, which the constraints take 3.6 ns after the
+  // The write-back takes the word straight from Q, which the constraints take 3.7 ns after the
   // read's edge, so no register sits in the refresh path.
   assign mem_d = write_back ? mem_q : data;
 
