@@ -583,6 +583,22 @@ NEIGHBOURS = 3
 MIDDLE = 1
 
 
+def control_and_decoder():
+    """The control block and row decoder wired as in the macro, for benches that hold drawn columns
+    without the macro."""
+    inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
+    dq = " ".join(f"dq{b}" for b in range(WORD_BITS))
+    address = " ".join(f"aq{b}" for b in range(4)) + " " + " ".join(f"aq{b}_n" for b in range(4))
+    rwl = " ".join(f"rwl{r}" for r in range(ROWS))
+    wwl = " ".join(f"wwl{r}" for r in range(ROWS))
+    return [
+        "* control and row decoder as in the macro",
+        f"xctrl {inputs} pre_n sae {dq} {address} rden wren vdd 0 semkeep_ctrl",
+        f"xrowdec {address} rden wren {rwl} {wwl} vdd vwl 0 semkeep_rowdec",
+        "",
+    ]
+
+
 def neighbours_deck():
     """The drawn column between two neighbours, with the control and row decoder driving it: the
     middle column reads a 1 and a 0 while its neighbours read the opposite."""
@@ -597,9 +613,6 @@ def neighbours_deck():
     reads = schedule.expected_reads()
     body = edge_log(reads, schedule, str(MIDDLE), "rwl", sae="sae", pre_n="pre_n")
 
-    inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
-    dq = " ".join(f"dq{b}" for b in range(WORD_BITS))
-    address = " ".join(f"aq{b}" for b in range(4)) + " " + " ".join(f"aq{b}_n" for b in range(4))
     rwl = " ".join(f"rwl{r}" for r in range(ROWS))
     wwl = " ".join(f"wwl{r}" for r in range(ROWS))
     columns = " ".join(f"dq{b}" for b in range(NEIGHBOURS)) + " vref " + " ".join(f"q{b}" for b in range(NEIGHBOURS))
@@ -612,11 +625,7 @@ def neighbours_deck():
     ]
     lines = header("neighbours bench: the middle of three drawn columns reads against opposite data", cells, reference)
     lines += stimulus(schedule) + [""]
-    lines += [
-        "* control and row decoder as in the macro",
-        f"xctrl {inputs} pre_n sae {dq} {address} rden wren vdd 0 semkeep_ctrl",
-        f"xrowdec {address} rden wren {rwl} {wwl} vdd vwl 0 semkeep_rowdec",
-        "",
+    lines += control_and_decoder() + [
         "* the drawn columns, and the enables' load from the thirteen columns that are not here: the",
         "* extracted wiring of one column (7.1 fF on SAE, 0.8 fF on PRE_N) and its gates by hand",
         "* (about 4 and 2.3 fF), thirteen times",
@@ -648,9 +657,6 @@ def column_access_deck():
     reads = schedule.expected_reads()
     body = edge_log(reads, schedule, "0", "rwl", sae="sae")
 
-    inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
-    dq = " ".join(f"dq{b}" for b in range(WORD_BITS))
-    address = " ".join(f"aq{b}" for b in range(4)) + " " + " ".join(f"aq{b}_n" for b in range(4))
     rwl = " ".join(f"rwl{r}" for r in range(ROWS))
     wwl = " ".join(f"wwl{r}" for r in range(ROWS))
     cells = ("semkeep_sense", "semkeep_column", "semkeep_ctrl", "semkeep_rowdec")
@@ -662,11 +668,7 @@ def column_access_deck():
     ]
     lines = header("column_access bench: read access of one drawn column, short enough for mismatch", cells, reference)
     lines += stimulus(schedule) + [""]
-    lines += [
-        "* control and row decoder as in the macro",
-        f"xctrl {inputs} pre_n sae {dq} {address} rden wren vdd 0 semkeep_ctrl",
-        f"xrowdec {address} rden wren {rwl} {wwl} vdd vwl 0 semkeep_rowdec",
-        "",
+    lines += control_and_decoder() + [
         "* the drawn column, and the enables' load from the fifteen columns that are not here: the",
         "* wiring of one column as extracted at 24aed3b (7.4 fF on SAE, 0.8 fF on PRE_N) and its",
         "* gates by hand (about 4 and 2.3 fF), fifteen times",

@@ -16,7 +16,7 @@ and the result is held on Q until the next read. A read does not restore the sto
                  |                                               |
         +--------v--------+   AQ, AQ_N, RDEN, WREN    +----------v--------------------------+
         | semkeep_ctrl    |-------------------------->| semkeep_rowdec                      |
-        | 22 kit flops,   |                           | predecode, 16 x (NAND3 -> RWL)      |
+        | 23 kit flops,   |                           | predecode, 16 x (NAND3 -> RWL)      |
         | enables, SAE    |                           | 16 x (NAND3 -> level shifter -> WWL)|
         +--+-----+-----+--+                           +----+---------------------+----------+
      PRE_N |  SAE|  DQ | [15:0]                 RWL[15:0] (active low)    WWL[15:0] (0 / VWL)
@@ -60,8 +60,8 @@ Pins
      - Function
    * - CLK
      - input
-     - Clock. Inputs are sampled on the rising edge, the access takes place while CLK is high, and the
-       read bitlines are precharged while it is low.
+     - Clock. Inputs are sampled on the rising edge. A read's sense enable times itself and may end
+       in the low phase, and the read bitlines are precharged from its end until the next read.
    * - RE, WE
      - input
      - Read and write enable, sampled on the rising edge. When both are high the cycle is a write, and

@@ -18,7 +18,7 @@ set the read current, the retention and the latch offset.
               |                                               |
      +--------v--------+   AQ, AQ_N, RDEN, WREN    +----------v--------------------------+
      | semkeep_ctrl    |-------------------------->| semkeep_rowdec                      |
-     | 22 kit flops,   |                           | predecode, 16 x (NAND3 -> RWL)      |
+     | 23 kit flops,   |                           | predecode, 16 x (NAND3 -> RWL)      |
      | enables, SAE    |                           | 16 x (NAND3 -> level shifter -> WWL)|
      +--+-----+-----+--+                           +----+---------------------+----------+
   PRE_N |  SAE|  DQ | [15:0]                 RWL[15:0] (active low)    WWL[15:0] (0 / VWL)
