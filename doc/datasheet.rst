@@ -33,8 +33,8 @@ Where the figures come from
 ---------------------------
 
 Every figure in this datasheet comes from one run of the project's CI on a clean clone of commit
-4645754 (``signoff run`` on ``signoff/semkeep.toml`` and ``signoff/semkeep_column.toml``), unless the
-text names another run. Each table and plot names its view:
+73b7328 (``signoff run`` on ``signoff/semkeep.toml`` and ``signoff/semkeep_column.toml``), unless the
+text names another run. Later commits change no circuit, layout or deck. Each table and plot names its view:
 
 - **Extracted column** means the drawn column (sixteen cells, precharge, write driver and sense latch)
   was extracted with its wiring capacitance and simulated in place of its schematic. The control, the
@@ -123,8 +123,11 @@ Operating conditions
 Every transistor bench ran the clock at 200 MHz, so the lower end of the clock range was not simulated on
 the transistors. The refresh controller's record ran with the model at 100 MHz.
 
-The ranges are covered by five corners. The kit's resistors, capacitors and HBT are at their worst
-case at ss_cold, their best case at ff_hot and typical at the other three.
+The ranges are covered by five corners and one more point, ss at 85 C. The kit's resistors, capacitors
+and HBT are at their worst case with ss, their best case at ff_hot and typical at the other three. The
+five corners pair the slow process with 0 C only, so the read rows are held at ss, 1.08 V and 85 C as
+well, where the control and the latch are slowest. Every other pairing of process, supply and
+temperature was run outside CI (``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +162,19 @@ case at ss_cold, their best case at ff_hot and typical at the other three.
      - 1.08
      - 2.4
      - 85
+   * - ss, 85 C
+     - ss
+     - 1.08
+     - 2.4
+     - 85
 
 VDD and VWL may come up in either order. The row decoder's power-up bench (schematic) kept every WWL
-below 0.1 mV before the first clock in both orders at every corner, against 0.3 V.
+below 0.15 mV before the first clock in both orders at every corner, against 0.3 V.
 
 The whole macro wrote and read checkerboard and its inverse at 200 MHz with all 512 bits correct at
-every corner (``pattern``, extracted column). It also wrote sixteen different words, read them in
+every corner and at ss, 85 C (``pattern``, extracted column). Every checked read returns the
+complement of the read before it, and a first read that is not checked sets Q, so a Q that held its
+last value would fail. It also wrote sixteen different words, read them in
 ascending order, wrote new words and read them in descending order, with no wrong bit at tt
 (``address``, extracted column).
 
@@ -187,9 +197,9 @@ The table gives the lowest and highest VREF at which all four read correctly (ex
      - Above nominal (mV)
    * - tt
      - 0.95
-     - 0.57
+     - 0.58
      - 1.13
-     - 380
+     - 370
      - 180
    * - ss_cold
      - 0.83
@@ -200,24 +210,24 @@ The table gives the lowest and highest VREF at which all four read correctly (ex
    * - ff_hot
      - 1.07
      - 0.65
-     - 1.23
+     - 1.24
      - 420
-     - 160
+     - 170
    * - sf_cold
      - 0.83
-     - 0.61
-     - 1.01
-     - 220
-     - 180
+     - 0.62
+     - 1.02
+     - 210
+     - 190
    * - fs_hot
      - 0.83
      - 0.57
-     - 1.00
+     - 1.01
      - 260
-     - 170
+     - 180
 
-A VREF from VDD - 400 mV to VDD - 90 mV reads correctly at every corner. Above the nominal level the
-window is 160 to 180 mV at every corner, because a stored 0 keeps RBL only about 270 mV above the
+A VREF from VDD - 400 mV to VDD - 80 mV reads correctly at every corner. Above the nominal level the
+window is 170 to 190 mV at every corner, because a stored 0 keeps RBL only about 270 mV above the
 nominal VREF at SAE. Below it the window runs from 150 mV at ss_cold, where a stored 1 pulls RBL down
 least, to 420 mV at ff_hot. The specification asks for at least 100 mV on either side of the nominal
 VREF.
@@ -243,34 +253,124 @@ loaded by the wiring and gates of thirteen more columns.
      - CLK to Q, extracted column (ns)
      - CLK to Q, extracted three columns (ns)
    * - tt
-     - 1.27
-     - 1.23
+     - 1.30
+     - 1.31
+     - 2.13
      - 2.12
-     - 2.05
    * - ss_cold
-     - 1.97
-     - 2.07
-     - 3.31
-     - 3.38
+     - 1.96
+     - 2.01
+     - 3.26
+     - 3.32
    * - ff_hot
-     - 1.01
-     - 1.02
-     - 1.63
-     - 1.61
+     - 1.05
+     - 1.06
+     - 1.65
+     - 1.65
    * - sf_cold
      - 1.59
-     - 1.61
-     - 2.69
-     - 2.68
+     - 1.62
+     - 2.65
+     - 2.67
    * - fs_hot
-     - 1.66
-     - 1.67
-     - 2.72
-     - 2.71
+     - 1.72
+     - 1.73
+     - 2.77
+     - 2.76
+   * - ss, 85 C
+     - 2.07
+     - 2.14
+     - 3.37
+     - 3.43
 
 The specification limits read access to 3.5 ns at every corner, with 2.5 ns as a stretch goal. The
-slowest clock to Q, 3.38 ns at ss_cold, leaves 1.6 ns of the 5 ns cycle at 200 MHz before the next
-rising edge.
+slowest clock to Q, 3.43 ns on the middle of three columns at ss, 85 C, leaves 1.57 ns of the 5 ns cycle
+at 200 MHz before the next rising edge. The refresh controller's constraints take Q at 3.7 ns, and the
+project rows ``clk_to_q`` and ``clk_to_q_neighbours`` hold the macro to 3.6 ns at every corner and at
+ss, 85 C.
+
+Read sequence
+~~~~~~~~~~~~~
+
+A read starts at the rising edge of CLK. The registered RE opens a read enable once the predecoded
+address has settled, which turns the precharge off (PRE_N high) and pulls the selected RWL low. A
+chain of two delay cells then closes the wordline and clocks a kit flop that raises SAE, so the latch
+decides on the signal that the cell has built up on RBL. Two more delay cells from the flop's output
+clear it, which sets SAE's width independently of CLK. At the slow corners SAE runs into the clock's
+low phase. PRE_N stays high until SAE has fallen, and the precharge then runs until the next read
+enable, through the next clock edge if need be. Q moves when the latch's NAND hold latch flips and holds
+until the next read.
+
+The table gives these edges for the timed read of ``column_read`` (extracted column), at VDD/2 on every
+signal. SAE to last Q is the latch and hold latch's decision to the slowest bit's Q, and SAE falls
+after it by the margin that the project row ``sae_margin`` holds to at least 0.2 ns. PRE_N turns the
+precharge on after SAE has fallen at every corner (row ``precharge_after_sae``), and every bitline was
+within 2.9 mV of VDD as the precharge ended for the read after a read (row ``precharge_level``, at most
+10 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to RWL (ns)
+     - RWL to SAE (ns)
+     - SAE width (ns)
+     - SAE to last Q (ns)
+     - SAE falls after last Q (ns)
+     - PRE_N off before RWL (ns)
+     - PRE_N on after SAE (ns)
+   * - tt
+     - 0.83
+     - 0.68
+     - 1.03
+     - 0.63
+     - 0.41
+     - 0.30
+     - 0.29
+   * - ss_cold
+     - 1.30
+     - 0.92
+     - 1.48
+     - 1.04
+     - 0.43
+     - 0.48
+     - 0.27
+   * - ff_hot
+     - 0.61
+     - 0.58
+     - 0.85
+     - 0.47
+     - 0.39
+     - 0.22
+     - 0.68
+   * - sf_cold
+     - 1.06
+     - 0.77
+     - 1.23
+     - 0.82
+     - 0.41
+     - 0.39
+     - 0.20
+   * - fs_hot
+     - 1.05
+     - 0.89
+     - 1.32
+     - 0.83
+     - 0.49
+     - 0.38
+     - 0.21
+   * - ss, 85 C
+     - 1.30
+     - 1.02
+     - 1.58
+     - 1.05
+     - 0.53
+     - 0.47
+     - 0.26
+
+The same figures for the middle of three drawn columns (``neighbours``) differ by at most 0.12 ns, and its
+SAE margin is 0.41 ns (ff_hot) to 0.64 ns (ss, 85 C). All of these edges also ran at the twenty
+corners of the crossing matrix, outside CI (``doc/crossings.rst``).
 
 In every macro bench the inputs change at the falling clock edge, half a cycle (2.5 ns at 200 MHz)
 before and after the rising edge that samples them. The input registers were timed on their own with
@@ -317,7 +417,9 @@ setup means the input may arrive after CLK.
 The data register is clocked through a clock gate, so D needs the longer hold. **Every input must be
 stable from 0.3 ns before to 0.45 ns after the rising edge of CLK.** The model marks any input that
 moves inside that window, and the controller's flow is timed against it. RE and WE were not measured
-on their own, and the other D and A inputs share their drivers with D0 and A0 in the bench.
+on their own, and the other D and A inputs share their drivers with D0 and A0 in the bench. The control
+block gained the SAE flop and a new precharge gate after that run, which moved the load on its clock
+buffer, and the input registers were not timed again.
 
 Model
 -----
@@ -334,10 +436,11 @@ read whose SAE would come after its end. An input that moves inside its window, 
 input-timing miss in ``timing_errors``.
 
 The pulse the latch needs is shorter than its decision time, because the latch's outputs recover only
-slowly through the small precharge devices after SAE falls and the hold latch finishes from them. At
-ss_cold, for example, SAE is 0.70 ns wide at 200 MHz and Q follows SAE by 0.92 to 1.19 ns, yet the
-extracted latch reads after a pulse of 0.60 to 0.68 ns (the model bench's block runs on commit
-5c2a9e5, the pulse search by hand on the same netlist). See ``doc/failure_model_sae_pulse.rst``.
+slowly through the small precharge devices after SAE falls and the hold latch finishes from them. With
+the self-timed SAE, the model bench's control run gives SAE 1.01 ns wide at tt and 1.57 ns at ss,
+85 C, and the pulse search finds that the extracted latch needs at most 0.44 ns and 0.71 ns there. At
+the first control's SAE of 0.60 ns at ss, 85 C the model lost all 32 bits of its two reads, where the
+transistors lost the stored 1s of theirs (``doc/failure_model_sae_pulse.rst``).
 
 The parameters of one corner come in as a file. The ``model`` bench makes them at each corner from six
 short block runs: the control and row decoder (CLK to RWL, RWL to SAE, SAE's width with CLK held high
@@ -358,35 +461,43 @@ hold curves of a 1 and a 0 with WBL at the opposite level over 2 ms). It then re
      - CLK to Q, model (ns)
      - CLK to Q, transistors (ns)
    * - tt
+     - 1.32
      - 1.30
-     - 1.27
-     - 1.9
-     - 2.17
-     - 2.12
-   * - ss_cold
-     - 1.91
-     - 1.97
-     - 3.3
-     - 3.30
-     - 3.31
-   * - ff_hot
-     - 1.05
-     - 1.01
-     - 3.9
-     - 1.68
-     - 1.63
-   * - sf_cold
-     - 1.57
-     - 1.59
      - 1.3
+     - 2.17
+     - 2.13
+   * - ss_cold
+     - 1.96
+     - 1.96
+     - 0.1
+     - 3.34
+     - 3.26
+   * - ff_hot
+     - 1.07
+     - 1.05
+     - 2.2
+     - 1.69
+     - 1.65
+   * - sf_cold
+     - 1.60
+     - 1.59
+     - 0.5
      - 2.70
-     - 2.69
+     - 2.65
    * - fs_hot
-     - 1.67
-     - 1.66
-     - 0.7
+     - 1.73
+     - 1.72
+     - 1.0
+     - 2.82
      - 2.77
-     - 2.72
+   * - ss, 85 C
+     - 2.09
+     - 2.07
+     - 1.0
+     - 3.44
+     - 3.37
+
+The model lost no bit at any corner or at ss, 85 C.
 
 The specification asks for the model's read access within 15% of the transistors at every corner. The
 transistor read is the extracted column in the whole macro. The files ``model/params/tt.txt`` and
@@ -397,7 +508,7 @@ model-params``, and the refresh controller's benches run with them.
    :alt: Read access against corner for the extracted column, the middle of three extracted columns and the model
 
    Read access, RWL to Q, at each corner, from ``column_read`` (extracted column), ``neighbours``
-   (extracted three columns) and the ``model`` bench (model), clean-clone CI run at 4645754. The red
+   (extracted three columns) and the ``model`` bench (model), clean-clone CI run at 73b7328. The red
    line is the 3.5 ns limit and the dotted line the 2.5 ns stretch goal.
 
 Retention
@@ -419,27 +530,27 @@ where leakage is highest. Retention was not simulated at lower temperatures.
      - Signal after 20 us, stored 1 (mV)
      - Signal after 20 us, stored 0 (mV)
    * - ff_hot, 1.32 V
-     - 1302 (stored 0)
-     - 498.8
-     - 271.5
+     - 1313 (stored 0)
+     - 498.9
+     - 271.0
    * - ff_hot, 1.08 V
      - at least 480
-     - 424.6
-     - 268.5
+     - 424.9
+     - 268.1
    * - fs_hot, 1.08 V
      - at least 480
      - 419.4
-     - 267.9
+     - 267.4
 
 At 1.08 V no read fell under 100 mV within the bench's 480 us, so those figures are lower bounds. An
-earlier clean-clone CI run (0fcd6b0, same circuit) read on to 1.48 ms at 1.08 V without a failure. At
+earlier clean-clone CI run (0fcd6b0, with the first drawn latch) read on to 1.48 ms at 1.08 V without a failure. At
 ff_hot and 1.32 V the stored 0 sets retention. It starts about 0.2 V below ground after the write and
 rises through the read device's gate current until the read device begins to conduct.
 
 Two more benches read after 20 us. An all-ones word, read with fifteen fresh all-ones rows on RBL,
-kept 485.7 mV of signal at ff_hot and 1.32 V, and 416.3 mV (ff_hot) and 409.9 mV (fs_hot) at 1.08 V
+kept 485.8 mV of signal at ff_hot and 1.32 V, and 416.2 mV (ff_hot) and 410.0 mV (fs_hot) at 1.08 V
 (``retention_ones``, extracted column). Over 30 mismatch samples at ff_hot, each drawing new cells,
-latch and drivers, the worse signal after 20 us had a mean less 3 sigma of 269.3 mV (``column_hold``,
+latch and drivers, the worse signal after 20 us had a mean less 3 sigma of 272.8 mV (``column_hold``,
 extracted column). Retention itself over 30 mismatch samples at ff_hot and 1.32 V was measured in a
 separate run (``make retention_mismatch``, 2026-12-25, on the extracted column of commit 4cfee0f,
 which later commits leave unchanged). It ran from 1190 us to past 1480 us, with a mean less 3 sigma of
@@ -454,7 +565,7 @@ opposite level, and at least 100 mV of signal after it (100 us as a stretch goal
 
    Signal at SAE against hold time at ff_hot (85 C), a stored 1 and a stored 0 with WBL at the
    opposite level, at 1.32 V and 1.08 V, ``retention`` bench, extracted column, clean-clone CI run at
-   4645754. At 1.32 V the stored 0 crosses 100 mV at 1302 us. At 1.08 V no read fell under 100 mV by
+   73b7328. At 1.32 V the stored 0 crosses 100 mV at 1313 us. At 1.08 V no read fell under 100 mV by
    480 us, the last read there.
 
 Refresh
@@ -489,16 +600,16 @@ The controller's self-checking bench (``refresh_bench``) runs it around the mode
 parameters. It covers refresh colliding with reads and writes, back-to-back refresh and access, 32
 busy cycles forcing a stall, a 16 us clock stop between two bursts, and a reset in the middle of a
 burst, and it checks every read against a reference memory and every row's refresh interval.
-In the clean-clone CI run at 4645754 it ran 6,231 cycles with 159 refreshes (5 of them forced) and
-reported no failure. With the planted fault ``refresh_skip_row.patch``, a row counter that wraps after
+In the clean-clone CI run at 73b7328 it ran 6,231 cycles with 159 refreshes (5 of them forced) and
+reported no failure, with the model parameters of the self-timed SAE. With the planted fault ``refresh_skip_row.patch``, a row counter that wraps after
 row 14, it reports 7 failures.
 
 A longer record runs outside CI (``make refresh_record``): 10 ms of random traffic at 100 MHz through
 the controller, with the model at ff_hot's parameters (the leakiest corner) and a 16 us clock stop
 between two bursts every millisecond. It made 12,904 refreshes (87 of them forced by a busy port) over
 993,671 cycles, the longest gap between two refreshes of a row was 1,312 cycles (13.1 us), and the
-model lost no bit. The run was made on commit 0fcd6b0, whose controller, model and parameter files
-later commits leave unchanged.
+model lost no bit. The run was made on commit 0fcd6b0, before the self-timed SAE and the model's
+check of SAE's width, and it was not repeated since.
 
 Power
 -----
@@ -514,11 +625,11 @@ are not counted (extracted column).
      - Power (mW)
      - Energy per read (pJ)
    * - All-ones words
-     - 1.035
-     - 5.18
+     - 1.032
+     - 5.16
    * - Checkerboard
-     - 0.922
-     - 4.61
+     - 0.921
+     - 4.60
 
 The specification allows 1.2 mW for continuous reads at 200 MHz. The power of writes, of idle cycles
 and of a stopped clock was not measured.
@@ -529,7 +640,10 @@ Sense-latch offset
 The ``offset`` bench loads the extracted latch with 25 fF on RBL and its share of the VREF network,
 lowers RBL past VREF by 3 mV a cycle, and takes the offset as RBL less VREF at the cycle where the
 decision changes. A positive offset means that the latch reads a 1 while RBL is still above VREF.
-Every corner ran the same 30 fixed mismatch seeds (extracted latch). The latch has no trim.
+Every corner ran the same 30 fixed mismatch seeds (extracted latch). The latch has no trim. The
+``offset_nominal`` bench takes the latch with no mismatch, sets RBL a fixed difference from VREF and
+halves the interval between a difference that reads 1 and one that reads 0 until it is 0.16 mV wide,
+one read a trial, and gives the middle of the last interval.
 
 .. list-table::
    :header-rows: 1
@@ -539,43 +653,60 @@ Every corner ran the same 30 fixed mismatch seeds (extracted latch). The latch h
      - Mean (mV)
      - Least (mV)
      - Greatest (mV)
+     - Nominal latch (mV)
    * - tt
-     - 4.05
-     - 1.80
-     - -8.50
-     - 9.55
+     - 4.13
+     - -0.74
+     - -11.36
+     - 6.90
+     - -0.23
    * - ss_cold
-     - 4.36
-     - 1.43
-     - -8.12
-     - 9.91
+     - 3.96
+     - -0.23
+     - -11.09
+     - 7.25
+     - -0.23
    * - ff_hot
-     - 4.14
-     - 2.55
-     - -5.63
-     - 9.60
+     - 3.96
+     - -0.80
+     - -8.47
+     - 6.77
+     - -0.23
    * - sf_cold
-     - 4.11
-     - 1.71
-     - -8.50
-     - 9.55
+     - 3.76
+     - -0.38
+     - -8.35
+     - 6.81
+     - -0.08
    * - fs_hot
      - 4.07
-     - 1.79
-     - -8.34
-     - 9.73
+     - -0.79
+     - -11.26
+     - 6.85
+     - -0.23
+   * - ss, 85 C
+     - 4.17
+     - -0.45
+     - -11.33
+     - 7.22
+     - -0.08
 
 The specification allows a sigma of 10 mV, and the project holds the latch to 7.5 mV so that the upper
 95% bound of a 30-sample sigma stays under 10 mV. Thirty samples give a rough sigma only. A 300-sample
 run at ff_hot on the extracted latch (``make offset300``, 2026-12-25, with the deck's earlier 1 mV ramp
-step) gave 5.41 mV, with samples from -10.1 to 21.2 mV, so the 30-sample figures above are on the low
-side of their spread.
+step and the latch drawn before the change below) gave 5.41 mV, with samples from -10.1 to 21.2 mV, so
+the 30-sample figures above are on the low side of their spread.
+
+The nominal latch trips within 0.25 mV of zero at every corner, against a project row of 1 mV either
+side. The first drawn latch tripped at +1.6 to +3.0 mV, from wiring that loaded its two sides
+differently, which took that much signal from a stored 0, the side that sets retention. Its layout now
+mirrors each matched node's wiring (``doc/failure_latch_asymmetry.rst``).
 
 .. figure:: offset_histogram.png
    :alt: Histogram of the sense-latch offset of 30 samples at each of the five corners
 
    Sense-latch input offset of 30 mismatch samples at each of the five corners, stacked, ``offset``
-   bench, extracted latch, clean-clone CI run at 4645754. Sigma is 4.05 mV (tt) to 4.36 mV (ss_cold).
+   bench, extracted latch, clean-clone CI run at 73b7328. Sigma is 3.76 mV (sf_cold) to 4.13 mV (tt).
 
 Refresh controller
 ------------------
@@ -610,10 +741,13 @@ Refresh controller
 
 The controller went through the stock OpenROAD flow on the ihp-sg13g2 platform (``flow/run_flow.sh``),
 timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, a 5 ns clock,
-Q arriving 3.5 ns after the edge and the macro's inputs needed from 0.3 ns before to 0.3 ns after it.
-In the clean-clone CI run at 4645754 the routed controller had 558 cells (68 flip-flops and 147
-timing-repair buffers, 8,370 um2) on a core of 16,780 um2, no routing violation, and these worst
-slacks:
+Q arriving 3.7 ns after the edge and the macro's inputs needed from 0.3 ns before to 0.45 ns after it.
+The Q delay is the slowest clock to Q that ``column_read`` and ``neighbours`` measure (3.43 ns, at ss,
+85 C) with 0.27 ns to spare, and ``flow/sdc_check.py`` checks after every sign-off run that at least
+0.1 ns is left. One column over 30 mismatch samples reached 3.46 ns there (``make
+read_access_mismatch``), inside the same delay. In the clean-clone CI run at 73b7328 the routed
+controller had 559 cells (68 flip-flops and 148 timing-repair buffers, 8,384 um2) on a core of
+16,780 um2, no routing violation, and these worst slacks:
 
 .. list-table::
    :header-rows: 1
@@ -622,11 +756,11 @@ slacks:
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow
-     - 0.108
+     - 0.527
      - 0.238
    * - fast
-     - 0.750
-     - 0.094
+     - 0.809
+     - 0.093
 
 The tightest setup path runs from ``mem_q`` through the write-back multiplexer to ``mem_d``.
 
@@ -634,7 +768,7 @@ Area and layout
 ---------------
 
 The column is drawn from the kit's devices by a klayout.db script. Its sizes below are measured on the
-layout of the CI run at 4645754, where three abutting columns passed DRC with no violation and LVS
+layout of the CI run at 73b7328, where three abutting columns passed DRC with no violation and LVS
 with 246 devices and 43 ports matched.
 
 .. list-table::
@@ -669,4 +803,4 @@ known. At the drawn pitch, sixteen columns alone take 64.0 um by 104.85 um (6710
    :alt: Three abutting drawn columns turned on their side
 
    Three abutting drawn columns, latch at the left and write driver at the right. The picture was
-   drawn from the layout of commit ce02603, the last change to the layout script before 4645754.
+   drawn from the layout of commit 02d6569, the last change to the layout scripts before 73b7328.

@@ -335,7 +335,7 @@ process with 0 C only. The lock now holds the main rows there too. The review of
        from its block runs, and reads X for a bit whose SAE is shorter (``failure_model_sae_pulse.rst``).
        With the control of commit 5c2a9e5 the model bench lost all 32 bits at ss, 85 C (commit
        e008422); with the self-timed SAE it loses none there and agrees with the transistors within
-       0.9% (commit 24aed3b).
+       1.0% (clean-clone CI run at 73b7328).
      - Rows ``model_agreement_ss_hot`` and ``model_lost_bits_ss_hot``; tests of the short pulse in
        ``tests/test_model_bench.py``; the planted fault ``sense_chain_cells.patch``, which draws the
        two SAE width stages as inverters and is caught by ``model_lost_bits`` (32 bits lost at ss_cold).

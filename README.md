@@ -34,43 +34,73 @@ set the read current, the retention and the latch offset.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 4645754 (2026-12-26, 20 min 52 s on
-8 cores, 102.1 CPU-minutes; reports in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless
-a row names another run. Both configurations end `SIGNOFF PASS`, and no row of the specification is unmet.
-One project item stays on `signoff/pending`: read access over 30 mismatch samples at ss_cold, which
-costs about 30 CPU-minutes and does not fit in CI. **Extracted** means the drawn column (sixteen cells, precharge, write driver
-and sense latch) and the drawn latch were extracted with their wiring capacitance and simulated in place of
-their schematics; the control, the row decoder and the kit cells stay schematics in every bench, which is
-why signoff's own tables say "on the schematic". **Schematic** rows have no drawn block in them.
-`signoff/pending` lists every row that is not met or not built.
+The figures below come from one run of `.ci/run` on a clean clone of commit 73b7328 (2026-12-26; reports
+in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless a row names another run. Later
+commits change no circuit, layout or deck. In that run `signoff/semkeep_column.toml` ended `SIGNOFF
+PASS`, and `signoff/semkeep.toml` met every row of the 16-row macro, at the five corners and at ss,
+1.08 V, 85 C; it failed only because the pending list named the 64-row bank's two stretch rows, which
+gate nothing and may not stand there, and they were taken off. **Extracted** means the drawn column
+(sixteen cells, precharge, write driver and sense latch) and the drawn latch were extracted with their
+wiring capacitance and simulated in place of their schematics; the control, the row decoder and the kit
+cells stay schematics in every bench, which is why signoff's own tables say "on the schematic".
+**Schematic** rows have no drawn block in them. "ss, 85 C" is the slow process at 1.08 V, 2.4 V and
+85 C, a point inside the specified ranges that the locked corners do not reach. `signoff/pending`
+lists every row that is not met or not built: the 64-row bank, and read access over mismatch, which
+runs outside CI.
+
+That run took 56 min 40 s on 8 cores and 298.4 CPU-minutes, over CI's aims of 30 minutes and 140
+CPU-minutes. The host was slow that day. The pattern bench took about 47 minutes of analysis for its
+five corners in the CI run at 4645754, but a run of it at commit c383ae9 took 23.3 minutes at tt alone
+on this host, and in the run at 73b7328 it took 24 to 27 minutes a corner. The pattern bench's six runs are half of the CPU (150 minutes); the run at ss, 85 C
+is new, and so are the rows at that point in `column_read`, `neighbours`, `offset` and `model`.
 
 | Row | Limit | Figure | Bench, corners | View |
 |---|---|---|---|---|
-| Checkerboard and inverse at 200 MHz | 512 bits | 512 bits at each of the five corners | pattern | extracted column |
+| Checkerboard and inverse at 200 MHz | 512 bits | 512 bits at each of the five corners and at ss, 85 C | pattern | extracted column |
 | Sixteen different words, ascending then descending | 0 wrong | 0 wrong bits | address, tt | extracted column |
-| Read access, RWL to Q | at most 3.5 ns | 1.27 ns at tt; 1.01 ns (ff_hot) to 1.97 ns (ss_cold) | column_read | extracted column |
-| Read access, middle of three drawn columns, neighbours reading opposite data | at most 3.5 ns | 1.23 ns at tt; 1.02 ns (ff_hot) to 2.07 ns (ss_cold) | neighbours (semkeep_column.toml) | extracted three columns |
-| Clock to Q | not a row | 2.12 ns at tt; 1.63 ns (ff_hot) to 3.31 ns (ss_cold); 3.38 ns on the middle of three columns at ss_cold | column_read, neighbours | extracted column |
-| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1302 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
-| Signal at SAE after 20 us | at least 100 mV | 271.5 mV (the 0 side; the 1 side 498.8 mV) | retention, ff_hot | extracted column |
+| Read access, RWL to Q | at most 3.5 ns | 1.30 ns at tt; 1.05 ns (ff_hot) to 1.96 ns (ss_cold); 2.07 ns at ss, 85 C | column_read | extracted column |
+| Read access, middle of three drawn columns, neighbours reading opposite data | at most 3.5 ns | 1.31 ns at tt; 1.06 ns (ff_hot) to 2.01 ns (ss_cold); 2.14 ns at ss, 85 C | neighbours (semkeep_column.toml) | extracted three columns |
+| Clock to Q | at most 3.6 ns, 0.1 ns inside the refresh controller's constraints | 2.13 ns at tt; 1.65 ns (ff_hot) to 3.26 ns (ss_cold); 3.37 ns at ss, 85 C; 3.43 ns on the middle of three columns at ss, 85 C | column_read, neighbours | extracted column |
+| SAE falling after the last Q edge (SAE width less the decision) | at least 0.2 ns | 0.39 ns (ff_hot) to 0.49 ns (fs_hot); 0.53 ns at ss, 85 C | column_read | extracted column |
+| Read bitlines from VDD as precharge ends, read after a read | at most 10 mV | 2.2 to 2.9 mV; 2.6 mV at ss, 85 C | column_read | extracted column |
+| PRE_N turning the precharge on after SAE falls | at least 0 ns | 0.20 ns (sf_cold) to 0.68 ns (ff_hot); 0.26 ns at ss, 85 C | column_read | extracted column |
+| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1313 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
+| Signal at SAE after 20 us | at least 100 mV | 271.0 mV (the 0 side; the 1 side 498.9 mV) | retention, ff_hot | extracted column |
 | Retention at 85 C and 1.08 V | at least 20 us | at least 480 us at ff_hot and fs_hot (no read up to the last fell under 100 mV; the run at 0fcd6b0 read on to 1480 us) | retention, 1.08 V | extracted column |
-| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.9 mV (fs_hot), 268.5 mV (ff_hot) | retention, 1.08 V | extracted column |
-| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 485.7 mV (ff_hot, 1.32 V); 416.3 mV (ff_hot) and 409.9 mV (fs_hot) at 1.08 V | retention_ones | extracted column |
-| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 269.3 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
+| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.4 mV (fs_hot), 268.1 mV (ff_hot) | retention, 1.08 V | extracted column |
+| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 485.8 mV (ff_hot, 1.32 V); 416.2 mV (ff_hot) and 410.0 mV (fs_hot) at 1.08 V | retention_ones | extracted column |
+| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 272.8 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
 | Read window, VREF below nominal that still reads | at least 100 mV | 150 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
-| Read window, VREF above nominal that still reads | at least 100 mV | 160 mV (ff_hot) to 180 mV (tt, sf_cold) | read_window | extracted column |
-| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 4.05 to 4.36 mV over the corners (ss_cold highest) | offset | extracted latch |
-| Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.035 mW on all-ones words (0.922 mW on checkerboard), 5.18 pJ a read | power, tt | extracted column |
+| Read window, VREF above nominal that still reads | at least 100 mV | 170 mV (ss_cold, ff_hot) to 190 mV (sf_cold) | read_window | extracted column |
+| Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.76 to 4.13 mV over the corners (tt highest); 4.17 mV at ss, 85 C | offset | extracted latch |
+| Sense-latch offset with no mismatch, resolved to 0.16 mV | within 1 mV of zero | -0.23 to -0.08 mV at every corner and at ss, 85 C | offset_nominal | extracted latch |
+| Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.032 mW on all-ones words (0.921 mW on checkerboard), 5.16 pJ a read | power, tt | extracted column |
 | Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.5 uA (ff_hot) | cell_read | schematic |
-| Deselected WWL, highest | at most 0.1 V | 0.022 V (ff_hot) | pattern | extracted column |
-| Deselected RWL, largest dip | at most 100 mV | 44.4 mV (ff_hot) | pattern | extracted column |
+| Deselected WWL, highest | at most 0.1 V | 0.019 V (ff_hot); 0.012 V at ss, 85 C | pattern | extracted column |
+| Deselected RWL, largest dip | at most 100 mV | 44.6 mV (ff_hot); 23.9 mV at ss, 85 C | pattern | extracted column |
+| Written row's WWL at the next clock edge | within 0.1 V of ground | under 0.4 mV either side, every corner and ss, 85 C | rowdec | schematic |
+| Write hold, WWL under the write device's threshold before WBL moves | at least 0 ns | 1.86 ns (fs_hot) to 2.02 ns (ff_hot); 1.72 ns at ss, 85 C | rowdec | schematic |
 | Signal lost to 4,000 deselected-WWL glitches | at most 10 mV | 1.44 mV (ff_hot), 0.59 mV (fs_hot) | wwl_disturb | schematic |
-| Model read access against the transistors | at most 15% | 0.7% (fs_hot) to 3.9% (ff_hot) | model | model against extracted column |
-| The model's own read access, RWL to Q | at most 3.5 ns | 1.30 ns at tt; 1.05 ns (ff_hot) to 1.91 ns (ss_cold) | model | model |
-| Bits the model loses in the same reads | none | 0 at ss_cold and sf_cold (and every read timed at every corner) | model | model |
+| Model read access against the transistors | at most 15% | 0.1% (ss_cold) to 2.2% (ff_hot); 1.0% at ss, 85 C | model | model against extracted column |
+| The model's own read access, RWL to Q | at most 3.5 ns | 1.32 ns at tt; 1.07 ns (ff_hot) to 1.96 ns (ss_cold) | model | model |
+| Bits the model loses in the same reads | none | 0 at ss_cold and at ss, 85 C (and every read timed at every corner) | model | model |
 | Refresh controller self-checking bench and reset test | 0 failures | 0 failures (6,231 cycles, 159 refreshes) | refresh_bench | RTL around the model |
-| Refresh controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | setup 0.108 ns (slow), hold 0.094 ns (fast); 0.750 and 0.238 ns at the other corner | refresh_flow | routed with the stock OpenROAD flow |
+| Refresh controller setup and hold slack, slow and fast, 5% derate, Q taken at 3.7 ns | at least 0 ns | setup 0.527 ns (slow), hold 0.093 ns (fast); 0.809 and 0.238 ns at the other corner | refresh_flow | routed with the stock OpenROAD flow |
 | Refresh controller routing violations | 0 | 0 | refresh_flow | routed |
+
+A read times itself. The control's sense chain closes the read wordline and clocks a kit flop that
+raises SAE, and two delay cells from the flop clear it, so SAE's width no longer depends on when CLK
+falls, and at the slow corners it runs into the clock's low phase. The precharge stays off until SAE
+has fallen and then runs until the next read. The first control ended SAE when CLK fell, and at ss,
+85 C it lost its reads (`doc/failure_sae_clock_phase.rst`). `column_read` was run outside CI at all
+twenty combinations of process corner, 0 and 85 C, and 1.08 and 1.32 V, and read correctly at all of
+them, slowest at ss, 85 C (`doc/crossings.rst`, `make crossing_matrix`).
+
+Over 30 mismatch samples of cells, latch, precharge, control and decoder, read access ran from 1.94 to
+2.06 ns at ss_cold and from 2.09 to 2.18 ns at ss, 85 C, and clock to Q reached 3.35 and 3.46 ns.
+These come from `column_access`, one extracted drawn column behind the schematic control and row
+decoder, at commit 301c67c (`make read_access_mismatch`, 2026-12-26), which costs 75 CPU-minutes and
+so runs outside CI.
 
 The retention bench reads row 0 of two columns every 20 us on one transient, up to 1.48 ms at 1.32 V, and
 `benches/retention_pick.py` interpolates the hold at which the worse side falls to 100 mV. At ff_hot and
@@ -80,33 +110,34 @@ storage node carries about 2.4 fF of wiring more, which roughly doubles the time
 under 100 mV by 1.48 ms in the clean-clone run at 0fcd6b0, so the low-supply runs now stop after 25 reads
 (480 us) to save CPU, and that figure is a lower bound, which the bench says (`retention_lower_bound = 1`).
 
-The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to 4.09 mV on the extracted latch
-with the same sample seeds. Two differences may explain it, and we have tested neither: the extraction
-splits each 2-finger device into two devices with their own mismatch draws, and it adds 5 to 8 fF on the
-latch's inner nodes, which slows the regeneration and may give the input pair more gain over the cross-
-coupled devices. A 300-sample run of the schematic at ff_hot (`make offset300` before the layout key,
-2026-12-25) gave 7.78 mV, and the same run on the extracted latch gave 5.41 mV (samples from -10.1 to 21.2
-mV; the deck then stepped 1 mV a cycle, now 3 mV), so the 30-sample CI figure of the extracted latch is on
-the low side of its spread. The extracted figure stays under the 7.5 mV project row; the schematic's
-300-sample figure did not.
+The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to about 4 mV on the extracted
+latch with the same sample seeds. Two differences may explain it, and we have tested neither: the
+extraction splits each 2-finger device into two devices with their own mismatch draws, and it adds 5 to
+8 fF on the latch's inner nodes, which slows the regeneration and may give the input pair more gain over
+the cross-coupled devices. A 300-sample run of the schematic at ff_hot (`make offset300` before the
+layout key, 2026-12-25) gave 7.78 mV, and the same run on the first drawn latch gave 5.41 mV (samples
+from -10.1 to 21.2 mV; the deck then stepped 1 mV a cycle, now 3 mV), so the 30-sample CI figure of the
+extracted latch is on the low side of its spread. That first drawn latch also tripped 1.6 to 3.0 mV
+above zero with no mismatch, from wiring that loaded its two sides differently; its layout now mirrors
+them (`doc/failure_latch_asymmetry.rst`).
 
 Over 30 mismatch samples at ff_hot and 1.32 V (`make retention_mismatch`, 2026-12-25, on the extracted
-column of commit 4cfee0f, which later commits leave unchanged), the retention ran from 1190 us to past
+column of commit 4cfee0f, before the latch was redrawn), the retention ran from 1190 us to past
 1480 us, with a sigma of 81 us; the mean less 3 sigma is 1105 us. Some samples never crossed within the
 bench's 1.48 ms, so their figure is the last hold and the spread is understated on the high side only.
 
 The model (`model/semkeep.sv`) takes its parameters at each corner from six block runs that the `model`
 bench makes itself, and reads the same two words as `column_read` in Icarus. Its read access is within
-3.9% of the transistors at every corner. The model also reads X for a bit whose SAE pulse is shorter
-than the drawn latch needs at its signal. At ss, 1.08 V, 85 C, SAE is 0.60 ns wide in the model
-against 0.62 to 0.71 ns needed, so the model bench on commit e008422 lost all 32 bits there. The
-transistors lost the 8 stored 1s of their 16-bit timed read, because the precharge pulls their
-bitlines back above VREF while SAE is still high (`doc/failure_model_sae_pulse.rst`). The project row
-`model_lost_bits_ss_hot` fails until the control sets SAE's width itself and keeps PRE_N off under SAE. The refresh controller (`rtl/semkeep_refresh.sv`)
+2.2% of the transistors at every corner and at ss, 85 C. The model reads X for a bit whose SAE pulse is
+shorter than the drawn latch needs at its signal, which its block runs measure
+(`doc/failure_model_sae_pulse.rst`), so the first control's short SAE at ss, 85 C lost every bit in the
+model as it lost reads on the transistors. The refresh controller (`rtl/semkeep_refresh.sv`)
 refreshes a row every 80 cycles, which keeps every row within 13.1 us at the slowest clock the datasheet
-allows (100 MHz), and its `refresh_all` burst lets the clock stop for up to 16 us. A 10 ms record of
-traffic through the controller with the model at ff_hot (`make refresh_record`) lost no bit. The
-datasheet, `doc/datasheet.rst`, gives every figure with its run and view.
+allows (100 MHz), and its `refresh_all` burst lets the clock stop for up to 16 us. Its constraints take
+the macro's Q 3.7 ns after the clock, and `flow/sdc_check.py` checks after each sign-off run that this
+is at least 0.1 ns past the slowest clock to Q measured. A 10 ms record of traffic through the
+controller with the model at ff_hot (`make refresh_record`, commit 0fcd6b0, before the SAE timing
+changed) lost no bit. The datasheet, `doc/datasheet.rst`, gives every figure with its run and view.
 
 Less common cases are in `doc/`: the crossings of the supply and temperature ranges (`crossings.rst`),
 the stored-0 budget, the cell area, and a note for each design failure.
@@ -137,8 +168,10 @@ plate the 3.04 um row pitch; `doc/cell_area.rst` weighs a smaller MIM.
 | `make rules` | our own LU.b and wide-line spacing checks on the drawn GDS |
 | `make generate` | rewrites the generated files (sizing tables, macro netlist, decks) |
 | `make plots` | redraws the layout pictures in `doc/` |
-| `make test` | rebuilds the generated files and the layout under `build/`, runs pytest and our rule checks, then `signoff run` on every configuration in `signoff/` |
-| `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make test` | rebuilds the generated files and the layout under `build/`, runs pytest and our rule checks, then `signoff run` on every configuration in `signoff/`, then checks the refresh controller's Q delay against the slowest clock to Q of that run |
+| `make crossings` | each block's shortest bench at eight crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make crossing_matrix` | `column_read` at the twenty corners of process, temperature and supply, outside CI (`doc/crossings.rst`) |
+| `make read_access_mismatch` | read access of one drawn column over 30 mismatch samples at ss_cold and at ss, 85 C, outside CI |
 | `make offset300`, `make retention_mismatch` | 300 offset samples, and the 3-sigma cell's retention over 30 samples, at ff_hot, outside CI |
 | `make refresh_record` | 10 ms of traffic through the refresh controller with the model at ff_hot, outside CI |
 | `make refresh_flow` | the stock OpenROAD flow on the refresh controller, and its slack and violation figures |
@@ -171,5 +204,5 @@ and holds the read access of the middle one.
 | `model/` | the timed real-number SystemVerilog model and its parameter files of tt and ff_hot |
 | `rtl/` | the refresh controller in SystemVerilog |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
-| `tests/` | pytest for the sizing script, the pick scripts, the model bench, the flow reader, the controller's bench reader, the plot readers and the rule checks; `cases/` holds our own test inputs, `faults/` the planted faults |
+| `tests/` | pytest for the sizing script, the pick scripts (access, SAE margin, precharge, offset bisection, power, retention, window), the deck generator's schedule check, the model bench, the flow reader, the SDC check, the controller's bench reader, the plot readers and the rule checks; `cases/` holds our own test inputs, `faults/` the planted faults |
 | `doc/` | the datasheet, the design review table, the crossings, budgets and notes on design failures |
