@@ -32,3 +32,8 @@ earlier than in the model, and is 0.71 ns wide, enough for the latch at any sign
 is high, PRE_N turns the precharge on, and the bitline of a stored 1 is back above VREF 0.53 ns after
 SAE rose, before the latch has decided. The stored 1s read wrong and the stored 0s read. A control that
 keeps PRE_N off while SAE is high removes this case, and the SAE pulse then sets the margin.
+
+The control as built keeps PRE_N off while SAE is high and sets SAE's width itself
+(``failure_sae_clock_phase.rst``). In the clean-clone CI run at 73b7328 the control run gave SAE
+1.57 ns at ss, 85 C against a longest needed pulse of 0.71 ns, and the model lost no bit there and
+read within 1.0% of the transistors.

@@ -127,4 +127,6 @@ at fd67e65, extracted column) printed ``desel_wwl_max_v = 0.012``. The same run 
 wrong. Finding G1 of the same review describes a read failure at this point in the control's sense
 timing, and we did not look into these reads here. The fix leaves the read path and the control
 unchanged, and the same bench at tt (``--corner tt --at temp=27`` at fd67e65) read all 512 bits right
-with ``desel_wwl_max_v = 0.014``.
+with ``desel_wwl_max_v = 0.014``. With the self-timed sense enable of ``failure_sae_clock_phase.rst`` in place, the clean-clone CI
+run at 73b7328 read all 512 bits at ss, 85 C, with the highest deselected WWL at 0.012 V there and
+0.019 V at ff_hot.
