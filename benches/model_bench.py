@@ -182,12 +182,18 @@ def parse_sense(text):
         if t_sae <= 0 or t_q <= t_sae or not 0 < decide < 4:
             raise PickError(f"no decision within the cycle at {signal} mV")
         points.append((signal, decide))
+    return both_sides(points, "decisions")
+
+
+def both_sides(points, what):
+    """points [(signal mV, value)] sorted by signal, refused unless they lie on both sides of VREF
+    at distinct signals."""
     negative = sum(1 for signal, _ in points if signal < 0)
     if negative == 0 or negative == len(points):
-        raise PickError("decisions logged on one side of VREF only")
-    points.sort()
+        raise PickError(f"{what} on one side of VREF only")
+    points = sorted(points)
     if len({signal for signal, _ in points}) != len(points):
-        raise PickError("two decisions at the same signal")
+        raise PickError(f"two {what} at the same signal")
     return points
 
 
@@ -206,13 +212,7 @@ def parse_pulse(text):
         if lost != -1 and not 0 <= lost < read:
             raise PickError(f"at {signal} mV a {lost} ns pulse was lost and a {read} ns one read")
         points.append((signal, read))
-    negative = sum(1 for signal, _ in points if signal < 0)
-    if negative == 0 or negative == len(points):
-        raise PickError("SAE pulses searched on one side of VREF only")
-    points.sort()
-    if len({signal for signal, _ in points}) != len(points):
-        raise PickError("two searches at the same signal")
-    return points
+    return both_sides(points, "SAE pulse searches")
 
 
 def parse_column(text):
