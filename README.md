@@ -39,7 +39,9 @@ in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless a row n
 commits change no circuit, layout or deck. In that run `signoff/semkeep_column.toml` ended `SIGNOFF
 PASS`, and `signoff/semkeep.toml` met every row of the 16-row macro, at the five corners and at ss,
 1.08 V, 85 C; it failed only because the pending list named the 64-row bank's two stretch rows, which
-gate nothing and may not stand there, and they were taken off. **Extracted** means the drawn column
+gate nothing and may not stand there, and they were taken off. A clean-clone run of 153243f, which
+has that fix, ended `SIGNOFF OPEN` on `signoff/semkeep.toml` with only the bank's rows open and
+`SIGNOFF PASS` on `signoff/semkeep_column.toml`, in 54 min 49 s and 293.8 CPU-minutes. **Extracted** means the drawn column
 (sixteen cells, precharge, write driver and sense latch) and the drawn latch were extracted with their
 wiring capacitance and simulated in place of their schematics; the control, the row decoder and the kit
 cells stay schematics in every bench, which is why signoff's own tables say "on the schematic".
