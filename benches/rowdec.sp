@@ -123,13 +123,15 @@ let written_wwl_next = -10
 let written_wwl_cycle = -10
 foreach row 5 10
   let td_edge = ($row + 1) * 1e-9
-  let t_edge = 0
+  let t_edge = -1
   let wwl_at_edge = vecmax(v(vwl))
   meas tran t_edge when v(clk)=$&half rise=1 td=$&td_edge
   meas tran wwl_at_edge find v(wwl$row) when v(clk)=$&half rise=1 td=$&td_edge
-  let t_cycle_end = t_edge + 5n
   let wwl_in_cycle = vecmax(v(vwl))
-  meas tran wwl_in_cycle max v(wwl$row) from=$&t_edge to=$&t_cycle_end
+  if t_edge > 0
+    let t_cycle_end = t_edge + 5n
+    meas tran wwl_in_cycle max v(wwl$row) from=$&t_edge to=$&t_cycle_end
+  end
   if wwl_at_edge > written_wwl_next
     let written_wwl_next = wwl_at_edge
   end

@@ -27,7 +27,7 @@ xmwwln WWL ls_x VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ the same line under 0.1 V 
 * pulls off_n down and a wide PMOS lifts ls_x instead. off_n recovers once WWL is low, and it stays
 * high while the row is selected, so nothing opposes the turn-on.
 xmoffn off_n wr_d off_m VSS sg13_hv_nmos w=2u l=0.45u $ VDD on its gate, off_n under VWL/2 0.3 ns after wr_d at ss, 85 C
-xmoffw off_m WWL VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmoffw off_m WWL VSS VSS sg13_hv_nmos w=1u l=0.45u $ WWL at VWL on its gate, over twice the drive of the device above, so half its width
 xmoffp off_n WWL VWL VWL sg13_hv_pmos w=0.3u l=0.45u $ only restores off_n between cycles, and loses to the stack meanwhile
 xmlsup ls_x off_n VWL VWL sg13_hv_pmos w=3u l=0.45u $ ls_x past VWL/2 0.2 ns after off_n at ss, 85 C
 
