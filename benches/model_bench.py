@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # blocks that $SIGNOFF_NETLIST carries; a deck's own include of them is dropped
-LISTED = {"semkeep_column", "semkeep_sense", "semkeep_ctrl", "semkeep_rowdec"}
+LISTED = {"semkeep_column", "semkeep_sense", "semkeep_ctrl", "semkeep_timing", "semkeep_rowdec"}
 # the transistor read is the column_read bench's deck, run here again at the same corner
 DECK_FILES = {"column": "model_column.sp", "timing": "model_timing.sp", "cell": "model_cell.sp",
               "sense": "model_sense.sp", "pulse": "model_sense_width.sp", "read": "column_read.sp"}
