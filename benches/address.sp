@@ -129,6 +129,6 @@ repeat 32
 end
 echo "bits_correct = $&correct"
 echo "bits_wrong = $&wrong"
-rusage time
+rusage all
 .endc
 .end

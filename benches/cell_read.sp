@@ -85,6 +85,6 @@ echo "sn_write_loss_mv = $&sn_drop_write_mv"
 echo "sn_read_v = $&sn_read"
 echo "read_coupling_mv = $&sn_couple_mv"
 echo "rwl_low_mv = $&rwl_low_mv"
-rusage time
+rusage all
 .endc
 .end

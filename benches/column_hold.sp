@@ -88,6 +88,6 @@ echo "signal_mv = $&signal_mv"
 echo "sn_one_v = $&sn_one"
 echo "sn_zero_v = $&sn_zero"
 echo "read_ok = $&read_ok"
-rusage time
+rusage all
 .endc
 .end

@@ -210,6 +210,6 @@ if tkick > 0
 else
   echo "note: no SAE edge on the last read, so its kick is not measured"
 end
-rusage time
+rusage all
 .endc
 .end

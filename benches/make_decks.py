@@ -197,7 +197,7 @@ def control(stop, body, saves, options=FAST, max_step=MAX_STEP):
         "let half = vdd_level/2",
         "let tenth = vdd_level/10",
         *body,
-        "rusage time",
+        "rusage all",
         ".endc",
         ".end",
         "",

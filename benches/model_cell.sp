@@ -115,6 +115,6 @@ foreach share 0 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
     let k = k + 1
   end
 end
-rusage time
+rusage all
 .endc
 .end

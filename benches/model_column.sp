@@ -90,6 +90,6 @@ repeat 18
   echo "hold $&t_write $&age $&one $&zero"
   let k = k + 1
 end
-rusage time
+rusage all
 .endc
 .end

@@ -76,6 +76,6 @@ repeat 14
   echo "decide $&signal_mv $&decide_ns $&t_sae $&t_q"
   let k = k + 1
 end
-rusage time
+rusage all
 .endc
 .end

@@ -117,6 +117,6 @@ foreach level -0.4 -0.25 -0.1 0.1 0.25 0.4
   let signal_mv = $level * 1000
   echo "sae_min $&signal_mv $width_read $width_lost $preset_lost"
 end
-rusage time
+rusage all
 .endc
 .end

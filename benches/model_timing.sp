@@ -58,6 +58,6 @@ echo "t_rwl_sae_ns = $&t_rwl_sae_ns"
 echo "t_sae_width_ns = $&t_sae_width_ns"
 echo "t_sae_width_short_ns = $&t_sae_width_short_ns"
 echo "t_cut_ns = $&t_cut_ns"
-rusage time
+rusage all
 .endc
 .end

@@ -134,6 +134,6 @@ repeat 2
   let k = k + 1
 end
 echo "access_reads_done 2"
-rusage time
+rusage all
 .endc
 .end

@@ -95,7 +95,7 @@ if q_start < tick and t_flip > 16e-9
 else
   echo "error: no flip of Q within the ramp"
 end
-rusage time
+rusage all
 .endc
 
 .end

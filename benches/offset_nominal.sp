@@ -94,7 +94,7 @@ while trial lt trials
   let trial = trial + 1
   destroy all
 end
-rusage time
+rusage all
 .endc
 
 .end

@@ -167,6 +167,6 @@ let desel_rwl_drop_mv = (vdd_level - desel_rwl_min) * 1000
 echo "desel_rwl_min_v = $&desel_rwl_min"
 echo "desel_rwl_drop_mv = $&desel_rwl_drop_mv"
 echo "desel_wwl_max_v = $&desel_wwl_max"
-rusage time
+rusage all
 .endc
 .end

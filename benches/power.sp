@@ -125,6 +125,6 @@ foreach data checker ones
   let k = k + 1
 end
 echo "power_period_ns 5"
-rusage time
+rusage all
 .endc
 .end

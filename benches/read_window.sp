@@ -207,6 +207,6 @@ while running
   destroy all
 end
 echo "window_steps_done $&steps"
-rusage time
+rusage all
 .endc
 .end

@@ -96,6 +96,6 @@ repeat $&reads
   let read = read + 1
 end
 echo "retention_reads_done $&reads"
-rusage time
+rusage all
 .endc
 .end

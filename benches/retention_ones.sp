@@ -99,6 +99,6 @@ foreach hold 0 20
   let read = read + 1
 end
 echo "signal_mv = $&signal_mv"
-rusage time
+rusage all
 .endc
 .end

@@ -177,7 +177,7 @@ echo "written_wwl_next_v = $&written_wwl_next"
 echo "written_wwl_cycle_max_v = $&written_wwl_cycle"
 echo "vth_write_v = $&vth_write"
 echo "write_hold_ns = $&write_hold_ns"
-rusage time
+rusage all
 .endc
 
 .end

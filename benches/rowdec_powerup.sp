@@ -136,7 +136,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let wwl_early_b = vecmax(early_b)
 echo "powerup_vwl_first_wwl_before_vdd_v = $&wwl_early_b"
-rusage time
+rusage all
 .endc
 
 .end

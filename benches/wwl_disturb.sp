@@ -50,6 +50,6 @@ echo "glitch_peak_v = $&peak"
 let per_glitch_uv = per_glitch * 1e6
 echo "loss_per_glitch_uv = $&per_glitch_uv"
 echo "loss_4000_mv = $&loss_4000_mv"
-rusage time
+rusage all
 .endc
 .end
