@@ -94,6 +94,7 @@ foreach share 0 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   option method=gear reltol=1e-4
   save v(vdd) v(rwl) v(xc0.sn) v(rbl0)
   tran 5p 10n
+  rusage all
   let half = v(vdd)[0]/2
 
   * drop from the precharged level, timed from RWL at VDD/2; a failed measure leaves a time
@@ -115,6 +116,5 @@ foreach share 0 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
     let k = k + 1
   end
 end
-rusage all
 .endc
 .end

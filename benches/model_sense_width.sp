@@ -65,6 +65,7 @@ foreach level -0.4 -0.25 -0.1 0.1 0.25 0.4
     reset
     save v(q) v(sae) v(vdd)
     tran 5p 9n 0 100p
+    rusage all
     let half = 0.5*v(vdd)[0]
     let high = 0.9*v(vdd)[0]
     let low = 0.1*v(vdd)[0]
@@ -117,6 +118,5 @@ foreach level -0.4 -0.25 -0.1 0.1 0.25 0.4
   let signal_mv = $level * 1000
   echo "sae_min $&signal_mv $width_read $width_lost $preset_lost"
 end
-rusage all
 .endc
 .end

@@ -66,6 +66,7 @@ while trial lt trials
   option method=gear reltol=1e-4
   save v(q) v(vdd)
   tran 5p 12n 0 100p
+  rusage all
 
   * Q after each read, once SAE has fallen; the first read must leave a clean 0
   let level = 0
@@ -94,7 +95,6 @@ while trial lt trials
   let trial = trial + 1
   destroy all
 end
-rusage all
 .endc
 
 .end

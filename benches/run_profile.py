@@ -106,15 +106,20 @@ def count_transistors(deck):
 
 
 def rusage(text, where="log"):
-    """The figures of one `rusage all` in an ngspice log. A missing or repeated line is an error."""
+    """The figures of a run, summed over its analyses. ngspice's `rusage all` reports the last
+    analysis only, so a deck that reruns its transient prints one after each; every block must be
+    whole, with each line once."""
     found = {}
+    counts = set()
     for key, label in RUSAGE.items():
         values = re.findall(rf"^{re.escape(label)}\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
-        if len(values) != 1:
-            raise ProfileError(f"{where}: {len(values)} lines of '{label}', where one was expected")
-        found[key] = float(values[0])
+        counts.add(len(values))
+        found[key] = sum(float(value) for value in values)
+    if len(counts) != 1 or 0 in counts:
+        raise ProfileError(f"{where}: the `rusage all` blocks are missing or incomplete ({sorted(counts)} lines of each figure)")
     if found["accepted"] <= 0:
         raise ProfileError(f"{where}: no accepted timepoint")
+    found["analyses"] = counts.pop()
     return found
 
 

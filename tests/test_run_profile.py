@@ -57,12 +57,16 @@ def test_count_refuses_a_loop(tmp_path):
 
 
 def test_rusage_reads_the_figures():
-    assert rusage(LOG) == {"seconds": 12.5, "accepted": 400, "rejected": 100, "iterations": 2000}
+    assert rusage(LOG) == {"seconds": 12.5, "accepted": 400, "rejected": 100, "iterations": 2000, "analyses": 1}
 
 
-@pytest.mark.parametrize("text", [LOG.replace("Rejected timepoints = 100\n", ""), LOG + "Accepted timepoints = 3\n",
+def test_rusage_sums_the_analyses_of_a_rerun_deck():
+    assert rusage(LOG + LOG)["iterations"] == 4000
+
+
+@pytest.mark.parametrize("text", [LOG.replace("Rejected timepoints = 100\n", ""), LOG + "Accepted timepoints = 3\n", LOG + LOG.replace("Transient iterations = 2000\n", ""),
                                   LOG.replace("= 400", "= 0"), "garbled"])
-def test_rusage_refuses_a_missing_repeated_or_empty_run(text):
+def test_rusage_refuses_a_missing_incomplete_or_empty_run(text):
     with pytest.raises(ProfileError):
         rusage(text)
 
