@@ -54,9 +54,14 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, each run whole; a failing one does not stop the next
+# every configuration, each run whole and all at once, so the drawn column's checks fill the cores
+# that the macro's last whole-macro runs leave idle; each log is printed when all have ended
 signoff: build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/logs/$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).txt; done; exit $$status
 
 # the refresh controller's SDC against the slowest clock to Q of the sign-off run
 sdc_check:

@@ -544,7 +544,9 @@ def power_deck():
     windows = []
     # Every row holds the pattern, since unselected cells that store 1 draw current into a falling
     # RBL, but only four rows are read: the energy of one read does not change from row to row, and
-    # the bench stays within CI's CPU budget.
+    # the bench stays within CI's CPU budget. Fewer reads or writes do not keep the figure: at tt the
+    # first three all-ones reads average 1.7% more than four, and writing only the four read rows of
+    # checkerboard, before all sixteen are written with ones, leaves the all-ones power 1.1% lower.
     for name, word_of in (("checker", checkerboard), ("ones", lambda row: ALL_ONES)):
         for row in range(ROWS):
             schedule.write(row, word_of(row))
