@@ -57,7 +57,9 @@ def read_netlist(path, seen=None):
             if len(words) < 2:
                 raise ProfileError(f"{path}: a .subckt without a name")
             current = words[1].lower()
-            bodies.setdefault(current, [])
+            # a subcircuit defined twice (a cell's own file and signoff's netlist of it) counts once
+            current = current if current not in bodies else f"{current} (again)"
+            bodies[current] = []
         elif keyword == ".ends":
             current = None
         elif keyword == ".include" and len(words) > 1:
@@ -126,17 +128,18 @@ def rusage(text, where="log"):
 def runs(root):
     """(configuration, bench, point, deck, figures) for every ngspice log under a signoff output tree."""
     found = []
+    UNTIMED.clear()
     for folder in sorted(path for path in Path(root).glob("*/spec/*/*") if path.is_dir()):
         config, bench, point = folder.parts[-4], folder.parts[-2], folder.parts[-1]
-        for log in sorted(folder.glob("*.log")):
-            text = log.read_text(errors="replace")
+        # an ngspice log sits beside its deck; post.log and a command bench's own log do not
+        for deck in sorted(folder.glob("*.sp")):
+            log = deck.with_suffix(".log")
+            text = log.read_text(errors="replace") if log.exists() else ""
             if "Total analysis time" not in text:
-                # a command bench's own log, or a run that never reached its analysis
                 UNTIMED[config, bench] += 1
                 continue
-            deck = log.with_suffix(".sp")
             figures = rusage(text, log)
-            figures["transistors"] = count_transistors(deck) if deck.exists() else None
+            figures["transistors"] = count_transistors(deck)
             found.append((config, bench, point, log.stem, figures))
     if not found:
         raise ProfileError(f"no ngspice run logs under {root}")
@@ -164,7 +167,7 @@ def table(found):
     total = sum(run["seconds"] for _, _, _, _, run in found) / 60
     lines.append(f"ngspice analysis time over all benches: {total:.1f} minutes (elapsed, per run)")
     for (config, bench), count in sorted(UNTIMED.items()):
-        lines.append(f"{config} {bench}: {count} logs without an ngspice analysis time")
+        lines.append(f"{config} {bench}: {count} decks without an ngspice analysis time in their log")
     return lines
 
 

@@ -84,3 +84,12 @@ def test_table_orders_benches_by_time_and_averages_a_run(tmp_path):
 def test_an_empty_tree_fails(tmp_path, capsys):
     assert main([str(tmp_path)]) == 1
     assert "no ngspice run logs" in capsys.readouterr().out
+
+
+def test_a_deck_whose_log_has_no_analysis_is_listed(tmp_path):
+    write_run(tmp_path / "semkeep" / "spec" / "long" / "tt")
+    write_run(tmp_path / "semkeep" / "spec" / "crashed" / "tt", "Error: no such vector\n")
+    (tmp_path / "semkeep" / "spec" / "long" / "tt" / "post.log").write_text("t_access_ns = 1.3\n")
+    lines = table(runs(tmp_path))
+    assert lines[-1] == "semkeep crashed: 1 decks without an ngspice analysis time in their log"
+    assert not any("long:" in line for line in lines)
