@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
 
 all: pattern
 
@@ -77,7 +77,12 @@ offset300:
 	signoff sim $(CONFIG) offset --corner ff_hot --samples 300
 
 retention_mismatch:
-	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32
+	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32 --at reads=75
+
+# the retention curve at ff_hot and 1.32 V past its crossing, 75 reads on one transient, outside CI
+retention_long:
+	signoff sim $(CONFIG) retention --corner ff_hot --at vdd=1.32 --at reads=75 -j 1
+	grep -h 't_retention_us\|signal_mv\|retention_lower_bound' build/signoff/semkeep.sim.retention/spec/retention/*/post.log
 
 # read access of one drawn column over 30 mismatch samples, at ss_cold and at ss, 1.08 V, 85 C
 read_access_mismatch: layout

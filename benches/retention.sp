@@ -16,10 +16,10 @@
 .param twrite = 5n
 .param tread = 10n
 
-* At 1.08 V no read fell under 100 mV within 1.48 ms (clean-clone CI run at 0fcd6b0), so the
-* low-supply runs stop after 25 reads (480 us) and print that as a lower bound, which keeps CI in
-* its budget.
-.param reads = {vdd > 1.2 ? 75 : 25}
+* With the access timing block a read costs about 20 s of a loaded machine, so CI stops after
+* seven reads (120 us) and prints that as a lower bound, six times the specification's 20 us.
+* make retention_long runs 75 reads (1.5 ms) at 1.32 V, past the crossing, outside CI.
+.param reads = 7
 .csparam period = {period}
 .csparam reads = {reads}
 .csparam twrite = {twrite}
