@@ -21,8 +21,7 @@ decks:
 	$(PYTHON) benches/make_decks.py --out build/decks
 
 macro:
-	mkdir -p build/cells
-	$(PYTHON) cells/make_macro.py --out build/cells/semkeep_macro.sp
+	$(PYTHON) cells/make_macro.py --out build/cells
 
 # drawn column, its latch and three abutting columns, as GDS under build/layout
 layout:

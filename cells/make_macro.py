@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write cells/semkeep_macro.sp: control, row decoder and 16 columns, wired by port name."""
+"""Write cells/semkeep_macro.sp (control, row decoder and 16 columns, wired by port name) and
+cells/semkeep_macro_trim.sp, the same macro with most cells left out for cheap read benches."""
 
 import argparse
 from pathlib import Path
@@ -8,23 +9,60 @@ HERE = Path(__file__).resolve().parent
 COLUMNS = 16
 ROWS = 16
 
-MACRO_PORTS = (
-    ["CLK", "RE", "WE"]
-    + [f"A{b}" for b in range(4)]
-    + [f"D{b}" for b in range(COLUMNS)]
-    + ["VREF"]
-    + [f"Q{b}" for b in range(COLUMNS)]
-    + ["VDD", "VWL", "VSS"]
-)
+# what column_read opens and reads: rows 3 and 12, and one column of each data value, the second
+# being the one whose RBL the kickback measure reads
+KEEP_ROWS = (3, 12)
+KEEP_COLUMNS = (0, 1)
 
-# estimated wire loads, as the kit's area capacitor; a column is about 3 um wide
-WIRES = {
-    "VREF": "10f",
-    "PRE_N": "20f",
-    "SAE": "20f",
-    **{f"RWL{r}": "10f" for r in range(ROWS)},
-    **{f"WWL{r}": "10f" for r in range(ROWS)},
-}
+# Loads that a trimmed column puts back, in fF, from the Magic extraction of semkeep_column that
+# signoff made for column_read at tt (afe6256). A cell's share of RBL and WBL is that column less the
+# same layout drawn with 8 rows and extracted alike, divided by 8, and its share of RWL and WWL is a
+# middle row's total. COLUMN_WIRE is the rest of each line's wiring, outside the array and outside
+# the latch's own extraction. CELL_DEVICE comes from an AC run of one cell with the extracted sizes at
+# tt, deselected and idle (RBL and RWL at VDD, SN, WBL and WWL at 0).
+CELL_WIRE = {"RBL": 0.489, "WBL": 0.484, "RWL": 1.484, "WWL": 1.579}
+CELL_DEVICE = {"RBL": 0.421, "WBL": 0.231, "RWL": 0.421, "WWL": 0.596}
+COLUMN_WIRE = {"RBL": 1.163, "WBL": 0.644, "PRE_N": 0.809, "SAE": 0.186, "VREF": 0.233, "DQ": 0.757}
+
+# Part of both the RBL and the RWL share. In a kept cell it couples the two lines instead of loading
+# each, because the read wordline's fall kicks a stored 0's bitline down ahead of the sense enable.
+RBL_TO_RWL = 0.149
+
+# The loads scale with the cap corner, as cparasitic does, while the extracted column's wiring does
+# not, so at the wcs corners they are 10% heavier than what they stand for.
+
+# Note that a trimmed column also loses the current that unselected cells storing 1 feed into a
+# falling RBL, so its discharged RBL ends close to ground by the sense enable, well below the drawn
+# column's. The worse side of the signal is the stored 0, which is not affected.
+
+
+def address_bits(rows):
+    bits = rows.bit_length() - 1
+    if rows < 2 or 1 << bits != rows:
+        raise SystemExit(f"{rows} rows: the row decoder needs a power of two")
+    return bits
+
+
+def macro_ports(rows):
+    return (
+        ["CLK", "RE", "WE"]
+        + [f"A{b}" for b in range(address_bits(rows))]
+        + [f"D{b}" for b in range(COLUMNS)]
+        + ["VREF"]
+        + [f"Q{b}" for b in range(COLUMNS)]
+        + ["VDD", "VWL", "VSS"]
+    )
+
+
+def wires(rows):
+    """Estimated wire loads; a column is about 3 um wide."""
+    return {
+        "VREF": "10f",
+        "PRE_N": "20f",
+        "SAE": "20f",
+        **{f"RWL{r}": "10f" for r in range(rows)},
+        **{f"WWL{r}": "10f" for r in range(rows)},
+    }
 
 
 def subckt_ports(path, name):
@@ -53,44 +91,167 @@ def wrap(words, width=100):
     return lines
 
 
-def macro():
+def blocks(rows):
     ctrl = subckt_ports(HERE / "semkeep_ctrl.sp", "semkeep_ctrl")
     rowdec = subckt_ports(HERE / "semkeep_rowdec.sp", "semkeep_rowdec")
     column = subckt_ports(HERE / "semkeep_column.sp", "semkeep_column")
+    lines = [p for p in column if p.startswith(("RWL", "WWL"))]
+    if lines != [f"RWL{r}" for r in range(rows)] + [f"WWL{r}" for r in range(rows)]:
+        raise SystemExit(f"semkeep_column does not have {rows} rows")
+    return ctrl, rowdec, column
 
-    out = [
-        "* Semkeep macro: control, row decoder, 16 columns and the VREF reservoir",
-        "* Written by cells/make_macro.py; edit the script, not this file.",
-        "",
-    ]
-    out += wrap([".subckt", "semkeep_macro"] + MACRO_PORTS)
-    out += ["", "* control and row decoder, every port on the net of its own name"]
+
+def control_and_decoder(ctrl, rowdec):
+    out = ["", "* control and row decoder, every port on the net of its own name"]
     out += wrap(["xctrl"] + ctrl + ["semkeep_ctrl"])
     out += wrap(["xrowdec"] + rowdec + ["semkeep_rowdec"])
+    return out
 
-    out += ["", "* columns"]
-    for c in range(COLUMNS):
-        local = {"DQ": f"DQ{c}", "Q": f"Q{c}"}
-        out += wrap([f"xcol{c}"] + [local.get(p, p) for p in column] + ["semkeep_column"])
 
-    out += [
+def reservoir_and_wires(rows):
+    out = [
         "",
         "* VREF reservoir, 16 times the RBL capacitance, so latch kickback is common mode",
         "xcref VSS VREF cap_cmim w=18u l=18u",
         "",
         "* estimated wire loads across the columns",
     ]
-    for net, value in WIRES.items():
+    for net, value in wires(rows).items():
         out.append(f"xw{net.lower()} {net} VSS cparasitic c={value}")
+    return out
+
+
+def macro(rows=ROWS):
+    ctrl, rowdec, column = blocks(rows)
+
+    out = [
+        "* Semkeep macro: control, row decoder, 16 columns and the VREF reservoir",
+        "* Written by cells/make_macro.py; edit the script, not this file.",
+        "",
+    ]
+    out += wrap([".subckt", "semkeep_macro"] + macro_ports(rows))
+    out += control_and_decoder(ctrl, rowdec)
+
+    out += ["", "* columns"]
+    for c in range(COLUMNS):
+        local = {"DQ": f"DQ{c}", "Q": f"Q{c}"}
+        out += wrap([f"xcol{c}"] + [local.get(p, p) for p in column] + ["semkeep_column"])
+
+    out += reservoir_and_wires(rows)
     out += ["", ".ends semkeep_macro", ""]
     return "\n".join(out)
 
 
+def listed(noun, numbers):
+    """column 4, or rows 3 and 12, or columns 0, 1 and 15"""
+    if not numbers:
+        return f"no {noun}s"
+    if len(numbers) == 1:
+        return f"{noun} {numbers[0]}"
+    words = [str(n) for n in numbers]
+    return f"{noun}s {', '.join(words[:-1])} and {words[-1]}"
+
+
+def femto(value):
+    return f"{value:.3f}f"
+
+
+def trimmed_column(rows, keep_rows):
+    """A column with the cells of the kept rows only, and the drawn column's wiring and the left-out
+    cells' devices on its own lines."""
+    ports = [f"RWL{r}" for r in keep_rows] + [f"WWL{r}" for r in keep_rows]
+    ports += ["PRE_N", "SAE", "DQ", "VREF", "Q", "VDD", "VSS"]
+    removed = rows - len(keep_rows)
+    out = [""]
+    out += wrap([".subckt", "semkeep_column_trim"] + ports)
+    out += ["", "* cells of the kept rows"]
+    out += [f"xc{r} WBL WWL{r} RBL RWL{r} VSS semkeep_cell" for r in keep_rows]
+    out += [
+        "",
+        "* periphery",
+        "xpre RBL PRE_N VDD semkeep_precharge",
+        "xwd DQ WBL VDD VSS semkeep_wdrv",
+        "xsa RBL VREF SAE Q VDD VSS semkeep_sense",
+        "",
+        f"* wiring of the drawn column, and the devices of its {removed} cells that are left out",
+    ]
+    for net, wire in COLUMN_WIRE.items():
+        load = wire
+        if net in CELL_WIRE:
+            load += rows * CELL_WIRE[net] + removed * CELL_DEVICE[net]
+        if net == "RBL":
+            load -= len(keep_rows) * RBL_TO_RWL
+        out.append(f"xl{net.lower()} {net} VSS cparasitic c={femto(load)}")
+    out += ["", "* RBL wiring over the kept cells' read wordlines"]
+    out += [f"xk{r} RBL RWL{r} cparasitic c={femto(RBL_TO_RWL)}" for r in keep_rows]
+    out += ["", ".ends semkeep_column_trim"]
+    return out
+
+
+def trimmed_macro(rows=ROWS, keep_rows=KEEP_ROWS, keep_columns=KEEP_COLUMNS):
+    ctrl, rowdec, column = blocks(rows)
+    keep_rows = sorted(set(keep_rows))
+    keep_columns = sorted(set(keep_columns))
+    if not keep_rows or not set(keep_rows) <= set(range(rows)):
+        raise SystemExit(f"kept rows {keep_rows} are not among rows 0 to {rows - 1}")
+    if not set(keep_columns) <= set(range(COLUMNS)):
+        raise SystemExit(f"kept columns {keep_columns} are not among columns 0 to {COLUMNS - 1}")
+    trimmed = [c for c in range(COLUMNS) if c not in keep_columns]
+
+    out = [
+        f"* Semkeep macro for read benches: {listed('column', keep_columns)} whole, and in the other",
+        f"* columns the periphery and the cells of {listed('row', keep_rows)}",
+        "* Written by cells/make_macro.py; edit the script, not this file.",
+    ]
+    if trimmed:
+        out += trimmed_column(rows, keep_rows)
+    out += [""]
+    out += wrap([".subckt", "semkeep_macro_trim"] + macro_ports(rows))
+    out += control_and_decoder(ctrl, rowdec)
+
+    out += ["", "* drawn columns"]
+    for c in keep_columns:
+        local = {"DQ": f"DQ{c}", "Q": f"Q{c}"}
+        out += wrap([f"xcol{c}"] + [local.get(p, p) for p in column] + ["semkeep_column"])
+
+    if trimmed:
+        out += ["", "* trimmed columns"]
+        lines = [f"RWL{r}" for r in keep_rows] + [f"WWL{r}" for r in keep_rows]
+        for c in trimmed:
+            local = [f"DQ{c}", "VREF", f"Q{c}", "VDD", "VSS"]
+            out += wrap([f"xcol{c}"] + lines + ["PRE_N", "SAE"] + local + ["semkeep_column_trim"])
+
+        # the trimmed columns' share of every row: the wiring of each cell, and the devices of
+        # the cells that are left out
+        out += ["", "* rows across the trimmed columns"]
+        for kind in ("RWL", "WWL"):
+            for r in range(rows):
+                if r in keep_rows:
+                    load = CELL_WIRE[kind] - (RBL_TO_RWL if kind == "RWL" else 0)
+                else:
+                    load = CELL_WIRE[kind] + CELL_DEVICE[kind]
+                out.append(f"xt{kind.lower()}{r} {kind}{r} VSS cparasitic c={femto(len(trimmed) * load)}")
+
+    out += reservoir_and_wires(rows)
+    out += ["", ".ends semkeep_macro_trim", ""]
+    return "\n".join(out)
+
+
+def numbers(text):
+    return [int(word) for word in text.split(",") if word.strip()]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=HERE / "semkeep_macro.sp")
+    parser.add_argument("--out", type=Path, default=HERE, help="folder for both macros")
+    parser.add_argument("--rows", type=int, default=ROWS)
+    parser.add_argument("--keep-rows", type=numbers, default=list(KEEP_ROWS), help="e.g. 3,12")
+    parser.add_argument("--keep-columns", type=numbers, default=list(KEEP_COLUMNS), help="e.g. 0,1")
     args = parser.parse_args()
-    args.out.write_text(macro())
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "semkeep_macro.sp").write_text(macro(args.rows))
+    trim = trimmed_macro(args.rows, args.keep_rows, args.keep_columns)
+    (args.out / "semkeep_macro_trim.sp").write_text(trim)
 
 
 if __name__ == "__main__":
