@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing trim_compare
 
 all: pattern
 
@@ -118,3 +118,17 @@ datasheet-plots:
 input_timing:
 	signoff sim benches/input_timing/input_timing.toml input_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 1
 	cat build/signoff/input_timing.sim.input_timing/spec/table.md
+
+# column_read on the whole macro and on the trimmed one at tt and at ss, 1.08 V, 85 C, one run at a
+# time. Access and clock to Q must agree within 1%.
+TRIM_POINTS := tt:27 ss_cold:85
+trim_compare: layout
+	rm -rf build/trim_compare
+	for point in $(TRIM_POINTS); do \
+	  corner=$${point%:*}; temp=$${point#*:}; \
+	  for bench in column_read column_read_trim; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --samples 0 --at temp=$$temp \
+	      --out build/trim_compare/$${corner}_$$temp/$$bench || exit 1; \
+	  done; \
+	done
+	$(PYTHON) benches/trim_compare.py $(foreach point,$(TRIM_POINTS),build/trim_compare/$(subst :,_,$(point)))

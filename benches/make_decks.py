@@ -165,10 +165,10 @@ def header(title, cells=MACRO_CELLS, reference=MACRO_REFERENCE):
     ]
 
 
-def macro_instance():
+def macro_instance(macro="semkeep_macro"):
     inputs = "clk re we " + " ".join(f"a{b}" for b in range(4)) + " " + " ".join(f"d{b}" for b in range(WORD_BITS))
     outputs = " ".join(f"q{b}" for b in range(WORD_BITS))
-    lines = ["* macro", f"xm {inputs} vref {outputs} vdd vwl 0 semkeep_macro", "", "* next stage on each Q"]
+    lines = ["* macro", f"xm {inputs} vref {outputs} vdd vwl 0 {macro}", "", "* next stage on each Q"]
     for b in range(WORD_BITS):
         lines.append(f"xlq{b} qn{b} q{b} vdd_bench 0 sg13g2_inv_1")
         lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
@@ -496,7 +496,9 @@ def column_read_schedule():
     return schedule
 
 
-def column_read_deck():
+def column_read_deck(macro="semkeep_macro"):
+    """The read bench on the whole macro, or on the same ports of the macro trimmed to the rows and
+    columns that the bench opens and reads (cells/semkeep_macro_trim.sp)."""
     schedule = column_read_schedule()
     reads = schedule.expected_reads()
     body = edge_log(reads, schedule, sae="xm.sae", pre_n="xm.pre_n")
@@ -526,8 +528,12 @@ def column_read_deck():
     saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)", "v(xm.pre_n)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     saves += [f"v(xm.xcol{b}.rbl)" for b in range(WORD_BITS)]
     saves += [f"v(xm.rwl{row})" for _, row, _ in reads]
-    lines = header("column_read bench: read access, clock to Q and signal at SAE")
-    lines += stimulus(schedule) + [""] + macro_instance()
+    bench, cells = "column_read bench", MACRO_CELLS
+    if macro != "semkeep_macro":
+        bench += f" on {macro}"
+        cells = tuple(cell for cell in MACRO_CELLS if cell != "semkeep_macro") + (macro,)
+    lines = header(f"{bench}: read access, clock to Q and signal at SAE", cells)
+    lines += stimulus(schedule) + [""] + macro_instance(macro)
     lines += control(schedule.end(), body, saves)
     return lines
 
@@ -689,6 +695,7 @@ DECKS = {
     "pattern": pattern_deck,
     "address": address_deck,
     "column_read": column_read_deck,
+    "column_read_trim": lambda: column_read_deck("semkeep_macro_trim"),
     "power": power_deck,
     "neighbours": neighbours_deck,
     "column_access": column_access_deck,
