@@ -14,12 +14,13 @@ ROWS = 16
 KEEP_ROWS = (3, 12)
 KEEP_COLUMNS = (0, 1)
 
-# Loads that a trimmed column puts back, in fF, from the Magic extraction of semkeep_column that
-# signoff made for column_read at tt (afe6256). A cell's share of RBL and WBL is that column less the
-# same layout drawn with 8 rows and extracted alike, divided by 8, and its share of RWL and WWL is a
-# middle row's total. COLUMN_WIRE is the rest of each line's wiring, outside the array and outside
-# the latch's own extraction. CELL_DEVICE comes from an AC run of one cell with the extracted sizes at
-# tt, deselected and idle (RBL and RWL at VDD, SN, WBL and WWL at 0).
+# Loads that a trimmed column puts back, in fF, from the extracted column at tt: the Magic extraction
+# of semkeep_column that signoff made when it ran column_read at tt on commit afe6256. A cell's share
+# of RBL and WBL is that column less the same layout drawn with 8 rows and extracted alike, divided by
+# 8, and its share of RWL and WWL is a middle row's total. COLUMN_WIRE is the rest of each line's
+# wiring, outside the array and outside the latch's own extraction. CELL_DEVICE comes from an AC run
+# of one cell with the extracted sizes at tt, deselected and idle (RBL and RWL at VDD, SN, WBL and WWL
+# at 0).
 CELL_WIRE = {"RBL": 0.489, "WBL": 0.484, "RWL": 1.484, "WWL": 1.579}
 CELL_DEVICE = {"RBL": 0.421, "WBL": 0.231, "RWL": 0.421, "WWL": 0.596}
 COLUMN_WIRE = {"RBL": 1.163, "WBL": 0.644, "PRE_N": 0.809, "SAE": 0.186, "VREF": 0.233, "DQ": 0.757}
