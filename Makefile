@@ -120,15 +120,25 @@ input_timing:
 	cat build/signoff/input_timing.sim.input_timing/spec/table.md
 
 # column_read on the whole macro and on the trimmed one at tt and at ss, 1.08 V, 85 C, one run at a
-# time. Access and clock to Q must agree within 1%.
+# time. Only the copies at reltol 1e-4 are held to 1% in access and clock to Q, because at the decks'
+# own tolerance the SAE flop's clock to Q moves by about 10 ps with the time steps that the rest of the
+# netlist sets. The committed decks' figures are printed for the record.
 TRIM_POINTS := tt:27 ss_cold:85
+TRIM_CONFIG := benches/trim_compare/trim_compare.toml
+TRIM_RUNS := $(CONFIG):column_read $(CONFIG):column_read_trim \
+  $(TRIM_CONFIG):column_read_tight $(TRIM_CONFIG):column_read_trim_tight
 trim_compare: layout
 	rm -rf build/trim_compare
+	$(PYTHON) benches/trim_compare.py decks build/trim_compare/decks
+	status=0; \
 	for point in $(TRIM_POINTS); do \
 	  corner=$${point%:*}; temp=$${point#*:}; \
-	  for bench in column_read column_read_trim; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --samples 0 --at temp=$$temp \
-	      --out build/trim_compare/$${corner}_$$temp/$$bench || exit 1; \
+	  for run in $(TRIM_RUNS); do \
+	    config=$${run%:*}; bench=$${run#*:}; \
+	    signoff sim $$config $$bench --corner $$corner -j 1 --samples 0 --at temp=$$temp \
+	      --out build/trim_compare/$${corner}_$$temp/$$bench || status=1; \
 	  done; \
-	done
-	$(PYTHON) benches/trim_compare.py $(foreach point,$(TRIM_POINTS),build/trim_compare/$(subst :,_,$(point)))
+	done; \
+	$(PYTHON) benches/trim_compare.py compare \
+	  $(foreach point,$(TRIM_POINTS),build/trim_compare/$(subst :,_,$(point))) || status=1; \
+	exit $$status
