@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing trim_compare
 
 all: pattern
 
@@ -21,8 +21,7 @@ decks:
 	$(PYTHON) benches/make_decks.py --out build/decks
 
 macro:
-	mkdir -p build/cells
-	$(PYTHON) cells/make_macro.py --out build/cells/semkeep_macro.sp
+	$(PYTHON) cells/make_macro.py --out build/cells
 
 # drawn column, its latch and three abutting columns, as GDS under build/layout
 layout:
@@ -129,3 +128,27 @@ datasheet-plots:
 input_timing:
 	signoff sim benches/input_timing/input_timing.toml input_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 1
 	cat build/signoff/input_timing.sim.input_timing/spec/table.md
+
+# column_read on the whole macro and on the trimmed one at tt and at ss, 1.08 V, 85 C, one run at a
+# time. Only the copies at reltol 1e-4 are held to 1% in access and clock to Q, because at the decks'
+# own tolerance the SAE flop's clock to Q moves by about 10 ps with the time steps that the rest of the
+# netlist sets. The committed decks' figures are printed for the record.
+TRIM_POINTS := tt:27 ss_cold:85
+TRIM_CONFIG := benches/trim_compare/trim_compare.toml
+TRIM_RUNS := $(CONFIG):column_read $(CONFIG):column_read_trim \
+  $(TRIM_CONFIG):column_read_tight $(TRIM_CONFIG):column_read_trim_tight
+trim_compare: layout
+	rm -rf build/trim_compare
+	$(PYTHON) benches/trim_compare.py decks build/trim_compare/decks
+	status=0; \
+	for point in $(TRIM_POINTS); do \
+	  corner=$${point%:*}; temp=$${point#*:}; \
+	  for run in $(TRIM_RUNS); do \
+	    config=$${run%:*}; bench=$${run#*:}; \
+	    signoff sim $$config $$bench --corner $$corner -j 1 --samples 0 --at temp=$$temp \
+	      --out build/trim_compare/$${corner}_$$temp/$$bench || status=1; \
+	  done; \
+	done; \
+	$(PYTHON) benches/trim_compare.py compare \
+	  $(foreach point,$(TRIM_POINTS),build/trim_compare/$(subst :,_,$(point))) || status=1; \
+	exit $$status
