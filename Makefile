@@ -76,11 +76,11 @@ offset300:
 	signoff sim $(CONFIG) offset --corner ff_hot --samples 300
 
 retention_mismatch:
-	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32 --at reads=75
+	signoff sim benches/mismatch/mismatch.toml retention --corner ff_hot --at vdd=1.32 --at reads=90
 
-# the retention curve at ff_hot and 1.32 V past its crossing, 75 reads on one transient, outside CI
+# the retention curve at ff_hot and 1.32 V past its crossing, 90 reads on one transient, outside CI
 retention_long:
-	signoff sim $(CONFIG) retention --corner ff_hot --at vdd=1.32 --at reads=75 -j 1
+	signoff sim $(CONFIG) retention --corner ff_hot --at vdd=1.32 --at reads=90 -j 1
 	grep -h 't_retention_us\|signal_mv\|retention_lower_bound' build/signoff/semkeep.sim.retention/spec/retention/*/post.log
 
 # read access of one drawn column over 30 mismatch samples, at ss_cold and at ss, 1.08 V, 85 C

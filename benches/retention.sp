@@ -18,7 +18,7 @@
 
 * With the access timing block a read costs about 20 s of a loaded machine, so CI stops after
 * seven reads (120 us) and prints that as a lower bound, six times the specification's 20 us.
-* make retention_long runs 75 reads (1.5 ms) at 1.32 V, past the crossing, outside CI.
+* make retention_long runs 90 reads (1.78 ms) at 1.32 V, past the crossing, outside CI.
 .param reads = 7
 .csparam period = {period}
 .csparam reads = {reads}
@@ -122,7 +122,8 @@ xlqb qbn qb vdd 0 sg13g2_inv_1
 set num_threads=1
 option method=gear reltol=1e-4 abstol=1e-14
 save v(vdd) v(vref) v(sae) v(wwl0) v(rwl0) v(xa.rbl) v(xb.rbl) v(xa.xc0.sn) v(xb.xc0.sn)
-let stop = tread + 3n + (reads - 1) * period
+* tran takes the stop time with six digits, 10 ns at 1.5 ms, so it ends 30 ns after the last read
+let stop = tread + 30n + (reads - 1) * period
 tran 5p $&stop 0 100n
 meas tran vdd_level find v(vdd) at=1n
 let tenth = vdd_level/10

@@ -18,3 +18,9 @@ which is why the fresh reads were right.
 Fix: every value at SAE in the macro decks and in ``column_hold`` is now read with ``meas ... find v(node)
 when v(sae)=tenth rise=1 td=...``, which interpolates at the crossing itself. ``make_decks.py`` says so
 beside ``sae_start``.
+
+The same rounding struck the stop time. With the access timing block the retention bench ends its
+transient 3 ns after the last read's clock edge, and ``tran`` took that time with six digits. At 75
+reads (``make retention_long``, 2026-12-26) 1480.013 us became 1480.01 us, before SAE of the last read
+rose, so that read found no SAE and the run gave no figure. The stop now lies 30 ns past the last
+read's edge, more than the 10 ns that six digits resolve at 1.8 ms.
