@@ -2,34 +2,48 @@
 
 .include ../cells/semkeep_column.sp
 .include ../cells/semkeep_sense.sp
+.include ../cells/semkeep_timing.sp
+.include ../cells/semkeep_rowdec.sp
 
-* Four columns: 1 fresh, 0 fresh, 1 aged, 0 aged. Row 1 of each holds the opposite data and is read
-* first at the nominal VREF, so Q starts every measured read at the wrong level and a latch that
-* does not decide cannot pass. VREF then moves to the step value and row 0 is read. The aged columns
-* wrote row 0 20 us before, with WBL opposite since, and the fresh columns wrote it again 12 ns
-* before the read. Each step is one transient, rerun with alterparam.
+* Two columns, read with the macro's own access timing and row drivers, in one transient. Rows 2
+* to 15 store 1 in both columns, so each 1 is read against fourteen unselected 1s feeding its RBL.
+* Row 0 is aged: it takes 1 in column 1 and 0 in column 2, and DQ stays opposite from then on.
+* After the 20 us hold, one 40 ns block a VREF step repeats:
+*   0 ns   read row 0 at the nominal VREF, in the first block and after a failing one
+*   5 ns   write row 1 with the opposite data, the fresh row
+*   6 ns   VREF moves to the step value
+*   20 ns  read row 1, Q going to its data from the wrong level
+*   25 ns  read row 0, Q going back
+*   33 ns  VREF returns to the nominal
+* A block that passed leaves Q at row 0's data, and the read at 0 ns does the same otherwise, so
+* a latch that does not decide cannot pass. Row 0 ages another 40 ns a step, so the last of at
+* most 37 steps reads it about 21.5 us after its write.
 .param hold = 20u
-.param tread = {hold + 8n}
-.param tpreset = {tread - 20n}
+.param block = 40n
+.param tblock = {hold}
 
 * VREF search: 10 mV fine steps, 40 mV coarse, from 800 mV below the nominal to 400 mV above
-.param vref_offset = 0
 .param vref_fine = 0.01
 .param vref_coarse_steps = 4
 .param vref_low_steps = 80
 .param vref_high_steps = 40
-.csparam tread = {tread}
+.param blocks = 40
+.csparam tblock = {tblock}
+.csparam block = {block}
+.csparam blocks = {blocks}
 .csparam vref_fine = {vref_fine}
 .csparam vref_coarse_steps = {vref_coarse_steps}
 .csparam vref_low_steps = {vref_low_steps}
 .csparam vref_high_steps = {vref_high_steps}
 
-* supplies
+* supplies; the input buffers and Q loads have their own
 vdd vdd 0 {vdd}
 vwl vwl 0 {vwl}
+vbench vdd_bench 0 {vdd}
 
-* reference: nominal through the preset read, then the step value, 16 ns before the measured read
-vref_src vref_src 0 pwl(0 {vdd-0.25} {tpreset+3n} {vdd-0.25} {tpreset+4n} {vdd-0.25+vref_offset})
+* reference: the nominal, plus a step that the search sets before each block
+vref_base vref_base 0 {vdd-0.25}
+vref_step vref_src vref_base pulse(0 0 {tblock+6n} 1n 1n 26n {block})
 
 * each column on its own share of the 1 kOhm source and VREF reservoir
 * Two latches on one share kick VREF twice as hard as in the macro, which lets a 0 read with VREF
@@ -38,66 +52,90 @@ xrref1 vref_src vref1 0 rppd w=0.5u l=28u
 xcref1 0 vref1 cap_cmim w=4.5u l=4.5u
 xrref2 vref_src vref2 0 rppd w=0.5u l=28u
 xcref2 0 vref2 cap_cmim w=4.5u l=4.5u
-xrref3 vref_src vref3 0 rppd w=0.5u l=28u
-xcref3 0 vref3 cap_cmim w=4.5u l=4.5u
-xrref4 vref_src vref4 0 rppd w=0.5u l=28u
-xcref4 0 vref4 cap_cmim w=4.5u l=4.5u
 
-* write data: opposite for row 1, data for the other rows, then opposite for the hold
-vdq1 dq1_src 0 pwl(0 0 4.5n 0 4.6n {vdd} 8.5n {vdd} 8.6n 0 {tread-16n} 0 {tread-15.9n} {vdd} {tread-11.5n} {vdd} {tread-11.4n} 0)
-vdq2 dq2_src 0 pwl(0 {vdd} 4.5n {vdd} 4.6n 0 8.5n 0 8.6n {vdd} {tread-16n} {vdd} {tread-15.9n} 0 {tread-11.5n} 0 {tread-11.4n} {vdd})
-vdq3 dq3_src 0 pwl(0 0 4.5n 0 4.6n {vdd} 8.5n {vdd} 8.6n 0)
-vdq4 dq4_src 0 pwl(0 {vdd} 4.5n {vdd} 4.6n 0 8.5n 0 8.6n {vdd})
-xbdq1 dq1 dq1_src vdd 0 sg13g2_buf_1
-xbdq2 dq2 dq2_src vdd 0 sg13g2_buf_1
-xbdq3 dq3 dq3_src vdd 0 sg13g2_buf_1
-xbdq4 dq4 dq4_src vdd 0 sg13g2_buf_1
+* clock: writes at 2 and 12 ns (rows 2 to 15, then row 0), low through the hold, then the block
+* The edge at 0 ns of a block comes from a pulse of its own that the search turns off.
+vclk clk_block 0 pwl(0 0 2n 0 2.1n {vdd} 4.5n {vdd} 4.6n 0 12n 0 12.1n {vdd} 14.5n {vdd} 14.6n 0
++ {tblock} 0 {tblock+5n} 0 {tblock+5.1n} {vdd} {tblock+7.5n} {vdd} {tblock+7.6n} 0
++ {tblock+20n} 0 {tblock+20.1n} {vdd} {tblock+22.5n} {vdd} {tblock+22.6n} 0
++ {tblock+25n} 0 {tblock+25.1n} {vdd} {tblock+27.5n} {vdd} {tblock+27.6n} 0 {tblock+block} 0)
++ r={tblock}
+vclk_preset clk_src clk_block pulse(0 {vdd} {tblock} 0.1n 0.1n 2.4n {block})
+xbclk clk clk_src vdd_bench 0 sg13g2_buf_2
 
-* write wordlines from hv inverters at VWL: row 1 first, then the data rows, again for the fresh columns
-vwwlp wwlp_n 0 pwl(0 {vwl} 2n {vwl} 2.1n 0 4n 0 4.1n {vwl})
-xmwpp wwlp wwlp_n vwl vwl sg13_hv_pmos w=3u l=0.45u
-xmwpn wwlp wwlp_n 0 0 sg13_hv_nmos w=1.2u l=0.45u
-vwwla wwla_n 0 pwl(0 {vwl} 6n {vwl} 6.1n 0 8n 0 8.1n {vwl})
-xmwap wwla wwla_n vwl vwl sg13_hv_pmos w=3u l=0.45u
-xmwan wwla wwla_n 0 0 sg13_hv_nmos w=1.2u l=0.45u
-vwwlf wwlf_n 0 pwl(0 {vwl} 6n {vwl} 6.1n 0 8n 0 8.1n {vwl} {tread-14n} {vwl} {tread-13.9n} 0 {tread-12n} 0 {tread-11.9n} {vwl})
-xmwfp wwlf wwlf_n vwl vwl sg13_hv_pmos w=3u l=0.45u
-xmwfn wwlf wwlf_n 0 0 sg13_hv_nmos w=1.2u l=0.45u
+* commands, predecoded rows and data, each 1 ns ahead of its clock edge
+* In the macro the address moves after the edge, once the enables of the last cycle are low.
+* Here it moves 1.5 ns after CLK falls instead, which leaves WREN time to fall at ss, 85 C
+* before another row is selected. The block repeats from 1 ns after its first edge.
+vre re_src 0 pwl(0 0 {tblock-1n} 0 {tblock-0.9n} {vdd} {tblock+1n} {vdd} {tblock+4n} {vdd}
++ {tblock+4.1n} 0 {tblock+19n} 0 {tblock+19.1n} {vdd} {tblock+block+1n} {vdd}) r={tblock+1n}
+xbre re re_src vdd_bench 0 sg13g2_buf_1
+vwe we_src 0 pwl(0 {vdd} 18n {vdd} 18.1n 0 {tblock+1n} 0 {tblock+4n} 0 {tblock+4.1n} {vdd}
++ {tblock+19n} {vdd} {tblock+19.1n} 0 {tblock+block+1n} 0) r={tblock+1n}
+xbwe we we_src vdd_bench 0 sg13g2_buf_1
+vpa0 pa0_src 0 pwl(0 0 11n 0 11.1n {vdd} 18n {vdd} 18.1n 0 {tblock-1n} 0 {tblock-0.9n} {vdd}
++ {tblock+1n} {vdd} {tblock+4n} {vdd} {tblock+4.1n} 0 {tblock+24n} 0 {tblock+24.1n} {vdd}
++ {tblock+block+1n} {vdd}) r={tblock+1n}
+xbpa0 pa0 pa0_src vdd_bench 0 sg13g2_buf_1
+vpa1 pa1_src 0 pwl(0 0 {tblock+1n} 0 {tblock+4n} 0 {tblock+4.1n} {vdd} {tblock+24n} {vdd}
++ {tblock+24.1n} 0 {tblock+block+1n} 0) r={tblock+1n}
+xbpa1 pa1 pa1_src vdd_bench 0 sg13g2_buf_1
+vpa_rest pa_rest_src 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)
+xbpa_rest pa_rest pa_rest_src vdd_bench 0 sg13g2_buf_1
+vpb pb_src 0 {vdd}
+xbpb pb pb_src vdd_bench 0 sg13g2_buf_1
+vdq1 dq1_src 0 pwl(0 {vdd} 18n {vdd} 18.1n 0)
+xbdq1 dq1 dq1_src vdd_bench 0 sg13g2_buf_1
+vdq2 dq2_src 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 18n 0 18.1n {vdd})
+xbdq2 dq2 dq2_src vdd_bench 0 sg13g2_buf_1
 
-* reads: row 1 at tpreset, row 0 at tread; precharge off, RWL down, SAE, then all back
-vpre pre_src 0 pwl(0 0 {tpreset} 0 {tpreset+0.1n} {vdd} {tpreset+2.1n} {vdd} {tpreset+2.2n} 0
-+ {tread} 0 {tread+0.1n} {vdd} {tread+2.1n} {vdd} {tread+2.2n} 0)
-xbpre pre_n pre_src vdd 0 sg13g2_buf_4
-vrd1 rd1_src 0 pwl(0 {vdd} {tpreset+0.3n} {vdd} {tpreset+0.4n} 0 {tpreset+1.6n} 0 {tpreset+1.7n} {vdd})
-xbrd1 rwl1 rd1_src vdd 0 sg13g2_buf_8
-vrd0 rd0_src 0 pwl(0 {vdd} {tread+0.3n} {vdd} {tread+0.4n} 0 {tread+1.6n} 0 {tread+1.7n} {vdd})
-xbrd0 rwl0 rd0_src vdd 0 sg13g2_buf_8
-vidle idle_src 0 {vdd}
-xbidle rwl_idle idle_src vdd 0 sg13g2_buf_8
-vsae sae_src 0 pwl(0 0 {tpreset+1.1n} 0 {tpreset+1.2n} {vdd} {tpreset+2.0n} {vdd} {tpreset+2.1n} 0
-+ {tread+1.1n} 0 {tread+1.2n} {vdd} {tread+2.0n} {vdd} {tread+2.1n} 0)
-xbsae sae sae_src vdd 0 sg13g2_buf_2
+* access timing, reset held inactive
+xtie reset_n vdd 0 sg13g2_tiehi
+xtiming clk re we reset_n clk_flop rden wren sae pre_n vdd 0 semkeep_timing
 
-* columns at the top level, fresh ones on wwlf and aged ones on wwla
-xcol1 rwl0 rwl1 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
-+ wwlf wwlp wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf pre_n sae dq1 vref1 q1 vdd 0 semkeep_column
-xcol2 rwl0 rwl1 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
-+ wwlf wwlp wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf wwlf pre_n sae dq2 vref2 q2 vdd 0 semkeep_column
-xcol3 rwl0 rwl1 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
-+ wwla wwlp wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla pre_n sae dq3 vref3 q3 vdd 0 semkeep_column
-xcol4 rwl0 rwl1 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
-+ wwla wwlp wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla wwla pre_n sae dq4 vref4 q4 vdd 0 semkeep_column
+* what the macro hangs on the timing outputs beyond this bench
+xwclk_flop clk_flop 0 cparasitic c=16f $ clock pins of the control's other registers
+xwrden rden 0 cparasitic c=49f $ 10 fF of wire and 13 row drivers at 3 fF
+xwwren wren 0 cparasitic c=49f $ 10 fF of wire and 13 row drivers at 3 fF
+xwsae sae 0 cparasitic c=160f $ 14 columns at 7.4 fF of wire and 4 fF of gates, 159.6 fF
+xwpre_n pre_n 0 cparasitic c=43f $ 14 columns at 0.8 fF of wire and 2.3 fF of gates, 43.4 fF
+
+* row drivers
+* One driver stands for rows 2 to 15. They are written once and stay deselected after it, which
+* is all the read sees of them.
+xrow0 rden wren pa0 pb rwl0 wwl0 vdd vwl 0 semkeep_wordline
+xrow1 rden wren pa1 pb rwl1 wwl1 vdd vwl 0 semkeep_wordline
+xrow_rest rden wren pa_rest pb rwl_rest wwl_rest vdd vwl 0 semkeep_wordline
+
+* the other 14 columns on the rows that are read
+xwrwl0 rwl0 0 cparasitic c=28f $ 1.5 fF of wire and about 0.5 fF of read device a column
+xwrwl1 rwl1 0 cparasitic c=28f $ 1.5 fF of wire and about 0.5 fF of read device a column
+xwwwl0 wwl0 0 cparasitic c=35f $ 1.6 fF of wire and about 0.9 fF of write gate a column
+xwwwl1 wwl1 0 cparasitic c=35f $ 1.6 fF of wire and about 0.9 fF of write gate a column
+
+* columns at the top level: column 1 ages a 1 and refreshes a 0, column 2 the opposite
+xcol1 rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
++ wwl0 wwl1 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
++ pre_n sae dq1 vref1 q1 vdd 0 semkeep_column
+xcol2 rwl0 rwl1 rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest rwl_rest
++ wwl0 wwl1 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
++ pre_n sae dq2 vref2 q2 vdd 0 semkeep_column
 
 * next stage on Q
-xlq1 q1n q1 vdd 0 sg13g2_inv_1
-xlq2 q2n q2 vdd 0 sg13g2_inv_1
-xlq3 q3n q3 vdd 0 sg13g2_inv_1
-xlq4 q4n q4 vdd 0 sg13g2_inv_1
+xlq1 q1n q1 vdd_bench 0 sg13g2_inv_1
+xwq1 q1 0 cparasitic c=10f
+xlq2 q2n q2 vdd_bench 0 sg13g2_inv_1
+xwq2 q2 0 cparasitic c=10f
 
 .control
 set num_threads=1
-let stop = tread + 4n
+option method=gear abstol=1e-14
+save v(vdd) v(sae) v(rwl0) v(q1) v(q2) v(vref1) v(vref2) v(xcol1.rbl) v(xcol2.rbl)
+
+* cases in the order of the step line: fresh 1, fresh 0, aged 1, aged 0
 compose expect values 1 0 1 0
+compose case_column values 2 1 1 2
+compose case_fresh values 1 1 0 0
 let ok = vector(4)
 let signal_mv = vector(4)
 
@@ -112,47 +150,77 @@ let inner = 0
 let outer = 0
 let steps = 0
 let running = 1
+let finished = 1
 
-* one line per step, picked apart by benches/window_pick.py
+* The transient pauses 4 ns before the end of each block, so that its reads can be judged and
+* the next block set. delete all clears the pause, and with it the save list, which only the
+* start of tran reads.
+let tstart = tblock
+let tpause = tstart + block - 4n
+let tstop = tblock + blocks * block
+stop when time > $&tpause
+tran 5p $&tstop 0 100n
+meas tran vdd_level find v(vdd) at=1n
+let tenth = vdd_level/10
+let half = vdd_level/2
+let vref_nominal = vdd_level - 0.25
+echo "window_nominal $&vref_nominal"
+
+* first read, RWL to SAE
+let trwl = -1
+let tsae_first = -1
+let from = tblock - 1n
+meas tran trwl when v(rwl0)=half fall=1 td=$&from
+meas tran tsae_first when v(sae)=half rise=1 td=$&from
+let rwl_to_sae_ns = -1
+if (trwl gt 0) and (tsae_first gt 0)
+  let rwl_to_sae_ns = (tsae_first - trwl) * 1e9
+else
+  echo "note: the first read has no RWL or no SAE edge"
+end
+echo "rwl_to_sae_ns = $&rwl_to_sae_ns"
+
+* one block and one line a step, picked apart by benches/window_pick.py
 while running
-  let offset = units * vref_fine
-  alterparam vref_offset = $&offset
-  reset
-
-  * reset drops the options and saves of the control section, so they are set after it
-  option method=gear abstol=1e-14
-  save v(vdd) v(sae) v(q1) v(q2) v(q3) v(q4) v(vref1) v(vref2) v(vref3) v(vref4) v(xcol1.rbl) v(xcol2.rbl) v(xcol3.rbl) v(xcol4.rbl)
-  tran 5p $&stop 0 100n
-  meas tran vdd_level find v(vdd) at=1n
-  let tenth = vdd_level/10
-  let half = vdd_level/2
-  let vref_nominal = vdd_level - 0.25
-  let vref_v = vref_nominal + offset
-  if steps eq 0
-    echo "window_nominal $&vref_nominal"
+  let tnow = time[length(time) - 1]
+  if tnow lt tpause
+    echo "error: the transient stopped at $&tnow s, inside the block from $&tstart s"
+    let finished = 0
   end
 
-  * Q one ns after SAE falls; the NAND latch holds it, so the six-digit time is close enough here
-  let tsae_end = -1
-  meas tran tsae_end when v(sae)=tenth fall=2
-  let tq = tsae_end + 1n
-
-  * each column: Q must go from the wrong level at SAE to the right one after it
-  foreach number 1 2 3 4
-    let column = $number - 1
-    let level = expect[column] * vdd_level
+  * each case: SAE inside its own cycle, and Q from the wrong level at SAE to the right one 1 ns
+  * after SAE falls
+  let offset = units * vref_fine
+  let vref_v = vref_nominal + offset
+  foreach number 0 1 2 3
+    let column = case_column[$number]
+    set column = "$&column"
+    let edge = tstart + 25n - case_fresh[$number] * 5n
+    let level = expect[$number] * vdd_level
+    let tsae_rise = -1
+    let tsae_fall = -1
     let q_before = level
     let q_after = vdd_level - level
     let vref_at = 0
     let rbl_at = 0
-    meas tran q_before find v(q{$number}) when v(sae)=tenth rise=2
-    meas tran q_after find v(q{$number}) at=$&tq
-    meas tran vref_at find v(vref{$number}) when v(sae)=tenth rise=2
-    meas tran rbl_at find v(xcol{$number}.rbl) when v(sae)=tenth rise=2
-    let ok[column] = ((q_before gt half) ne expect[column]) * ((q_after gt half) eq expect[column])
-    let signal_mv[column] = (vref_at - rbl_at) * (2 * expect[column] - 1) * 1000
+    meas tran tsae_rise when v(sae)=tenth rise=1 td=$&edge
+    meas tran q_before find v(q{$column}) when v(sae)=tenth rise=1 td=$&edge
+    meas tran vref_at find v(vref{$column}) when v(sae)=tenth rise=1 td=$&edge
+    meas tran rbl_at find v(xcol{$column}.rbl) when v(sae)=tenth rise=1 td=$&edge
+    if tsae_rise gt 0
+      meas tran tsae_fall when v(sae)=tenth fall=1 td=$&tsae_rise
+    end
+    if tsae_fall gt 0
+      let tq = tsae_fall + 1n
+      meas tran q_after find v(q{$column}) at=$&tq
+    end
+    let in_cycle = (tsae_rise gt edge) * (tsae_rise lt (edge + 5n))
+    let wrong_before = (q_before gt half) ne expect[$number]
+    let right_after = (q_after gt half) eq expect[$number]
+    let ok[$number] = in_cycle * wrong_before * right_after
+    let signal_mv[$number] = (vref_at - rbl_at) * (2 * expect[$number] - 1) * 1000
   end
-  let pass = vecmin(ok)
+  let pass = vecmin(ok) * finished
   echo window_step $&vref_v $&ok $&signal_mv
   let steps = steps + 1
 
@@ -204,9 +272,33 @@ while running
       let running = 0
     end
   end
-  destroy all
+  if finished eq 0
+    let running = 0
+  end
+
+  * next block
+  if running
+    let tstart = tstart + block
+    let tpause = tstart + block - 4n
+    if tpause gt tstop
+      echo "error: the search needs more than $&blocks blocks"
+      let running = 0
+      let finished = 0
+    else
+      let offset = units * vref_fine
+      let trise = tstart + 6n
+      let preset = (1 - pass) * vdd_level
+      alter @vref_step[pulse] = [ 0 $&offset $&trise 1n 1n 26n $&block ]
+      alter @vclk_preset[pulse] = [ 0 $&preset $&tstart 0.1n 0.1n 2.4n $&block ]
+      delete all
+      stop when time > $&tpause
+      resume
+    end
+  end
 end
-echo "window_steps_done $&steps"
+if finished
+  echo "window_steps_done $&steps"
+end
 rusage all
 .endc
 .end
