@@ -183,8 +183,10 @@ Read window
 
 Each latch compares RBL with VREF when the sense enable (SAE) rises, so VREF must sit between a stored
 1, which pulls RBL well down, and a stored 0, which leaves it near VDD. The ``read_window`` bench steps
-VREF (by 10 mV near the edges of the window) and reads a fresh and a 20 us old 1 and 0 at each step.
-The table gives the lowest and highest VREF at which all four read correctly (extracted column).
+VREF (by 10 mV near the edges of the window) and reads a fresh and a 20 us old 1 and 0 at each step,
+on one transient. Its reads are timed by the access timing block and the row drivers of the macro,
+with no bench source on SAE, PRE_N or a wordline. The table gives the lowest and highest VREF at which
+all four read correctly (``signoff sim`` at commit b28bc02, 2026-12-26, extracted column).
 
 .. list-table::
    :header-rows: 1
@@ -197,40 +199,49 @@ The table gives the lowest and highest VREF at which all four read correctly (ex
      - Above nominal (mV)
    * - tt
      - 0.95
-     - 0.58
-     - 1.13
-     - 370
-     - 180
+     - 0.64
+     - 1.14
+     - 310
+     - 190
    * - ss_cold
      - 0.83
-     - 0.68
-     - 1.00
-     - 150
-     - 170
+     - 0.56
+     - 1.03
+     - 270
+     - 200
    * - ff_hot
      - 1.07
-     - 0.65
-     - 1.24
-     - 420
-     - 170
-   * - sf_cold
-     - 0.83
-     - 0.62
-     - 1.02
-     - 210
-     - 190
-   * - fs_hot
-     - 0.83
-     - 0.57
-     - 1.01
+     - 0.81
+     - 1.25
      - 260
      - 180
+   * - sf_cold
+     - 0.83
+     - 0.54
+     - 1.03
+     - 290
+     - 200
+   * - fs_hot
+     - 0.83
+     - 0.59
+     - 1.02
+     - 240
+     - 190
+   * - ss, 85 C
+     - 0.83
+     - 0.53
+     - 1.03
+     - 300
+     - 200
 
-A VREF from VDD - 400 mV to VDD - 80 mV reads correctly at every corner. Above the nominal level the
-window is 170 to 190 mV at every corner, because a stored 0 keeps RBL only about 270 mV above the
-nominal VREF at SAE. Below it the window runs from 150 mV at ss_cold, where a stored 1 pulls RBL down
-least, to 420 mV at ff_hot. The specification asks for at least 100 mV on either side of the nominal
-VREF.
+A VREF from VDD - 490 mV to VDD - 70 mV reads correctly at every corner and at ss, 85 C. Above the
+nominal level the window is 180 to 200 mV, because a stored 0 keeps RBL only about 270 mV above the
+nominal VREF at SAE. Below it the window runs from 240 mV (fs_hot) to 310 mV (tt). There the first
+read to fail is a stored 1 whose signal at SAE is still about 200 mV. Its cause was not examined. A
+latch that decides too slowly at a low common mode within the macro's own SAE pulse would explain it.
+With SAE from bench sources 1.1 ns after the read edge, the same bench had given
+150 mV (ss_cold) to 420 mV (ff_hot) below and 170 to 190 mV above. The specification asks for at
+least 100 mV on either side of the nominal VREF.
 
 Timing
 ------
@@ -548,13 +559,15 @@ ff_hot and 1.32 V the stored 0 sets retention. It starts about 0.2 V below groun
 rises through the read device's gate current until the read device begins to conduct.
 
 Two more benches read after 20 us. An all-ones word, read with fifteen fresh all-ones rows on RBL,
-kept 485.8 mV of signal at ff_hot and 1.32 V, and 416.2 mV (ff_hot) and 410.0 mV (fs_hot) at 1.08 V
-(``retention_ones``, extracted column). Over 30 mismatch samples at ff_hot, each drawing new cells,
-latch and drivers, the worse signal after 20 us had a mean less 3 sigma of 272.8 mV (``column_hold``,
-extracted column). Retention itself over 30 mismatch samples at ff_hot and 1.32 V was measured in a
+kept 481.0 mV of signal at ff_hot and 1.32 V, and 411.4 mV (ff_hot) and 408.1 mV (fs_hot) at 1.08 V
+(``retention_ones``, ``signoff sim`` at 6d3ea2d, extracted column). Over 30 mismatch samples at
+ff_hot, each drawing new cells, latch, drivers and access timing, the worse signal after 20 us had a
+mean less 3 sigma of 268.0 mV (``column_hold``, ``signoff sim`` at 19f355b, extracted column). All
+three read through the access timing block and row drivers, like ``retention``. Retention itself over 30 mismatch samples at ff_hot and 1.32 V was measured in a
 separate run (``make retention_mismatch``, 2026-12-25, on the extracted column of commit 4cfee0f,
-which later commits leave unchanged). It ran from 1190 us to past 1480 us, with a mean less 3 sigma of
-1105 us. Samples that did not cross within 1.48 ms count as 1480 us, so the spread is understated on
+which later commits leave unchanged), with the read then timed by bench sources. It ran from 1190 us
+to past 1480 us, with a mean less 3 sigma of 1105 us. It was not run again with the access timing
+block, which would take about 13 CPU-hours. Samples that did not cross within 1.48 ms count as 1480 us, so the spread is understated on
 the high side only.
 
 The specification asks for at least 20 us of retention at 85 C, ff and 1.32 V, with WBL at the

@@ -339,3 +339,35 @@ process with 0 C only. The lock now holds the main rows there too. The review of
      - Rows ``model_agreement_ss_hot`` and ``model_lost_bits_ss_hot``; tests of the short pulse in
        ``tests/test_model_bench.py``; the planted fault ``sense_chain_cells.patch``, which draws the
        two SAE width stages as inverters and is caught by ``model_lost_bits`` (32 bits lost at ss_cold).
+   * - H1
+     - ``retention``, ``retention_ones``, ``column_hold`` and ``read_window`` drove RWL at the read time
+       plus 0.3 ns and SAE at plus 1.1 ns from bench sources at every corner, while the macro's own
+       control gives 0.58 ns from RWL to SAE at ff_hot and 1.07 ns at ss, 85 C. Their figures were
+       labelled as the extracted column's, but their read timing was the bench's.
+     - moderate
+     - The access timing (clock buffers, command registers, read and write enables, sense chain, SAE
+       flop and width, precharge gate) is its own block, ``semkeep_timing``, which the control
+       instances. These benches instance it with the row driver ``semkeep_wordline`` and drive only
+       CLK, RE, WE, the predecoded lines, DQ and VREF through kit buffers, and each prints RWL to SAE.
+       No deck that prints a signal at SAE, a read window, a retention or an access has a bench source
+       on SAE, PRE_N or a wordline.
+     - The rows on ``retention``, ``retention_ones``, ``column_hold`` and ``read_window``, each with
+       ``rwl_to_sae_ns`` in its log; ``column_cycles`` (below).
+   * - H2
+     - The sign-off took 262 CPU-minutes and 59 minutes on 8 cores (clean-clone CI run at 63e5982),
+       over CI's aims of 200 and 30, and a 2-core machine would need over two hours. The 64-row bank
+       has four times the array.
+     - moderate
+     - Every deck reports its timepoints and iterations, and CI prints them with each bench's
+       transistors (``doc/bench_cost.rst``). The whole-macro runs cost what their schedules need and
+       no tolerance setting passed the settings study. Both configurations now run at once, retention
+       stops at a lower bound in CI, and the trimmed macro gives the bank a column read at a fraction
+       of the macro's transistors.
+     - ``benches/run_profile.py`` after every sign-off run in CI; ``make trim_compare``.
+   * - H3
+     - The review also read the same word twice in consecutive cycles (Q held within 0.2 mV) and wrote
+       one row four times in a row with opposite data. Both passed, but no bench held them.
+     - minor
+     - ``column_cycles`` reads one word twice and writes one row twice with opposite data before
+       reading it, on the access timing block and one drawn column.
+     - Project rows ``read_twice_q_held`` and ``rewrite_opposite``, at every corner and at ss, 85 C.

@@ -1,8 +1,8 @@
 Options lost at reset in the search decks
 =========================================
 
-``read_window`` and the model's cell deck step a parameter with ``alterparam`` and ``reset`` in a
-control-language loop. Their ``option method=gear ...`` and ``save`` lines stood before the loop, and
+``read_window`` and the model's cell deck stepped a parameter with ``alterparam`` and ``reset`` in a
+control-language loop (``read_window`` has since become one transient that pauses between steps). Their ``option method=gear ...`` and ``save`` lines stood before the loop, and
 ``reset`` discards both, so every transient in those loops ran with trapezoidal integration and the
 default tolerances, and saved every node. It was found while the input-timing deck was written, where
 an LC tank showed the damping of gear before the reset and none after it.

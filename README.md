@@ -19,7 +19,7 @@ set the read current, the retention and the latch offset.
      +--------v--------+   AQ, AQ_N, RDEN, WREN    +----------v--------------------------+
      | semkeep_ctrl    |-------------------------->| semkeep_rowdec                      |
      | 23 kit flops,   |                           | predecode, 16 x (NAND3 -> RWL)      |
-     | enables, SAE    |                           | 16 x (NAND3 -> level shifter -> WWL)|
+     | semkeep_timing  |                           | 16 x (NAND3 -> level shifter -> WWL)|
      +--+-----+-----+--+                           +----+---------------------+----------+
   PRE_N |  SAE|  DQ | [15:0]                 RWL[15:0] (active low)    WWL[15:0] (0 / VWL)
         v     v     v                               v                     v
@@ -66,14 +66,16 @@ is new, and so are the rows at that point in `column_read`, `neighbours`, `offse
 | SAE falling after the last Q edge (SAE width less the decision) | at least 0.2 ns | 0.39 ns (ff_hot) to 0.49 ns (fs_hot); 0.53 ns at ss, 85 C | column_read | extracted column |
 | Read bitlines from VDD as precharge ends, read after a read | at most 10 mV | 2.2 to 2.9 mV; 2.6 mV at ss, 85 C | column_read | extracted column |
 | PRE_N turning the precharge on after SAE falls | at least 0 ns | 0.20 ns (sf_cold) to 0.68 ns (ff_hot); 0.26 ns at ss, 85 C | column_read | extracted column |
-| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | 1313 us, the stored 0 crossing 100 mV | retention, ff_hot | extracted column |
-| Signal at SAE after 20 us | at least 100 mV | 271.0 mV (the 0 side; the 1 side 498.9 mV) | retention, ff_hot | extracted column |
-| Retention at 85 C and 1.08 V | at least 20 us | at least 480 us at ff_hot and fs_hot (no read up to the last fell under 100 mV; the run at 0fcd6b0 read on to 1480 us) | retention, 1.08 V | extracted column |
-| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.4 mV (fs_hot), 268.1 mV (ff_hot) | retention, 1.08 V | extracted column |
-| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 485.8 mV (ff_hot, 1.32 V); 416.2 mV (ff_hot) and 410.0 mV (fs_hot) at 1.08 V | retention_ones | extracted column |
-| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 272.8 mV (mean less 3 sigma) | column_hold, ff_hot | extracted column |
-| Read window, VREF below nominal that still reads | at least 100 mV | 150 mV (ss_cold) to 420 mV (ff_hot) | read_window | extracted column |
-| Read window, VREF above nominal that still reads | at least 100 mV | 170 mV (ss_cold, ff_hot) to 190 mV (sf_cold) | read_window | extracted column |
+| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | at least 120 us in CI, where the bench stops after seven reads; RETLONG | retention, ff_hot | extracted column |
+| Signal at SAE after 20 us | at least 100 mV | 269.9 mV (the 0 side; the 1 side 492.9 mV), `signoff sim` at 19f355b | retention, ff_hot | extracted column |
+| Retention at 85 C and 1.08 V | at least 20 us | at least 120 us at ff_hot and fs_hot, the bench's last read (the bench-timed run at 0fcd6b0 read on to 1480 us without a failure) | retention, 1.08 V | extracted column |
+| Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.0 mV (ff_hot, `signoff sim` at 19f355b), 266.1 mV (fs_hot, at 104b6a5) | retention, 1.08 V | extracted column |
+| Signal after 20 us, all-ones word among all-ones rows | at least 100 mV | 481.0 mV (ff_hot, 1.32 V); 411.4 mV (ff_hot) and 408.1 mV (fs_hot) at 1.08 V, `signoff sim` at 6d3ea2d | retention_ones | extracted column |
+| Signal after 20 us, 3 sigma over 30 mismatch samples | at least 100 mV | 268.0 mV (mean less 3 sigma), `signoff sim` at 19f355b | column_hold, ff_hot | extracted column |
+| Read window, VREF below nominal that still reads | at least 100 mV | 240 mV (fs_hot) to 310 mV (tt); 300 mV at ss, 85 C; `signoff sim` at b28bc02 | read_window | extracted column |
+| Read window, VREF above nominal that still reads | at least 100 mV | 180 mV (ff_hot) to 200 mV (ss_cold, sf_cold); 200 mV at ss, 85 C; `signoff sim` at b28bc02 | read_window | extracted column |
+| Q held through a second read of the same word, largest move | at most 10% of VDD | 0.014% (ss_cold) to 0.040% (tt); 0.018% at ss, 85 C; `signoff sim` at 245954a | column_cycles | extracted column |
+| Row written twice in a row with opposite data, then read | 0 wrong bits | 0 at every corner and at ss, 85 C, at least 264.5 mV of signal (fs_hot); `signoff sim` at 245954a | column_cycles | extracted column |
 | Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.76 to 4.13 mV over the corners (tt highest); 4.17 mV at ss, 85 C | offset | extracted latch |
 | Sense-latch offset with no mismatch, resolved to 0.16 mV | within 1 mV of zero | -0.23 to -0.08 mV at every corner and at ss, 85 C | offset_nominal | extracted latch |
 | Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.032 mW on all-ones words (0.921 mW on checkerboard), 5.16 pJ a read | power, tt | extracted column |
@@ -97,6 +99,18 @@ has fallen and then runs until the next read. The first control ended SAE when C
 85 C it lost its reads (`doc/failure_sae_clock_phase.rst`). `column_read` was run outside CI at all
 twenty combinations of process corner, 0 and 85 C, and 1.08 and 1.32 V, and read correctly at all of
 them, slowest at ss, 85 C (`doc/crossings.rst`, `make crossing_matrix`).
+
+The benches of one or two drawn columns (`retention`, `retention_ones`, `column_hold`, `read_window` and
+`column_cycles`) read with the macro's own access timing. The clock buffers, command registers, read and
+write enables, sense chain, SAE flop and precharge gate are one block, `cells/semkeep_timing.sp`, which
+the control instances and these benches instance with the row driver of each row they use. The bench
+drives only CLK, RE, WE, the predecoded lines, the data and VREF, each through a kit buffer, so no deck
+that prints a signal at SAE, a read window, a retention or an access has a bench source on SAE, PRE_N
+or a wordline. Each prints RWL to SAE: 0.58 ns at ff_hot and 1.32 V, 0.74 ns at 1.08 V, 0.88 ns at
+fs_hot and 1.08 V, and about 1.0 ns at ss, 85 C, against the 0.8 ns that bench sources used to give at
+every corner. The figures of these rows above come from `signoff sim` runs of those decks, named in
+each row. What each bench costs, and why the whole-macro benches cost what they do, is in
+`doc/bench_cost.rst`.
 
 Over 30 mismatch samples of cells, latch, precharge, control and decoder, read access ran from 1.94 to
 2.06 ns at ss_cold and from 2.09 to 2.18 ns at ss, 85 C, and clock to Q reached 3.35 and 3.46 ns.
@@ -127,6 +141,8 @@ Over 30 mismatch samples at ff_hot and 1.32 V (`make retention_mismatch`, 2026-1
 column of commit 4cfee0f, before the latch was redrawn), the retention ran from 1190 us to past
 1480 us, with a sigma of 81 us; the mean less 3 sigma is 1105 us. Some samples never crossed within the
 bench's 1.48 ms, so their figure is the last hold and the spread is understated on the high side only.
+That run read with SAE and the wordlines from bench sources, and it was not run again with the access
+timing block, which would take about 13 CPU-hours.
 
 The model (`model/semkeep.sv`) takes its parameters at each corner from six block runs that the `model`
 bench makes itself, and reads the same two words as `column_read` in Icarus. Its read access is within
@@ -170,7 +186,7 @@ plate the 3.04 um row pitch; `doc/cell_area.rst` weighs a smaller MIM.
 | `make rules` | our own LU.b and wide-line spacing checks on the drawn GDS |
 | `make generate` | rewrites the generated files (sizing tables, macro netlist, decks) |
 | `make plots` | redraws the layout pictures in `doc/` |
-| `make test` | rebuilds the generated files and the layout under `build/`, runs pytest and our rule checks, then `signoff run` on every configuration in `signoff/`, then checks the refresh controller's Q delay against the slowest clock to Q of that run |
+| `make test` | rebuilds the generated files and the layout under `build/`, runs pytest and our rule checks, then `signoff run` on every configuration in `signoff/` at once, then checks the refresh controller's Q delay against the slowest clock to Q of that run |
 | `make crossings` | each block's shortest bench at eight crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make crossing_matrix` | `column_read` at the twenty corners of process, temperature and supply, outside CI (`doc/crossings.rst`) |
 | `make read_access_mismatch` | read access of one drawn column over 30 mismatch samples at ss_cold and at ss, 85 C, outside CI |
@@ -180,9 +196,12 @@ plate the 3.04 um row pitch; `doc/cell_area.rst` weighs a smaller MIM.
 | `make model-params` | rewrites `model/params/tt.txt` and `ff_hot.txt` from the model bench's block runs |
 | `make datasheet-plots` | redraws the datasheet's plots from the run folders of a whole sign-off run |
 | `make input_timing` | setup and hold of the input registers at the five corners, outside CI |
+| `make retention_long` | the retention bench at ff_hot and 1.32 V with 75 reads, past the crossing, outside CI |
+| `make trim_compare` | `column_read` on the whole and on the trimmed macro at tt and at ss, 85 C, compared |
 
-`make test` is what CI runs, through `.ci/run`, which also prints the wall time, the CPU time and each
-bench's ngspice time.
+`make test` is what CI runs, through `.ci/run`, which also prints the wall time, the CPU time and, for
+each bench, its transistors, timepoints, iterations and ngspice time (`benches/run_profile.py`,
+`doc/bench_cost.rst`).
 
 The project needs these tools, all present on the machine image: ngspice 45 with the IHP SG13G2 kit under
 `$PDK_ROOT`, Icarus Verilog 13 (the model and the controller's bench), Yosys and OpenROAD with the
@@ -198,7 +217,7 @@ and holds the read access of the middle one.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file in SPICE; `semkeep_macro.sp` is written by `make_macro.py` |
+| `cells/` | one block a file in SPICE; `semkeep_macro.sp` and the trimmed `semkeep_macro_trim.sp` are written by `make_macro.py` |
 | `layout/` | the klayout.db script that draws the column from the kit's PCells, the latch's layout, our rule checks and the picture script |
 | `benches/` | ngspice decks and the scripts that pick their figures; the macro decks and `neighbours.sp` are written by `make_decks.py`; the model bench with its block decks and Icarus testbench; the refresh controller's testbench |
 | `sizing/` | the gm/ID script and its tables, generated and rebuilt in CI |
