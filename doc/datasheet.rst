@@ -385,11 +385,11 @@ corners of the crossing matrix, outside CI (``doc/crossings.rst``).
 
 In every macro bench the inputs change at the falling clock edge, half a cycle (2.5 ns at 200 MHz)
 before and after the rising edge that samples them. The input registers were timed on their own with
-``make input_timing`` (2026-12-25, schematic control block, with the deck as committed in 190a42a;
-later commits change only its comments and the wording of an error line). The
+``make input_timing`` (2026-12-26, schematic control block with the self-timed SAE and the access
+timing as its own block, commit 11414e8, and the configuration as committed in 29a26c4). The
 bench moves D0 and A0 towards the rising edge of CLK, rising and falling, until the register misses the
 new value or its clock to output grows by 10%. Times are at the pins, from CLK at VDD/2, and a negative
-setup means the input may arrive after CLK.
+setup means the input may arrive after CLK. Each figure is the worse of a rising and a falling input.
 
 .. list-table::
    :header-rows: 1
@@ -400,37 +400,37 @@ setup means the input may arrive after CLK.
      - Hold, D0 (ns)
      - Hold, A0 (ns)
    * - tt
-     - -0.19
-     - 0.03
-     - 0.24
-     - 0.04
-   * - ss_cold
-     - -0.28
-     - 0.07
-     - 0.40
-     - 0.07
-   * - ff_hot
-     - -0.14
-     - 0.02
-     - 0.18
-     - 0.04
-   * - sf_cold
-     - -0.22
-     - 0.06
-     - 0.33
-     - 0.07
-   * - fs_hot
-     - -0.24
-     - 0.04
-     - 0.31
+     - -0.17
      - 0.05
+     - 0.24
+     - 0.02
+   * - ss_cold
+     - -0.25
+     - 0.09
+     - 0.39
+     - 0.05
+   * - ff_hot
+     - -0.12
+     - 0.03
+     - 0.17
+     - 0.02
+   * - sf_cold
+     - -0.19
+     - 0.07
+     - 0.30
+     - 0.04
+   * - fs_hot
+     - -0.21
+     - 0.07
+     - 0.28
+     - 0.02
 
 The data register is clocked through a clock gate, so D needs the longer hold. **Every input must be
 stable from 0.3 ns before to 0.45 ns after the rising edge of CLK.** The model marks any input that
 moves inside that window, and the controller's flow is timed against it. RE and WE were not measured
-on their own, and the other D and A inputs share their drivers with D0 and A0 in the bench. The control
-block gained the SAE flop and a new precharge gate after that run, which moved the load on its clock
-buffer, and the input registers were not timed again.
+on their own, and the other D and A inputs share their drivers with D0 and A0 in the bench. Against
+the run before the self-timed SAE (commit 190a42a), setup of A0 grew by up to 0.03 ns and hold of D0
+fell by up to 0.03 ns, and every figure stays inside that window.
 
 Model
 -----
