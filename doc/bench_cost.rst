@@ -429,4 +429,17 @@ unchanged.
      - 1.0031
      - 1.0031 (-2.8%)
 
-CI_RESULT
+The sign-off as a whole
+-----------------------
+
+Multiplying the runs above by the number of points their rows ask for gives the sign-off's ngspice
+time on a loaded machine. The seven whole-macro pattern and address runs take about 165 minutes of
+it, the power run 14, and the model's six runs about 20. The column benches that now read with the
+access timing block add about 25 minutes between them (``column_hold`` 13 over its 30 samples,
+``read_window`` 8 over five corners, ``column_cycles`` 3, ``retention_ones`` 1.5), and retention,
+stopped at seven reads, saves about 3. The sign-off therefore stays above CI's aims of 200
+CPU-minutes and 30 minutes on 8 cores. The pattern runs alone are about 140 CPU-minutes of a loaded
+machine, and the sixth cannot start before the locked rows ahead of it have been dealt out. By the
+counts above those take about 55 minutes of runs on the three workers that the first five pattern
+runs leave, so the sixth starts about 18 minutes in and ends about 40 minutes after the start. CI prints its own wall time, CPU time and this profile after
+every run.

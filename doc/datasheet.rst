@@ -243,6 +243,17 @@ With SAE from bench sources 1.1 ns after the read edge, the same bench had given
 150 mV (ss_cold) to 420 mV (ff_hot) below and 170 to 190 mV above. The specification asks for at
 least 100 mV on either side of the nominal VREF.
 
+Back-to-back cycles
+-------------------
+
+The ``column_cycles`` bench runs nine cycles at 200 MHz on two drawn columns with the access timing
+block and the row drivers of the macro. It reads one word twice in consecutive cycles, and Q moved by
+at most 0.04% of VDD through the second read (0.014% at ss_cold to 0.040% at tt, 0.018% at ss, 85 C),
+against a limit of 10%. It then writes one row twice in consecutive cycles, first with the data the
+row already holds and then with its inverse, and reads it in the next cycle: no bit was wrong at any
+corner or at ss, 85 C, with at least 264.5 mV of signal at SAE (fs_hot). Figures from ``signoff sim``
+at commit 245954a, 2026-12-26, extracted column.
+
 Timing
 ------
 
@@ -528,10 +539,13 @@ Retention
 The stored charge leaks away between writes. A stored 1 loses charge through the write device towards
 a low write bitline (WBL), and a stored 0 gains charge through the read device's gate and, just after
 the write, through the write device. The ``retention`` bench writes a 1 in one column and a 0 in
-another, holds WBL of each at the opposite level, and reads row 0 every 20 us on one transient, up to
-1.48 ms at 1.32 V and 480 us at 1.08 V. Retention is the hold time at which the worse signal at SAE, RBL against VREF, falls to
-100 mV. Every figure in the table is from the extracted column at 85 C, the hot end of the range,
-where leakage is highest. Retention was not simulated at lower temperatures.
+another, holds WBL of each at the opposite level, and reads row 0 every 20 us on one transient. Its
+reads are timed by the access timing block and the row drivers of the macro, with no bench source on
+SAE, PRE_N or a wordline. In CI it stops after seven reads (120 us) and prints that as a lower bound.
+``make retention_long`` reads 90 times, to 1.78 ms, at ff_hot and 1.32 V. Retention is the hold time
+at which the worse signal at SAE, RBL against VREF, falls to 100 mV. Every figure in the table is from
+the extracted column at 85 C, the hot end of the range, where leakage is highest. Retention was not
+simulated at lower temperatures.
 
 .. list-table::
    :header-rows: 1
@@ -540,23 +554,31 @@ where leakage is highest. Retention was not simulated at lower temperatures.
      - Retention (us)
      - Signal after 20 us, stored 1 (mV)
      - Signal after 20 us, stored 0 (mV)
+     - Run
    * - ff_hot, 1.32 V
-     - 1313 (stored 0)
-     - 498.9
-     - 271.0
+     - 1609 (stored 0)
+     - 492.9
+     - 269.9
+     - ``make retention_long``, commit 18fc339
    * - ff_hot, 1.08 V
-     - at least 480
-     - 424.9
-     - 268.1
+     - at least 120
+     - 419.0
+     - 267.0
+     - ``signoff sim``, commit 19f355b
    * - fs_hot, 1.08 V
-     - at least 480
-     - 419.4
-     - 267.4
+     - at least 180
+     - 416.4
+     - 266.1
+     - ``signoff sim`` with 10 reads, commit 104b6a5
 
-At 1.08 V no read fell under 100 mV within the bench's 480 us, so those figures are lower bounds. An
-earlier clean-clone CI run (0fcd6b0, with the first drawn latch) read on to 1.48 ms at 1.08 V without a failure. At
-ff_hot and 1.32 V the stored 0 sets retention. It starts about 0.2 V below ground after the write and
-rises through the read device's gate current until the read device begins to conduct.
+At 1.08 V no read fell under 100 mV within the reads that were run, so those figures are lower bounds.
+An earlier clean-clone CI run (0fcd6b0, with the first drawn latch and the read timed by bench
+sources) read on to 1.48 ms at 1.08 V without a failure. At ff_hot and 1.32 V the stored 0 sets
+retention. It starts about 0.2 V below ground after the write and rises through the read device's gate
+current until the read device begins to conduct. With SAE and RWL from bench sources (SAE 0.8 ns after
+RWL) the stored 0 crossed at 1313 us. The macro's own timing fires SAE 0.58 ns after RWL at ff_hot, so
+a stored 0 whose read device has begun to conduct pulls RBL down for less time before the latch
+decides, which is the likely reason for the later crossing. It was not examined further.
 
 Two more benches read after 20 us. An all-ones word, read with fifteen fresh all-ones rows on RBL,
 kept 481.0 mV of signal at ff_hot and 1.32 V, and 411.4 mV (ff_hot) and 408.1 mV (fs_hot) at 1.08 V
@@ -578,7 +600,8 @@ opposite level, and at least 100 mV of signal after it (100 us as a stretch goal
 
    Signal at SAE against hold time at ff_hot (85 C), a stored 1 and a stored 0 with WBL at the
    opposite level, at 1.32 V and 1.08 V, ``retention`` bench, extracted column, clean-clone CI run at
-   73b7328. At 1.32 V the stored 0 crosses 100 mV at 1313 us. At 1.08 V no read fell under 100 mV by
+   73b7328, with the read then timed by bench sources. At 1.32 V the stored 0 crosses 100 mV at
+   1313 us there, and at 1609 us with the access timing block. At 1.08 V no read fell under 100 mV by
    480 us, the last read there.
 
 Refresh

@@ -66,7 +66,7 @@ is new, and so are the rows at that point in `column_read`, `neighbours`, `offse
 | SAE falling after the last Q edge (SAE width less the decision) | at least 0.2 ns | 0.39 ns (ff_hot) to 0.49 ns (fs_hot); 0.53 ns at ss, 85 C | column_read | extracted column |
 | Read bitlines from VDD as precharge ends, read after a read | at most 10 mV | 2.2 to 2.9 mV; 2.6 mV at ss, 85 C | column_read | extracted column |
 | PRE_N turning the precharge on after SAE falls | at least 0 ns | 0.20 ns (sf_cold) to 0.68 ns (ff_hot); 0.26 ns at ss, 85 C | column_read | extracted column |
-| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | at least 120 us in CI, where the bench stops after seven reads; RETLONG | retention, ff_hot | extracted column |
+| Retention at 85 C, ff, 1.32 V, WBL opposite | at least 20 us | at least 120 us in CI, where the bench stops after seven reads; 1609 us, the stored 0 crossing 100 mV, in 90 reads (`make retention_long` at 18fc339) | retention, ff_hot | extracted column |
 | Signal at SAE after 20 us | at least 100 mV | 269.9 mV (the 0 side; the 1 side 492.9 mV), `signoff sim` at 19f355b | retention, ff_hot | extracted column |
 | Retention at 85 C and 1.08 V | at least 20 us | at least 120 us at ff_hot and fs_hot, the bench's last read (the bench-timed run at 0fcd6b0 read on to 1480 us without a failure) | retention, 1.08 V | extracted column |
 | Signal at SAE after 20 us at 1.08 V | at least 100 mV | 267.0 mV (ff_hot, `signoff sim` at 19f355b), 266.1 mV (fs_hot, at 104b6a5) | retention, 1.08 V | extracted column |
@@ -118,13 +118,19 @@ These come from `column_access`, one extracted drawn column behind the schematic
 decoder, at commit 301c67c (`make read_access_mismatch`, 2026-12-26), which costs 75 CPU-minutes and
 so runs outside CI.
 
-The retention bench reads row 0 of two columns every 20 us on one transient, up to 1.48 ms at 1.32 V, and
-`benches/retention_pick.py` interpolates the hold at which the worse side falls to 100 mV. At ff_hot and
-1.32 V the stored 0 sets it: it starts about 0.1 V below ground after the write and rises through MR's gate
-current (see `doc/stored_zero_budget.rst`). On the schematic the same bench crossed at 715 us; the drawn
-storage node carries about 2.4 fF of wiring more, which roughly doubles the time. At 1.08 V no read fell
-under 100 mV by 1.48 ms in the clean-clone run at 0fcd6b0, so the low-supply runs now stop after 25 reads
-(480 us) to save CPU, and that figure is a lower bound, which the bench says (`retention_lower_bound = 1`).
+The retention bench reads row 0 of two columns every 20 us on one transient, through the access timing
+block and the row drivers, and `benches/retention_pick.py` interpolates the hold at which the worse side
+falls to 100 mV. Each read now costs about 20 s of a loaded machine, so in CI the bench stops after
+seven reads (120 us) at every supply and prints that as a lower bound (`retention_lower_bound = 1`),
+six times the specification's 20 us. `make retention_long` reads 90 times, to 1.78 ms, at ff_hot and
+1.32 V. There the stored 0 crossed 100 mV at 1609 us (commit 18fc339, 2026-12-26): it starts about
+0.2 V below ground after the write and rises through MR's gate current (see
+`doc/stored_zero_budget.rst`). With SAE and RWL from bench sources the same bench crossed at 1313 us.
+SAE now fires 0.58 ns after RWL instead of 0.8 ns and the row driver leaves RWL a little higher, so a
+stored 0 whose read device has begun to conduct pulls RBL down less before the latch decides, which
+is the likely reason; it was not examined further. On the schematic the bench-timed read crossed at
+715 us; the drawn storage node carries about 2.4 fF of wiring more, which roughly doubles the time.
+At 1.08 V no read fell under 100 mV by 1.48 ms in the bench-timed clean-clone run at 0fcd6b0.
 
 The sense-latch offset fell from 9.38 mV (schematic, ff_hot, 30 samples) to about 4 mV on the extracted
 latch with the same sample seeds. Two differences may explain it, and we have tested neither: the
