@@ -256,8 +256,10 @@ the six pattern runs first (``function_typical``, ``function_corners``), so they
 The sixth, at ss, 85 C (``function_ss_hot``), comes after ``column_read`` at five corners, the 150
 ``offset`` samples, retention, power and the model at five corners, which the three remaining
 workers take in turn. The project cannot reorder the locked rows. Among its own rows, ``address``
-comes first. ``make signoff`` now runs both configurations at once, so the drawn column's
-extraction, its checks and ``neighbours`` use the cores that the last whole-macro runs leave idle.
+comes first. ``make signoff`` now runs both configurations at once. The drawn column's configuration
+(extraction, its checks and six ``neighbours`` runs) then runs beside the macro's first runs instead
+of after them, which saves its own six minutes or so of wall time but runs it on a full machine (see
+below).
 
 Profile after
 -------------
@@ -432,14 +434,78 @@ unchanged.
 The sign-off as a whole
 -----------------------
 
-Multiplying the runs above by the number of points their rows ask for gives the sign-off's ngspice
-time on a loaded machine. The seven whole-macro pattern and address runs take about 165 minutes of
-it, the power run 14, and the model's six runs about 20. The column benches that now read with the
-access timing block add about 25 minutes between them (``column_hold`` 13 over its 30 samples,
-``read_window`` 8 over five corners, ``column_cycles`` 3, ``retention_ones`` 1.5), and retention,
-stopped at seven reads, saves about 3. The sign-off therefore stays above CI's aims of 200
-CPU-minutes and 30 minutes on 8 cores. The pattern runs alone are about 140 CPU-minutes of a loaded
-machine, and the sixth cannot start before the locked rows ahead of it have been dealt out. By the
-counts above those take about 55 minutes of runs on the three workers that the first five pattern
-runs leave, so the sixth starts about 18 minutes in and ends about 40 minutes after the start. CI prints its own wall time, CPU time and this profile after
-every run.
+The clean-clone CI run of commit 35f2279 (2026-12-26, empty HOME, nothing else on the machine) ended
+``SIGNOFF OPEN`` on ``signoff/semkeep.toml`` with only the 64-row bank's rows open and ``SIGNOFF
+PASS`` on ``signoff/semkeep_column.toml``, in 56 min 10 s on 8 cores and 341.6 CPU-minutes. ngspice's
+own time per bench in that run, summed over its runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+     - Run of 63e5982 (minutes)
+   * - pattern
+     - 6
+     - 160.8
+     - 162.9
+   * - read_window
+     - 5
+     - 28.4
+     - under 8, its last VREF step only
+   * - address
+     - 1
+     - 26.0
+     - 23.9
+   * - model
+     - 6
+     - 23.6
+     - 20.8, the last transient of its cell and pulse decks only
+   * - neighbours
+     - 6
+     - 22.6
+     - 15.9
+   * - column_hold
+     - 30
+     - 19.8
+     - under 8
+   * - column_read
+     - 6
+     - 14.6
+     - 11.1
+   * - power
+     - 1
+     - 14.4
+     - 15.4
+   * - offset
+     - 180
+     - 13.7
+     - 14.2
+   * - retention
+     - 3
+     - 7.6
+     - 10.0
+   * - column_cycles (new)
+     - 6
+     - 4.2
+     -
+   * - every other bench
+     -
+     - 14.6
+     - under 8 each
+
+The sign-off's CPU rose by about 80 minutes, where the aim was to cut it by a quarter, and its wall
+time fell by three minutes. The column benches that now read with the access timing block account
+for about 35 minutes of it (``read_window`` about 13, counting each VREF step, ``column_hold`` 15,
+``column_cycles`` 4 and ``retention_ones`` 1.5), less about 2 that retention saves at seven reads.
+``neighbours`` took 42% and ``column_read`` 32% longer than in the run of 63e5982 for the same
+netlists, and this time the drawn column's configuration ran beside the macro's first runs. The run
+of 63e5982 shared its machine with other runs, so its ngspice time exceeded its CPU time (at least
+274 against 262 minutes), where here the two were about equal (350 and 342), and the rest of the
+difference was not traced further. CI's aims of 200 CPU-minutes and 30 minutes on 8 cores are out
+of reach while the pattern and address benches keep the whole macro, their schedules and their
+corners: their seven runs alone took 187 minutes of ngspice time here. The sixth pattern run (ss,
+85 C) cannot start before the locked rows ahead of it have been dealt out. Here it started 19 minutes
+into the sign-off and ran for 26. The macro's rows were done after 52 minutes, and its planted
+faults, run one at a time, took four more.

@@ -361,8 +361,10 @@ process with 0 C only. The lock now holds the main rows there too. The review of
      - Every deck reports its timepoints and iterations, and CI prints them with each bench's
        transistors (``doc/bench_cost.rst``). The whole-macro runs cost what their schedules need and
        no tolerance setting passed the settings study. Both configurations now run at once, retention
-       stops at a lower bound in CI, and the trimmed macro gives the bank a column read at a fraction
-       of the macro's transistors.
+       stops at a lower bound in CI, and the trimmed macro gives the bank a macro with the cells of
+       only the rows it reads. Not fixed: the clean-clone CI run of 35f2279 took 342 CPU-minutes and
+       56 minutes, since the column benches now read with the access timing block and the seven
+       whole-macro pattern and address runs alone take 187 minutes of ngspice time.
      - ``benches/run_profile.py`` after every sign-off run in CI; ``make trim_compare``.
    * - H3
      - The review also read the same word twice in consecutive cycles (Q held within 0.2 mV) and wrote

@@ -36,7 +36,8 @@ set the read current, the retention and the latch offset.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 73b7328 (2026-12-26; reports
 in `build/signoff/semkeep/` and `build/signoff/semkeep_column/`), unless a row names another run. Later
-commits change no circuit, layout or deck. In that run `signoff/semkeep_column.toml` ended `SIGNOFF
+commits change no circuit or layout; the benches of one or two drawn columns now read through the access
+timing block, and their rows name their own runs. In that run `signoff/semkeep_column.toml` ended `SIGNOFF
 PASS`, and `signoff/semkeep.toml` met every row of the 16-row macro, at the five corners and at ss,
 1.08 V, 85 C; it failed only because the pending list named the 64-row bank's two stretch rows, which
 gate nothing and may not stand there, and they were taken off. A clean-clone run of 153243f, which
@@ -50,11 +51,13 @@ cells stay schematics in every bench, which is why signoff's own tables say "on 
 lists every row that is not met or not built: the 64-row bank, and read access over mismatch, which
 runs outside CI.
 
-That run took 56 min 40 s on 8 cores and 298.4 CPU-minutes, over CI's aims of 30 minutes and 140
-CPU-minutes. The host was slow that day. The pattern bench took about 47 minutes of analysis for its
-five corners in the CI run at 4645754, but a run of it at commit c383ae9 took 23.3 minutes at tt alone
-on this host, and in the run at 73b7328 it took 24 to 27 minutes a corner. The pattern bench's six runs are half of the CPU (150 minutes); the run at ss, 85 C
-is new, and so are the rows at that point in `column_read`, `neighbours`, `offset` and `model`.
+The latest clean-clone run, of 35f2279 (2026-12-26, empty HOME, nothing else on the machine), ended
+`SIGNOFF OPEN` on `signoff/semkeep.toml` with only the bank's rows open and `SIGNOFF PASS` on
+`signoff/semkeep_column.toml`, in 56 min 10 s on 8 cores and 341.6 CPU-minutes, over CI's aims of 30
+minutes and 200 CPU-minutes. It met every row of the 16-row macro, and its figures for the changed
+benches are the ones their rows name. The pattern bench's six runs are about half of the CPU (161 minutes of ngspice time), and
+`doc/bench_cost.rst` gives each bench's transistors, timepoints and iterations and why the whole-macro
+runs cost what they do.
 
 | Row | Limit | Figure | Bench, corners | View |
 |---|---|---|---|---|
