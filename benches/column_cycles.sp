@@ -104,8 +104,14 @@ let half = vdd_level/2
 
 * reads of row 0 in cycles 4 and 5, and the read after the two writes in cycle 8
 let first_read = 22n
+let second_read = 27n
 let second_end = 32n
 let last_read = 42n
+
+* Q held through no second read at all would pass, so that read's SAE must rise in its own cycle
+let tsae_second = -1
+meas tran tsae_second when v(sae)=tenth rise=1 td=$&second_read
+let second_sensed = (tsae_second gt second_read) * (tsae_second lt second_end)
 
 * Q held through the second read
 * The window opens once the first read has brought Q within 0.1% of its rail, so 0.1% is the
@@ -135,6 +141,9 @@ foreach number 0 1
       meas tran q_high max v(q{$column}) from=$&t_settled to=$&second_end
       let excursion = q_high
     end
+  end
+  if second_sensed eq 0
+    let excursion = vdd_level
   end
   let droop = excursion / vdd_level * 100
   echo "q_droop_pct_column$column = $&droop"
