@@ -114,12 +114,12 @@ model-params: layout
 
 # 10 ms of traffic through the refresh controller with the model at ff_hot, outside CI
 refresh_record:
-	$(PYTHON) benches/refresh_bench.py --params model/params/ff_hot.txt --record-ms 10 --period-ns 10 --vdd 1.32 --vwl 2.6 --vref 1.07
+	$(PYTHON) rtl/refresh_bench.py --params model/params/ff_hot.txt --record-ms 10 --period-ns 10 --vdd 1.32 --vwl 2.6 --vref 1.07
 
 # the stock OpenROAD flow on the refresh controller, and its slack and violation figures
 refresh_flow:
 	flow/run_flow.sh
-	$(PYTHON) benches/flow_pick.py build/flow
+	$(PYTHON) benches/pick/flow_pick.py build/flow
 
 # the datasheet's plots, from the run folders of a whole sign-off run
 datasheet-plots:

@@ -403,7 +403,7 @@ def signal_checks(reads, schedule):
 def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl", sae=None, pre_n=None):
     """One line per read with the clock and read-wordline edges, one with SAE's rise and fall and
     one with PRE_N's rise ahead of the read and its first fall after SAE rises, where the deck names
-    them, and one per bit with Q's edge, for benches/access_pick.py. Edges that are not found stay
+    them, and one per bit with Q's edge, for benches/pick/access_pick.py. Edges that are not found stay
     at -1, which the pick refuses."""
     sae_lines = []
     if sae:
@@ -462,7 +462,7 @@ def edge_log(reads, schedule, bits=BITS, wordline="xm.rwl", sae=None, pre_n=None
 def precharge_checks(reads, schedule):
     """Each column's RBL against VDD as PRE_N starts to rise for every read, at the end of the
     precharge that follows the read or write before it, ahead of PRE_N's own kick on the bitline.
-    Each level starts 10 V low, so a measure that fails shows as volts; benches/access_pick.py
+    Each level starts 10 V low, so a measure that fails shows as volts; benches/pick/access_pick.py
     keeps the worst."""
     return [
         values("enable_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
@@ -544,7 +544,7 @@ POWER_ROWS = 4
 
 def power_deck():
     """Continuous reads of checkerboard (half the bitlines discharge) and of all-ones words (every
-    bitline discharges); benches/power_pick.py keeps the worse."""
+    bitline discharges); benches/pick/power_pick.py keeps the worse."""
     schedule = Schedule()
     schedule.idle()
     windows = []

@@ -52,7 +52,7 @@ let q_first = 0
 let q_read = 0
 let level = 0
 
-* one line per trial, picked apart by benches/offset_pick.py
+* one line per trial, picked apart by benches/pick/offset_pick.py
 while trial lt trials
   if trial lt 2
     let delta = ends[trial]

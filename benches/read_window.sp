@@ -180,7 +180,7 @@ else
 end
 echo "rwl_to_sae_ns = $&rwl_to_sae_ns"
 
-* one block and one line a step, picked apart by benches/window_pick.py
+* one block and one line a step, picked apart by benches/pick/window_pick.py
 while running
   let tnow = time[length(time) - 1]
   if tnow lt tpause

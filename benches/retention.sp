@@ -145,7 +145,7 @@ if (trwl > 0) & (tsae_half > trwl)
 end
 echo "rwl_to_sae_ns = $&rwl_to_sae_ns"
 
-* one line per read, picked apart by benches/retention_pick.py
+* one line per read, picked apart by benches/pick/retention_pick.py
 * Values at SAE come from FIND ... WHEN, because ngspice types a vector into AT=$&time with six
 * digits, which after a long hold moves the time past the latch kick. A measure that fails keeps
 * its starting value, which reads as a failing signal, and a missing write gives every read a

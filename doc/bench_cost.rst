@@ -7,7 +7,7 @@ takes about nine tenths of the time. On this machine a device costs about 12 us 
 eight runs share it, and about half that when it is quiet. Every deck ends its transient with
 ``rusage all``, and a deck that reruns its transient (``read_window``, ``offset_nominal``, the
 model's cell and pulse decks) prints one after each run, because ngspice reports only the last
-analysis. ``benches/run_profile.py`` sums them and counts the transistors of each run's netlist,
+analysis. ``benches/pick/run_profile.py`` sums them and counts the transistors of each run's netlist,
 every subcircuit expanded. CI prints its table after every sign-off run.
 
 Profile before

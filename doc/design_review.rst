@@ -172,7 +172,7 @@ quoted, the run is named with it.
      - serious
      - ``retention`` now holds two columns with their real periphery and reads row 0 every 20 us on one
        transient, up to 1.48 ms (480 us at 1.08 V), with the other rows rewritten before each read.
-       ``benches/retention_pick.py`` interpolates the crossing of the worse side and prints both
+       ``benches/pick/retention_pick.py`` interpolates the crossing of the worse side and prints both
        sides apart; only a bench that never crosses prints its last hold, flagged as a lower bound.
        The stored-0 budget is in ``stored_zero_budget.rst``, with MR's gate current in the sizing
        tables.
@@ -197,13 +197,13 @@ quoted, the run is named with it.
    * - F4
      - The power row read checkerboard only.
      - minor
-     - ``power`` reads checkerboard and then all-ones words; ``benches/power_pick.py`` keeps the worse
+     - ``power`` reads checkerboard and then all-ones words; ``benches/pick/power_pick.py`` keeps the worse
        and prints the energy per read.
      - Row ``read_power``; tests in ``tests/test_access_power_pick.py``.
    * - F5
      - Clock to Q was not printed.
      - minor
-     - ``column_read`` logs the clock, wordline and Q edges of every read; ``benches/access_pick.py``
+     - ``column_read`` logs the clock, wordline and Q edges of every read; ``benches/pick/access_pick.py``
        prints ``t_access_ns`` and ``clk_to_q_ns``.
      - ``column_read`` at every corner.
    * - F6
@@ -365,7 +365,7 @@ process with 0 C only. The lock now holds the main rows there too. The review of
        only the rows it reads. Not fixed: the clean-clone CI run of 35f2279 took 342 CPU-minutes and
        56 minutes, since the column benches now read with the access timing block and the seven
        whole-macro pattern and address runs alone take 187 minutes of ngspice time.
-     - ``benches/run_profile.py`` after every sign-off run in CI; ``make trim_compare``.
+     - ``benches/pick/run_profile.py`` after every sign-off run in CI; ``make trim_compare``.
    * - H3
      - The review also read the same word twice in consecutive cycles (Q held within 0.2 mV) and wrote
        one row four times in a row with opposite data. Both passed, but no bench held them.

@@ -9,7 +9,7 @@ import statistics
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "pick"))
 import access_pick  # noqa: E402
 import retention_pick  # noqa: E402
 from runlog import PickError, number  # noqa: E402

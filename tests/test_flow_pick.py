@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "pick"))
 import flow_pick  # noqa: E402
 from runlog import PickError  # noqa: E402
 

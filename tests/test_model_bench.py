@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import model_bench  # noqa: E402
 from runlog import PickError  # noqa: E402
 
@@ -231,7 +231,7 @@ def test_column_refuses_failed_read_or_short_hold(text):
 # deck assembly
 
 def test_assembly_drops_listed_blocks_and_sets_the_bitline(tmp_path):
-    deck = tmp_path / "benches" / "model_x.sp"
+    deck = tmp_path / "model" / "model_x.sp"
     deck.parent.mkdir()
     deck.write_text("* title\n.include ../cells/semkeep_column.sp\n.include ../cells/semkeep_cell.sp\n"
                     ".param c_rbl = 20f\nr1 a b 1k\n")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
 import refresh_bench  # noqa: E402
 from refresh_bench import BenchError, read_count  # noqa: E402
 

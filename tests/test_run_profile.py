@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "pick"))
 
 from run_profile import ProfileError, count_transistors, main, runs, rusage, table  # noqa: E402
 

@@ -20,7 +20,7 @@ vwe we_src 0 pwl(0 0 6n 0 6.05n {vdd})
 vre re_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 vd d_src 0 0
 
-.include rowdec_loads.sp
+.include ../benches/rowdec_loads.sp
 
 .control
 set num_threads=1

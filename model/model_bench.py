@@ -9,18 +9,22 @@ import subprocess
 import sys
 from pathlib import Path
 
-from access_pick import figures as access_figures, parse_edges
-from make_decks import column_read_schedule
-from runlog import PickError, number
-
 ROOT = Path(__file__).resolve().parent.parent
+HERE = ROOT / "model"
 BENCHES = ROOT / "benches"
+
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "pick"))
+from access_pick import figures as access_figures, parse_edges  # noqa: E402
+from make_decks import column_read_schedule  # noqa: E402
+from runlog import PickError, number  # noqa: E402
 
 # blocks that $SIGNOFF_NETLIST carries; a deck's own include of them is dropped
 LISTED = {"semkeep_column", "semkeep_sense", "semkeep_ctrl", "semkeep_timing", "semkeep_rowdec"}
 # the transistor read is the column_read bench's deck, run here again at the same corner
-DECK_FILES = {"column": "model_column.sp", "timing": "model_timing.sp", "cell": "model_cell.sp",
-              "sense": "model_sense.sp", "pulse": "model_sense_width.sp", "read": "column_read.sp"}
+DECK_FILES = {"column": HERE / "model_column.sp", "timing": HERE / "model_timing.sp",
+              "cell": HERE / "model_cell.sp", "sense": HERE / "model_sense.sp",
+              "pulse": HERE / "model_sense_width.sp", "read": BENCHES / "column_read.sp"}
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DELAYS = ("t_clk_wwl_ns", "t_clk_rwl_ns", "t_rwl_sae_ns")
 TIMING = DELAYS + ("t_sae_width_ns", "t_sae_width_short_ns", "t_cut_ns")
@@ -61,7 +65,7 @@ def simulate(name, folder, header, netlist, c_rbl_ff=None, finished=None):
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
     if not kit_cells.is_file():
         raise PickError(f"no kit cell netlist at {kit_cells}")
-    deck.write_text(assemble(BENCHES / DECK_FILES[name], header, netlist, kit_cells, c_rbl_ff))
+    deck.write_text(assemble(DECK_FILES[name], header, netlist, kit_cells, c_rbl_ff))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
@@ -240,7 +244,7 @@ def parse_column(text):
 def write_parameters(path, corner, vdd, timing, c_rbl, drop, decide, pulse, hold):
     width, cut = sae_end(timing)
     lines = [
-        f"# Semkeep model parameters at {corner}, written by benches/model_bench.py from the block runs",
+        f"# Semkeep model parameters at {corner}, written by model/model_bench.py from the block runs",
         f"corner {corner}",
         f"vdd {vdd:g}",
         f"t_clk_rwl_ns {timing['t_clk_rwl_ns']:.6g}",
@@ -272,7 +276,7 @@ def run_model(folder, parameters, vdd, vwl):
     write_schedule(schedule)
     binary = folder / "model_tb.vvp"
     compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/semkeep.sv"),
-                               str(BENCHES / "model_tb.sv")], capture_output=True, text=True, timeout=TIMEOUT_S)
+                               str(HERE / "model_tb.sv")], capture_output=True, text=True, timeout=TIMEOUT_S)
     if compile_.returncode != 0:
         raise PickError(f"iverilog: {compile_.stdout}{compile_.stderr}")
     result = subprocess.run(["vvp", "-n", str(binary), f"+semkeep_params={parameters}", f"+vdd={vdd}", f"+vwl={vwl}",

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/semkeep_refresh.sv", "model/semkeep.sv", "benches/refresh_tb.sv"]
+SOURCES = ["rtl/semkeep_refresh.sv", "model/semkeep.sv", "rtl/refresh_tb.sv"]
 DEFAULT_PARAMS = "model/params/tt.txt"
 
 # Lines that Icarus, the model or the shell print when a run dies

@@ -122,7 +122,7 @@ decoder, at commit 301c67c (`make read_access_mismatch`, 2026-12-26), which cost
 so runs outside CI.
 
 The retention bench reads row 0 of two columns every 20 us on one transient, through the access timing
-block and the row drivers, and `benches/retention_pick.py` interpolates the hold at which the worse side
+block and the row drivers, and `benches/pick/retention_pick.py` interpolates the hold at which the worse side
 falls to 100 mV. Each read now costs about 20 s of a loaded machine, so in CI the bench stops after
 seven reads (120 us) at every supply and prints that as a lower bound (`retention_lower_bound = 1`),
 six times the specification's 20 us. `make retention_long` reads 90 times, to 1.78 ms, at ff_hot and
@@ -209,7 +209,7 @@ plate the 3.04 um row pitch; `doc/cell_area.rst` weighs a smaller MIM.
 | `make trim_compare` | `column_read` on the whole and on the trimmed macro at tt and at ss, 85 C, compared |
 
 `make test` is what CI runs, through `.ci/run`, which also prints the wall time, the CPU time and, for
-each bench, its transistors, timepoints, iterations and ngspice time (`benches/run_profile.py`,
+each bench, its transistors, timepoints, iterations and ngspice time (`benches/pick/run_profile.py`,
 `doc/bench_cost.rst`).
 
 The project needs these tools, all present on the machine image: ngspice 45 with the IHP SG13G2 kit under
@@ -228,11 +228,12 @@ and holds the read access of the middle one.
 |---|---|
 | `cells/` | one block a file in SPICE; `semkeep_macro.sp` and the trimmed `semkeep_macro_trim.sp` are written by `make_macro.py` |
 | `layout/` | the klayout.db script that draws the column from the kit's PCells, the latch's layout, our rule checks and the picture script |
-| `benches/` | ngspice decks and the scripts that pick their figures; the macro decks and `neighbours.sp` are written by `make_decks.py`; the model bench with its block decks and Icarus testbench; the refresh controller's testbench |
+| `benches/` | ngspice decks of the macro and the column; the macro decks and `neighbours.sp` are written by `make_decks.py`, and `crossings/`, `mismatch/`, `input_timing/` and `trim_compare/` hold the configurations of runs outside CI |
+| `benches/pick/` | the scripts that pick each bench's figures from its log, and the run profile |
 | `sizing/` | the gm/ID script and its tables, generated and rebuilt in CI |
 | `signoff/` | the configurations, the locked limits copied unchanged, and the pending list |
-| `model/` | the timed real-number SystemVerilog model and its parameter files of tt and ff_hot |
-| `rtl/` | the refresh controller in SystemVerilog |
+| `model/` | the timed real-number SystemVerilog model, its parameter files of tt and ff_hot, and the model bench with its block decks and Icarus testbench |
+| `rtl/` | the refresh controller in SystemVerilog, its self-checking testbench and the script that runs it |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `tests/` | pytest for the sizing script, the pick scripts (access, SAE margin, precharge, offset bisection, power, retention, window), the deck generator's schedule check, the model bench, the flow reader, the SDC check, the controller's bench reader, the plot readers and the rule checks; `cases/` holds our own test inputs, `faults/` the planted faults |
 | `doc/` | the datasheet, the design review table, the crossings, budgets and notes on design failures |
