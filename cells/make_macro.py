@@ -238,6 +238,154 @@ def trimmed_macro(rows=ROWS, keep_rows=KEEP_ROWS, keep_columns=KEEP_COLUMNS):
     return "\n".join(out)
 
 
+# Semkeep64: the 64-row bank. Its columns are schematics, so each row also carries the wire of its
+# 16 cells, at the drawn column's figures above.
+BANK_ROWS = 64
+BANK_KEEP_ROWS = (21, 42)
+BANK_KEEP_COLUMNS = (0, 1)
+
+# 1.25 pF of MIM, at least one RBL's 77 fF for each of the 16 latches, so their kick on VREF
+# is matched on a 1's RBL
+BANK_RESERVOIR = "xcref VSS VREF cap_cmim w=28.5u l=28.5u"
+
+
+def bank_ports():
+    return (
+        ["CLK", "RE", "WE"]
+        + [f"A{b}" for b in range(6)]
+        + [f"D{b}" for b in range(COLUMNS)]
+        + ["VREF"]
+        + [f"Q{b}" for b in range(COLUMNS)]
+        + ["VDD", "VWL", "VSS"]
+    )
+
+
+def bank_blocks():
+    ctrl = subckt_ports(HERE / "semkeep64_ctrl.sp", "semkeep64_ctrl")
+    rowdec = subckt_ports(HERE / "semkeep64_rowdec.sp", "semkeep64_rowdec")
+    replica = subckt_ports(HERE / "semkeep64_replica.sp", "semkeep64_replica")
+    column = subckt_ports(HERE / "semkeep64_column.sp", "semkeep64_column")
+    lines = [p for p in column if p.startswith(("RWL", "WWL"))]
+    wanted = [f"RWL{r}" for r in range(BANK_ROWS)] + [f"WWL{r}" for r in range(BANK_ROWS)]
+    if lines != wanted:
+        raise SystemExit(f"semkeep64_column does not have {BANK_ROWS} rows")
+    for name, ports in (("semkeep64_rowdec", rowdec), ("semkeep64_column", column)):
+        late = [p for p in ports[99:] if p.lower() in ("vdd", "vwl")]
+        if late:
+            raise SystemExit(f"{name}: {late} past the 99th port, where ngspice-45 renames them")
+    return ctrl, rowdec, replica, column
+
+
+def bank_column(c, ports, name):
+    local = {"DQ": f"DQ{c}", "RBL": f"RBL{c}"}
+    out = wrap([f"xcol{c}"] + [local.get(p, p) for p in ports] + [name])
+    out.append(f"xsa{c} RBL{c} VREF SAE Q{c} VDD VSS semkeep_sense")
+    return out
+
+
+def bank_common(ctrl, rowdec, replica):
+    out = ["", "* control, row decoder and replica, every port on the net of its own name"]
+    out += wrap(["xctrl"] + ctrl + ["semkeep64_ctrl"])
+    out += wrap(["xrowdec"] + rowdec + ["semkeep64_rowdec"])
+    out += wrap(["xreplica"] + replica + ["semkeep64_replica"])
+    return out
+
+
+def bank_reservoir_and_wires():
+    out = ["", "* VREF reservoir", BANK_RESERVOIR, "", "* wire across the columns"]
+    out += ["xwvref VREF VSS cparasitic c=10f", "xwpre_n PRE_N VSS cparasitic c=20f",
+            "xwsae SAE VSS cparasitic c=20f"]
+    for kind in ("RWL", "WWL"):
+        load = femto(COLUMNS * CELL_WIRE[kind])
+        out += [f"xw{kind.lower()}{r} {kind}{r} VSS cparasitic c={load}" for r in range(BANK_ROWS)]
+    return out
+
+
+def bank_macro():
+    ctrl, rowdec, replica, column = bank_blocks()
+    out = [
+        "* Semkeep64 bank: control, row decoder, replica, 16 columns with their latches, VREF reservoir",
+        "* Written by cells/make_macro.py; edit the script, not this file.",
+        "",
+    ]
+    out += wrap([".subckt", "semkeep64_macro"] + bank_ports())
+    out += bank_common(ctrl, rowdec, replica)
+    out += ["", "* columns and latches"]
+    for c in range(COLUMNS):
+        out += bank_column(c, column, "semkeep64_column")
+    out += bank_reservoir_and_wires()
+    out += ["", ".ends semkeep64_macro", ""]
+    return "\n".join(out)
+
+
+def bank_trimmed_column(keep_rows):
+    """semkeep64_column with the cells of the kept rows only; the left-out cells' devices stay as
+    loads on the bitlines, and the periphery is copied from the column."""
+    text = (HERE / "semkeep64_column.sp").read_text().splitlines()
+    start = next(i for i, l in enumerate(text) if l.lower().startswith(".subckt"))
+    body = []
+    for line in text[start + 1:]:
+        if line.startswith("+"):
+            continue
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line)
+    cells = [l for l in body if l.startswith("xc") and l.endswith("semkeep_cell")]
+    kept = {f"xc{r}" for r in keep_rows}
+    body = [l for l in body if l not in cells or l.split()[0] in kept]
+    body = [l for l in body if l != "* cells"]
+    removed = BANK_ROWS - len(keep_rows)
+    ports = [f"RWL{r}" for r in keep_rows] + [f"WWL{r}" for r in keep_rows]
+    ports += ["PRE_N", "DQ", "RBL", "VDD", "VSS"]
+    out = [""]
+    out += wrap([".subckt", "semkeep64_column_trim"] + ports)
+    out += ["", f"* cells of {listed('row', keep_rows)}"] + body
+    out += [f"* devices of the {removed} cells left out",
+            f"xdrbl RBL VSS cparasitic c={femto(removed * CELL_DEVICE['RBL'])}",
+            f"xdwbl WBL VSS cparasitic c={femto(removed * CELL_DEVICE['WBL'])}",
+            "", ".ends semkeep64_column_trim"]
+    return out
+
+
+def bank_trimmed_macro(keep_rows=BANK_KEEP_ROWS, keep_columns=BANK_KEEP_COLUMNS):
+    ctrl, rowdec, replica, column = bank_blocks()
+    keep_rows = sorted(set(keep_rows))
+    keep_columns = sorted(set(keep_columns))
+    if not keep_rows or not set(keep_rows) <= set(range(BANK_ROWS)):
+        raise SystemExit(f"kept rows {keep_rows} are not among rows 0 to {BANK_ROWS - 1}")
+    if not set(keep_columns) <= set(range(COLUMNS)):
+        raise SystemExit(f"kept columns {keep_columns} are not among columns 0 to {COLUMNS - 1}")
+    trimmed = [c for c in range(COLUMNS) if c not in keep_columns]
+
+    out = [
+        f"* Semkeep64 bank for read benches: control, decoder and replica whole, {listed('column', keep_columns)}",
+        f"* whole, and in the other columns the periphery and the cells of {listed('row', keep_rows)}",
+        "* Written by cells/make_macro.py; edit the script, not this file.",
+    ]
+    if trimmed:
+        out += bank_trimmed_column(keep_rows)
+    out += [""]
+    out += wrap([".subckt", "semkeep64_macro_trim"] + bank_ports())
+    out += bank_common(ctrl, rowdec, replica)
+    out += ["", "* whole columns and their latches"]
+    for c in keep_columns:
+        out += bank_column(c, column, "semkeep64_column")
+    if trimmed:
+        out += ["", "* trimmed columns and their latches"]
+        ports = [f"RWL{r}" for r in keep_rows] + [f"WWL{r}" for r in keep_rows]
+        ports += ["PRE_N", "DQ", "RBL", "VDD", "VSS"]
+        for c in trimmed:
+            out += bank_column(c, ports, "semkeep64_column_trim")
+        out += ["", "* devices of the trimmed columns' left-out cells on every other row"]
+        for kind in ("RWL", "WWL"):
+            load = femto(len(trimmed) * CELL_DEVICE[kind])
+            out += [f"xt{kind.lower()}{r} {kind}{r} VSS cparasitic c={load}"
+                    for r in range(BANK_ROWS) if r not in keep_rows]
+    out += bank_reservoir_and_wires()
+    out += ["", ".ends semkeep64_macro_trim", ""]
+    return "\n".join(out)
+
+
 def numbers(text):
     return [int(word) for word in text.split(",") if word.strip()]
 
@@ -253,6 +401,8 @@ def main():
     (args.out / "semkeep_macro.sp").write_text(macro(args.rows))
     trim = trimmed_macro(args.rows, args.keep_rows, args.keep_columns)
     (args.out / "semkeep_macro_trim.sp").write_text(trim)
+    (args.out / "semkeep64_macro.sp").write_text(bank_macro())
+    (args.out / "semkeep64_macro_trim.sp").write_text(bank_trimmed_macro())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Write the Semkeep64 bank benches (bank_column_read, bank_pattern, bank_ones) as plain ngspice
+decks, on the schedules and checks of benches/make_decks.py."""
+
+import argparse
+from pathlib import Path
+
+from make_decks import (
+    BITS, CHECKER, PERIOD, SAMPLE_AFTER, WANT, WORD_BITS, Schedule, control, edge_log, inverse, ns,
+    pwl_points, pwl_source, values,
+)
+
+HERE = Path(__file__).resolve().parent
+ROWS = 64
+ADDRESS_BITS = 6
+ALL_ONES = 0xFFFF
+
+# the rows that the pattern writes and reads: every predecode line of the three groups once, and
+# both ends of the bitlines
+PATTERN_ROWS = (0, 21, 42, 63)
+
+BANK_CELLS = (
+    "semkeep_cell", "semkeep_rowdec", "semkeep_sense", "semkeep64_column", "semkeep64_rowdec",
+    "semkeep64_replica", "semkeep64_timing", "semkeep64_ctrl",
+)
+
+
+def checkerboard(row, invert=False):
+    word = CHECKER if row % 2 == 0 else inverse(CHECKER)
+    return inverse(word) if invert else word
+
+
+class BankSchedule(Schedule):
+    """A schedule whose rows may start with a word held on their storage nodes (an initial
+    condition), so that a bench need not write 64 rows first."""
+
+    def __init__(self, held=None):
+        super().__init__()
+        self.held = dict(held or {})
+
+    def expected_reads(self):
+        # the held words stand as writes ahead of the first cycle
+        cycles = self.cycles
+        self.cycles = [{"t": 0, "op": "W", "row": r, "word": w, "checked": False} for r, w in self.held.items()]
+        self.cycles += cycles
+        try:
+            reads = super().expected_reads()
+        finally:
+            self.cycles = cycles
+        shift = len(self.held)
+        return [(index - shift, row, word) for index, row, word in reads]
+
+
+def input_levels(schedule):
+    names = ["RE", "WE"] + [f"A{b}" for b in range(ADDRESS_BITS)] + [f"D{b}" for b in range(WORD_BITS)]
+    levels = {name: [] for name in names}
+    data = 0
+    for cycle in schedule.cycles:
+        op, row = cycle["op"], cycle["row"]
+        if op == "W":
+            data = cycle["word"]
+        levels["RE"].append(1 if op == "R" else 0)
+        levels["WE"].append(1 if op == "W" else 0)
+        for b in range(ADDRESS_BITS):
+            levels[f"A{b}"].append((row >> b) & 1)
+        for b in range(WORD_BITS):
+            levels[f"D{b}"].append((data >> b) & 1)
+    return levels
+
+
+def stimulus(schedule):
+    lines = ["* clock and inputs, each through a kit buffer; inputs move as CLK falls"]
+    clock = [(0.0, 0)]
+    for cycle in schedule.cycles:
+        clock.append((cycle["t"], 1))
+        clock.append((cycle["t"] + PERIOD / 2, 0))
+    lines.append(pwl_source("clk", "clk_src", pwl_points(clock)))
+    lines.append("xbclk clk clk_src vdd_bench 0 sg13g2_buf_2")
+    for name, levels in input_levels(schedule).items():
+        changes = [(0.0, levels[0])]
+        for cycle, level in zip(schedule.cycles, levels):
+            changes.append((cycle["t"] - PERIOD / 2, level))
+        node = name.lower()
+        lines.append(pwl_source(node, f"{node}_src", pwl_points(changes)))
+        lines.append(f"xb{node} {node} {node}_src vdd_bench 0 sg13g2_buf_1")
+    return lines
+
+
+def header(title, macro):
+    return [
+        f"* Semkeep64 {title}",
+        "* Written by benches/make_bank_decks.py; edit the script, not this file.",
+        "",
+        *(f".include ../cells/{cell}.sp" for cell in BANK_CELLS + (macro,)),
+        "",
+        "* supplies; the input buffers and Q loads have their own",
+        "vdd vdd 0 {vdd}",
+        "vwl vwl 0 {vwl}",
+        "vbench vdd_bench 0 {vdd}",
+        "",
+        "* reference, VDD - 250 mV behind about 1 kOhm",
+        "vref_src vref_src 0 {vdd-0.25}",
+        "xrref vref_src vref 0 rppd w=0.5u l=1.8u",
+        "",
+    ]
+
+
+def bank_instance(macro):
+    inputs = "clk re we " + " ".join(f"a{b}" for b in range(ADDRESS_BITS))
+    inputs += " " + " ".join(f"d{b}" for b in range(WORD_BITS))
+    outputs = " ".join(f"q{b}" for b in range(WORD_BITS))
+    lines = ["* bank", f"xm {inputs} vref {outputs} vdd vwl 0 {macro}", "", "* next stage on each Q"]
+    for b in range(WORD_BITS):
+        lines.append(f"xlq{b} qn{b} q{b} vdd_bench 0 sg13g2_inv_1")
+        lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
+    return lines
+
+
+def held_levels(held, columns=range(WORD_BITS), level="{vdd}"):
+    """Initial conditions on the storage nodes of the rows that hold a word."""
+    lines = []
+    for row, word in sorted(held.items()):
+        for c in columns:
+            value = level if (word >> c) & 1 else "0"
+            lines.append(f".ic v(xm.xcol{c}.xc{row}.sn)={value}")
+    return lines
+
+
+def bit_checks(schedule):
+    """Every bit of every checked read against the word its row holds, sampled late in the cycle.
+    A measure that fails keeps its starting value, half, which counts as a wrong bit."""
+    reads = schedule.expected_reads()
+    times = [schedule.cycles[index]["t"] + SAMPLE_AFTER for index, _, _ in reads]
+    return [
+        values("sample_at", times),
+        values("expected", [word for _, _, word in reads], "{:d}"),
+        "let correct = 0",
+        "let wrong = 0",
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = sample_at[k]",
+        "  let word = expected[k]",
+        f"  foreach bit {BITS}",
+        f"    {WANT}",
+        "    let level = half",
+        "    meas tran level find v(q$bit) at=$&t",
+        "    let hit = (want * (level gt half)) + ((1 - want) * (level lt half))",
+        "    let correct = correct + hit",
+        "    let wrong = wrong + 1 - hit",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        'echo "bits_correct = $&correct"',
+        'echo "bits_wrong = $&wrong"',
+    ]
+
+
+def signal_checks(reads, schedule):
+    """The signal of each side at SAE for every read: the smallest VREF - RBL over the bits that
+    hold a 1 and RBL - VREF over those that hold a 0, taken as SAE starts to rise, ahead of the
+    latch's kick. Each bitline starts on its failing side, and without an SAE edge both sides are
+    set to -1 V."""
+    return [
+        values("read_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
+        values("read_word", [word for _, _, word in reads], "{:d}"),
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = read_at[k]",
+        "  let word = read_word[k]",
+        "  let tsae = -1",
+        "  let vref_at = 0",
+        "  meas tran tsae when v(xm.sae)=tenth rise=1 td=$&t",
+        "  meas tran vref_at find v(vref) when v(xm.sae)=tenth rise=1 td=$&t",
+        "  let one = 10",
+        "  let zero = 10",
+        f"  foreach bit {BITS}",
+        f"    {WANT}",
+        "    let rbl = 20 * want - 10",
+        "    meas tran rbl find v(xm.rbl$bit) when v(xm.sae)=tenth rise=1 td=$&t",
+        "    if (want > 0.5)",
+        "      if (vref_at - rbl < one)",
+        "        let one = vref_at - rbl",
+        "      end",
+        "    else",
+        "      if (rbl - vref_at < zero)",
+        "        let zero = rbl - vref_at",
+        "      end",
+        "    end",
+        "  end",
+        "  if (tsae < 0)",
+        "    let one = -1",
+        "    let zero = -1",
+        "  end",
+        "  let one_mv = one * 1000",
+        "  let zero_mv = zero * 1000",
+        "  if (one < 9)",
+        '    echo "signal_one_mv = $&one_mv"',
+        "  end",
+        "  if (zero < 9)",
+        '    echo "signal_zero_mv = $&zero_mv"',
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+
+
+def precharge_checks(reads, schedule):
+    """Each RBL against VDD as PRE_N starts to rise ahead of every read, at the end of the
+    precharge that follows the cycle before it. Each level starts 10 V low, so a measure that
+    fails shows as volts; benches/pick/access_pick.py keeps the worst."""
+    return [
+        values("enable_at", [schedule.cycles[index]["t"] for index, _, _ in reads]),
+        "let k = 0",
+        f"repeat {len(reads)}",
+        "  let t = enable_at[k]",
+        "  let toff = -1",
+        "  meas tran toff when v(xm.pre_n)=tenth rise=1 td=$&t",
+        f"  foreach bit {BITS}",
+        "    let rbl = -10",
+        "    if (toff > 0)",
+        "      meas tran rbl find v(xm.rbl$bit) when v(xm.pre_n)=tenth rise=1 td=$&t",
+        "    end",
+        "    let below_mv = (vdd_level - rbl) * 1000",
+        '    echo "precharge_bit $&k $bit $&below_mv"',
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+
+
+def deselected_checks(schedule, rows):
+    """The lowest RWL and highest WWL of every listed row over the cycles in which it is not
+    accessed; the other rows are never accessed, so their lines are watched over the whole run."""
+    lines = ["let desel_rwl_min = 10", "let desel_wwl_max = -10"]
+    for op, node, kind in (("R", "rwl", "min"), ("W", "wwl", "max")):
+        windows = []
+        for row in rows:
+            start = 0.5e-9
+            for cycle in schedule.cycles:
+                if cycle["op"] == op and cycle["row"] == row:
+                    if cycle["t"] > start:
+                        windows.append((row, start, cycle["t"]))
+                    start = cycle["t"] + PERIOD
+            if schedule.end() > start:
+                windows.append((row, start, schedule.end()))
+        tag = f"{op.lower()}{kind}"
+        result = f"desel_{node}_{kind}"
+        compare = "<" if kind == "min" else ">"
+        lines += [
+            values(f"{tag}_row", [row for row, _, _ in windows], "{:d}"),
+            values(f"{tag}_from", [start for _, start, _ in windows]),
+            values(f"{tag}_to", [stop for _, _, stop in windows]),
+            "let k = 0",
+            f"repeat {len(windows)}",
+            f"  let row = {tag}_row[k]",
+            '  set row = "$&row"',
+            f"  let from = {tag}_from[k]",
+            f"  let to = {tag}_to[k]",
+            f"  let level = {-10 if kind == 'min' else 10}",
+            f"  meas tran level {kind} v(xm.{node}$row) from=$&from to=$&to",
+            f"  if (level {compare} {result})",
+            f"    let {result} = level",
+            "  end",
+            "  let k = k + 1",
+            "end",
+        ]
+    lines += [
+        "let desel_rwl_drop_mv = (vdd_level - desel_rwl_min) * 1000",
+        'echo "desel_rwl_drop_mv = $&desel_rwl_drop_mv"',
+        'echo "desel_wwl_max_v = $&desel_wwl_max"',
+    ]
+    return lines
+
+
+def column_read_schedule():
+    """Checkerboard and its inverse written to rows 21 and 42 and read back, with a first read that
+    only sets Q, so that every checked read moves every Q."""
+    schedule = BankSchedule()
+    first, second = 21, 42
+    schedule.write(first, CHECKER)
+    schedule.write(second, inverse(CHECKER))
+    schedule.read(second, checked=False)
+    schedule.read(first)
+    schedule.read(second)
+    return schedule
+
+
+def column_read_deck():
+    schedule = column_read_schedule()
+    reads = schedule.expected_reads()
+    body = edge_log(reads, schedule, sae="xm.sae", pre_n="xm.pre_n")
+    body += signal_checks(reads, schedule) + precharge_checks(reads, schedule)
+    # the two whole columns hold checkerboard on their other rows
+    held = {row: checkerboard(row) for row in range(ROWS) if row not in (21, 42)}
+    saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)", "v(xm.pre_n)"] + [f"v(q{b})" for b in range(WORD_BITS)]
+    saves += [f"v(xm.rbl{b})" for b in range(WORD_BITS)] + ["v(xm.rwl21)", "v(xm.rwl42)"]
+    lines = header("bank_column_read bench: read access, clock to Q and signal at SAE, on the trimmed bank",
+                   "semkeep64_macro_trim")
+    lines += stimulus(schedule) + [""] + bank_instance("semkeep64_macro_trim") + [""]
+    lines += ["* the other rows of the two whole columns hold checkerboard"] + held_levels(held, (0, 1))
+    lines += control(schedule.end(), body, saves)
+    return lines
+
+
+def pattern_schedule():
+    """Checkerboard written to rows 0, 21, 42 and 63 and read back ascending, then its inverse
+    read back descending; every read returns the complement of the read before it, and a first
+    read only sets Q."""
+    schedule = BankSchedule()
+    schedule.idle()
+    for invert in (False, True):
+        for row in PATTERN_ROWS:
+            schedule.write(row, checkerboard(row, invert))
+        if not invert:
+            schedule.read(PATTERN_ROWS[-1], checked=False)
+        for row in (reversed(PATTERN_ROWS) if invert else PATTERN_ROWS):
+            schedule.read(row)
+    return schedule
+
+
+def pattern_deck():
+    schedule = pattern_schedule()
+    body = bit_checks(schedule) + deselected_checks(schedule, range(ROWS))
+    held = {row: checkerboard(row) for row in range(ROWS) if row not in PATTERN_ROWS}
+    saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)]
+    saves += [f"v(xm.rwl{r})" for r in range(ROWS)] + [f"v(xm.wwl{r})" for r in range(ROWS)]
+    lines = header("bank_pattern bench: checkerboard and its inverse on four rows at 200 MHz", "semkeep64_macro")
+    lines += stimulus(schedule) + [""] + bank_instance("semkeep64_macro") + [""]
+    lines += ["* the other 60 rows hold checkerboard"] + held_levels(held)
+    lines += control(schedule.end(), body, saves)
+    return lines
+
+
+DECKS = {
+    "bank_column_read": column_read_deck,
+    "bank_pattern": pattern_deck,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=HERE)
+    parser.add_argument("decks", nargs="*", default=list(DECKS))
+    args = parser.parse_args()
+    for name in args.decks:
+        (args.out / f"{name}.sp").write_text("\n".join(DECKS[name]()))
+
+
+if __name__ == "__main__":
+    main()
