@@ -22,10 +22,12 @@ xc_vref vref vss cap_cmim w=7.15u l=7.15u       $ 78 fF, one sixteenth of the re
 
 * read bitline, behind the same 16 kOhm as VREF
 * Both inputs are mostly capacitive while the latch decides, so the kick must recover equally on
-* both sides. Each input now settles with about 1.4 ns, so a 200 mV step needs two SAE periods.
-* The first read at +100 mV leaves Q at 0, then -100 and +100 mV time the decision with 8 ns
-* before each read. The ramp starts from the +100 mV side, so RBL falls steadily through it,
-* and RBL drops by 3 mV per cycle from the fourth read on.
+* both sides. Each input settles with a time constant of about 1.4 ns, and a step from -100 to
+* +100 mV between reads 4 ns apart left only about +50 mV at the second read, so the reads that
+* time the decision are 8 ns apart.
+* The first read at +100 mV leaves Q at 0, then -100 and +100 mV time the decision. The ramp
+* starts from the +100 mV side, so RBL still falls at every read while it settles, and from the
+* fourth read on it drops by 3 mV per cycle.
 vrbl_src rbl_far 0 pwl(
 + 0 {vref_level + 0.1}
 + 3n {vref_level + 0.1} 3.05n {vref_level - 0.1}
@@ -41,14 +43,14 @@ xc_rbl rbl vss cap_cmim w=7.15u l=7.15u         $ 78 fF, 64 cells, precharge and
 vsae_timing sae_in sae_ramp pulse(0 {vdd} 0.95n 50p 50p 1.45n {2*period} 3)
 vsae_ramp sae_ramp 0 pulse(0 {vdd} {ramp_start + 1.95n} 50p 50p 1.45n {period})
 xsae_1 sae_b sae_in vdd vss sg13g2_inv_1
-xsae_2 sae sae_b vdd vss sg13g2_inv_2
+xsae_2 sae sae_b vdd vss sg13g2_inv_2                $ one latch on an inv_2 sees a sharp SAE edge
 
 * latch under test
 xdut rbl vref sae q vdd vss semkeep_sense
 
 * next stage and wire on Q
 xload q_next q vdd vss sg13g2_inv_1
-xc_q q vss cparasitic c=10f
+xc_q q vss cparasitic c=10f                          $ the wire that the macro benches put on Q
 
 .control
 set num_threads=1
