@@ -3,14 +3,14 @@
 
 .subckt semkeep64_ctrl CLK RE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + DET PRE_N SAE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ0_N AQ1_N AQ2_N AQ3_N AQ4_N AQ5_N RDEN WREN
++ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ0_N AQ1_N AQ2_N AQ3_N AQ4_N AQ5_N RDEN RDENR WREN
 + VDD VSS
 
 * reset held inactive
 xtie reset_n VDD VSS sg13g2_tiehi
 
 * clock, command registers and access timing
-xtiming CLK RE WE reset_n DET clk_flop RDEN WREN SAE PRE_N VDD VSS semkeep64_timing
+xtiming CLK RE WE reset_n DET clk_flop RDEN RDENR WREN SAE PRE_N VDD VSS semkeep64_timing
 
 * address registers
 xfa0 AQ0 AQ0_N clk_flop A0 reset_n VDD VSS sg13g2_dfrbp_1

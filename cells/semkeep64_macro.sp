@@ -7,7 +7,7 @@
 * control, row decoder and replica, every port on the net of its own name
 xctrl CLK RE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DET PRE_N
 + SAE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 AQ0 AQ1 AQ2 AQ3 AQ4 AQ5
-+ AQ0_N AQ1_N AQ2_N AQ3_N AQ4_N AQ5_N RDEN WREN VDD VSS semkeep64_ctrl
++ AQ0_N AQ1_N AQ2_N AQ3_N AQ4_N AQ5_N RDEN RDENR WREN VDD VSS semkeep64_ctrl
 xrowdec VDD VWL VSS AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ0_N AQ1_N AQ2_N AQ3_N AQ4_N AQ5_N RDEN WREN RWL0 RWL1
 + RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 RWL17 RWL18
 + RWL19 RWL20 RWL21 RWL22 RWL23 RWL24 RWL25 RWL26 RWL27 RWL28 RWL29 RWL30 RWL31 RWL32 RWL33 RWL34
@@ -17,7 +17,7 @@ xrowdec VDD VWL VSS AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ0_N AQ1_N AQ2_N AQ3_N AQ4_N AQ5_N 
 + WWL21 WWL22 WWL23 WWL24 WWL25 WWL26 WWL27 WWL28 WWL29 WWL30 WWL31 WWL32 WWL33 WWL34 WWL35 WWL36
 + WWL37 WWL38 WWL39 WWL40 WWL41 WWL42 WWL43 WWL44 WWL45 WWL46 WWL47 WWL48 WWL49 WWL50 WWL51 WWL52
 + WWL53 WWL54 WWL55 WWL56 WWL57 WWL58 WWL59 WWL60 WWL61 WWL62 WWL63 semkeep64_rowdec
-xreplica RDEN PRE_N DET VDD VSS semkeep64_replica
+xreplica RDENR PRE_N DET VDD VSS semkeep64_replica
 
 * columns and latches
 xcol0 VDD VSS PRE_N DQ0 RBL0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12

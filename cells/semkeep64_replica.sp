@@ -1,12 +1,12 @@
 * Semkeep64 replica bitline: replica wordline, replica cells and detector
 .include semkeep_cell.sp
 
-.subckt semkeep64_replica RDEN PRE_N DET VDD VSS
+.subckt semkeep64_replica RDENR PRE_N DET VDD VSS
 
 * copy of a third-group enable gate and its line
 * 16 row-gate inputs and the same wire as a data line; the 15 rows this copy does not select are
 * held off through their other inputs, as the deselected rows of a group are
-xrcn rcr_n RDEN VDD VDD VDD VSS sg13g2_nand3_1
+xrcn rcr_n RDENR VDD VDD VDD VSS sg13g2_nand3_1
 xrc rcr rcr_n VDD VSS sg13g2_inv_4
 xwrc rcr VSS cparasitic c=12f
 xload0 load0 rcr VSS VSS VDD VSS sg13g2_nand3_1
@@ -35,10 +35,11 @@ xmrwln RWLR rdr VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ a quarter of the row's 
 xwrwl RWLR VSS cparasitic c=5.9f $ four cells' share of the row wire, 1.48 fF a cell
 
 * replica storage level
-* The level of the weakest stored 1 is set at 0.8 VDD, so the divider follows the supply. The MIM
+* The level of the weakest stored 1 is set at 0.85 VDD, so the divider follows the supply. The MIM
 * is four cells' storage capacitors, so RWLR couples the replica gates down as it does a cell's SN.
-xrtop VDD SNR VSS rhigh w=0.5u l=14u
-xrbot SNR VSS VSS rhigh w=0.5u l=56u
+* At 0.8 VDD the replica fired 1.15 ns after RWL at ss_cold, and clock to Q was 3.52 ns there.
+xrtop VDD SNR VSS rhigh w=0.5u l=12u
+xrbot SNR VSS VSS rhigh w=0.5u l=68u
 xcsr VSS SNR cap_cmim w=3.2u l=3.2u
 
 * replica cells: the data cell's read device with SN at the replica level
@@ -114,12 +115,10 @@ xwrbl RBLR VSS cparasitic c=32.5f
 xmpre RBLR PRE_N VDD VDD sg13_lv_pmos w=3u l=0.13u
 xmin VSS RBLR VSS VSS sg13_lv_nmos w=4u l=0.5u $ the latch's input device, off
 
-* detector, an inverter that trips high on the falling RBLR
-* sizing: PMOS four times the NMOS's strength so it trips about 0.35 VDD below VDD
-xmdp det_a RBLR VDD VDD sg13_lv_pmos w=2u l=0.13u
-xmdn det_a RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-xdet1 det_b det_a VDD VSS sg13g2_inv_1
-xdet2 DET det_b VDD VSS sg13g2_inv_2
+* detector, an inverter that trips high on the falling RBLR and drives the control's gates
+* sizing: PMOS about four times the NMOS's strength, so it trips about 0.35 VDD below VDD
+xmdp DET RBLR VDD VDD sg13_lv_pmos w=4u l=0.13u
+xmdn DET RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xwdet DET VSS cparasitic c=10f
 
 .ends semkeep64_replica

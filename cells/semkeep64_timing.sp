@@ -1,6 +1,6 @@
 * Semkeep64 access timing: clock buffers, command registers, enables, SAE from the replica, precharge
 
-.subckt semkeep64_timing CLK RE WE RESET_N DET CLK_FLOP RDEN WREN SAE PRE_N VDD VSS
+.subckt semkeep64_timing CLK RE WE RESET_N DET CLK_FLOP RDEN RDENR WREN SAE PRE_N VDD VSS
 
 * clock buffers
 xclkin clk_n CLK VDD VSS sg13g2_inv_4
@@ -11,31 +11,49 @@ xfre re_q re_q_n CLK_FLOP RE RESET_N VDD VSS sg13g2_dfrbp_1
 xfwe we_q we_q_n CLK_FLOP WE RESET_N VDD VSS sg13g2_dfrbp_1
 
 * delayed clock
-* The enables rise only after this delay cell, so they trail the predecoded address; the
-* undelayed clock also enters each enable gate, so CLK falling ends them at once.
-xdlyclk clk_late CLK_FLOP VDD VSS sg13g2_dlygate4sd2_1
+* The enables rise only after these two inverters, so with the third-group gate they trail the
+* predecoded address; the undelayed clock also enters each enable gate, so CLK falling ends them
+* at once. The 16-row macro's delay cell here left 0.35 ns of lag at ss, 85 C and cost the bank
+* its clock to Q there.
+xlate1 clk_late_n CLK_FLOP VDD VSS sg13g2_inv_1
+xlate2 clk_late clk_late_n VDD VSS sg13g2_inv_1
 
-* read enable, ended by the replica
-* The detector stays high until precharge, which cannot start while rd_pre is high, so RDEN stays
-* low for the rest of the cycle once the replica has fired.
-xrdpre rd_pre_n clk_late CLK_FLOP re_q we_q_n VDD VSS sg13g2_nand4_1
-xrdpreb rd_pre rd_pre_n VDD VSS sg13g2_inv_2
-xfiren fire_n DET rd_pre VDD VSS sg13g2_nand2_2
-xfire fire fire_n VDD VSS sg13g2_inv_2
-xrden rden_n rd_pre fire_n VDD VSS sg13g2_nand2_2
+* read command, registered, so only the clock gates below stand in the access path
+xrdcmd rd_cmd re_q we_q_n VDD VSS sg13g2_and2_1
+
+* read enables
+* RDEN ends as the replica fires, and DET stays high until precharge, so RDEN stays low for the
+* rest of the cycle. The replica's own enable (RDENR) leaves an identical gate but lasts until CLK
+* falls, so RBLR keeps falling well past the detector's threshold and cannot kick back over it.
+xdetn det_n DET VDD VSS sg13g2_inv_1
+xrden rden_n clk_late CLK_FLOP rd_cmd det_n VDD VSS sg13g2_nand4_1
 xrdenb RDEN rden_n VDD VSS sg13g2_inv_4
+xrdenr rdenr_n clk_late CLK_FLOP rd_cmd VDD VDD VSS sg13g2_nand4_1
+xrdenrb RDENR rdenr_n VDD VSS sg13g2_inv_4
+xrdpre rd_pre_n clk_late CLK_FLOP rd_cmd VDD VSS sg13g2_nand3_1
+xrdpreb rd_pre rd_pre_n VDD VSS sg13g2_inv_2
 
-* sense enable, timed from its own rise
-* A flop set by the replica and cleared by its own delayed output, so the width never depends on
-* CLK falling. At ss, 1.08 V, 85 C an SAE ended by CLK was narrower than the latch's decision.
-xsaeff sae_q sae_q_n fire RESET_N sae_clear_n VDD VSS sg13g2_dfrbp_1
-xsaebuf sae_n sae_q VDD VSS sg13g2_inv_4
-xsaeb SAE sae_n VDD VSS sg13g2_inv_16
+* sense enable, a pulse from the replica's own edge
+* SAE rises with DET and ends when DET has passed the width delay, so neither its start nor its
+* width depends on CLK falling. At ss, 1.08 V, 85 C an SAE ended by CLK was narrower than the
+* latch's decision. It is gated by the registered read command, which holds through the cycle.
+* DET stays high while SAE is, because RBLR is not precharged until SAE ends.
+xsaeset sae_set_n DET rd_cmd width_n VDD VSS sg13g2_nand3_1
+xsaebuf sae_set sae_set_n VDD VSS sg13g2_inv_4
+xsaeb SAE sae_set VDD VSS sg13g2_buf_16
 
-* SAE width: two delay cells and the flop's reset
-xwidth1 width1 sae_q VDD VSS sg13g2_dlygate4sd3_1
-xwidth2 width2 width1 VDD VSS sg13g2_dlygate4sd3_1
-xclear sae_clear_n width2 VDD VSS sg13g2_inv_1
+* SAE width: three delay cells from DET, cleared by DET
+* DET falling clears the chain's output at once and its first half within a gate delay. An
+* ungated chain took its own 1.5 ns to clear at ss, 85 C and still held the next read's SAE off
+* when its DET rose. The width must also end early enough for RBLR to be precharged and DET low
+* before the next read enable: at 1.84 ns, DET still blocked RDEN there. Two cells gave 1.01 ns,
+* 0.03 ns short of the latch and hold latch's decision, and a 1 at the replica's level read with
+* VREF 100 mV low decides 0.15 ns later than that.
+xwidth1 width1 DET VDD VSS sg13g2_dlygate4sd3_1
+xgate1 gate1 width1 DET VDD VSS sg13g2_and2_1
+xwidth2 width2 gate1 VDD VSS sg13g2_dlygate4sd3_1
+xwidth3 width3 width2 VDD VSS sg13g2_dlygate4sd1_1
+xwidthn width_n width3 DET VDD VSS sg13g2_nand2_1
 
 * bitline precharge, from the end of SAE to the next read enable
 * 17 precharge devices of 3 um, three times the 16-row load, so an OR and a 16x buffer
