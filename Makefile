@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch model-params refresh_record refresh_flow datasheet-plots input_timing trim_compare
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch bank_checkerboard model-params refresh_record refresh_flow datasheet-plots input_timing trim_compare
 
 all: pattern
 
@@ -19,6 +19,7 @@ tables:
 
 decks:
 	$(PYTHON) benches/make_decks.py --out build/decks
+	$(PYTHON) benches/make_bank_decks.py --out build/decks
 
 macro:
 	$(PYTHON) cells/make_macro.py --out build/cells
@@ -39,6 +40,7 @@ rules: layout
 generate:
 	$(PYTHON) sizing/gmid.py --out sizing/tables --jobs $(JOBS)
 	$(PYTHON) benches/make_decks.py
+	$(PYTHON) benches/make_bank_decks.py
 	$(PYTHON) cells/make_macro.py
 
 # the whole macro writes and reads checkerboard and its inverse at one corner
@@ -83,6 +85,12 @@ retention_mismatch:
 retention_long:
 	signoff sim $(CONFIG) retention --corner ff_hot --at vdd=1.32 --at reads=90 -j 1
 	grep -h 't_retention_us\|signal_mv\|retention_lower_bound' build/signoff/semkeep.sim.retention/spec/retention/*/post.log
+
+# checkerboard and its inverse written and read on all 64 rows of the bank at tt, outside CI
+# in four runs of 16 rows at once, each about an hour of one core
+bank_checkerboard:
+	for run in 0 1 2 3; do signoff sim $(CONFIG) bank_checkerboard_$$run --corner tt --at temp=27 -j 1 > build/bank_checkerboard_$$run.log 2>&1 & done; wait
+	grep -H 'bits_correct\|bits_wrong\|desel_' build/signoff/semkeep.sim.bank_checkerboard_*/spec/bank_checkerboard_*/*/run.log
 
 # read access of one drawn column over 30 mismatch samples, at ss_cold and at ss, 1.08 V, 85 C
 read_access_mismatch: layout

@@ -109,7 +109,7 @@ xwq14 q14 0 cparasitic c=10f
 xlq15 qn15 q15 vdd_bench 0 sg13g2_inv_1
 xwq15 q15 0 cparasitic c=10f
 
-* the other 60 rows hold checkerboard
+* the other rows hold checkerboard
 .ic v(xm.xcol0.xc1.sn)=0
 .ic v(xm.xcol1.xc1.sn)={vdd}
 .ic v(xm.xcol2.xc1.sn)=0

@@ -302,31 +302,71 @@ def column_read_deck():
     return lines
 
 
-def pattern_schedule():
-    """Checkerboard written to rows 0, 21, 42 and 63 and read back ascending, then its inverse
-    read back descending; every read returns the complement of the read before it, and a first
-    read only sets Q."""
+def pattern_schedule(rows=PATTERN_ROWS):
+    """Checkerboard written to the rows and read back ascending, then its inverse read back
+    descending; every read returns the complement of the read before it, and a first read only
+    sets Q."""
     schedule = BankSchedule()
     schedule.idle()
     for invert in (False, True):
-        for row in PATTERN_ROWS:
+        for row in rows:
             schedule.write(row, checkerboard(row, invert))
         if not invert:
-            schedule.read(PATTERN_ROWS[-1], checked=False)
-        for row in (reversed(PATTERN_ROWS) if invert else PATTERN_ROWS):
+            schedule.read(rows[-1], checked=False)
+        for row in (reversed(rows) if invert else rows):
             schedule.read(row)
     return schedule
 
 
-def pattern_deck():
-    schedule = pattern_schedule()
+def pattern_deck(rows=PATTERN_ROWS):
+    schedule = pattern_schedule(rows)
     body = bit_checks(schedule) + deselected_checks(schedule, range(ROWS))
-    held = {row: checkerboard(row) for row in range(ROWS) if row not in PATTERN_ROWS}
+    held = {row: checkerboard(row) for row in range(ROWS) if row not in rows}
     saves = ["v(vdd)"] + [f"v(q{b})" for b in range(WORD_BITS)]
     saves += [f"v(xm.rwl{r})" for r in range(ROWS)] + [f"v(xm.wwl{r})" for r in range(ROWS)]
-    lines = header("bank_pattern bench: checkerboard and its inverse on four rows at 200 MHz", "semkeep64_macro")
+    if len(rows) > len(PATTERN_ROWS):
+        title = f"bank_checkerboard bench: checkerboard and its inverse on rows {rows[0]} to {rows[-1]} at 200 MHz"
+    else:
+        title = "bank_pattern bench: checkerboard and its inverse on four rows at 200 MHz"
+    lines = header(title, "semkeep64_macro")
     lines += stimulus(schedule) + [""] + bank_instance("semkeep64_macro") + [""]
-    lines += ["* the other 60 rows hold checkerboard"] + held_levels(held)
+    if held:
+        lines += ["* the other rows hold checkerboard"] + held_levels(held)
+    lines += control(schedule.end(), body, saves)
+    return lines
+
+
+# the replica's storage level, set by its divider in cells/semkeep64_replica.sp
+REPLICA_LEVEL = "{0.85*vdd}"
+ONES_ROW, ZERO_ROW = 21, 42
+
+
+def ones_schedule():
+    """Every row holds all ones except one of all zeros; the row read as ones holds them at the
+    replica's level. A first read of the zeros only sets Q."""
+    held = {row: ALL_ONES for row in range(ROWS)}
+    held[ZERO_ROW] = 0
+    schedule = BankSchedule(held)
+    schedule.read(ZERO_ROW, checked=False)
+    schedule.read(ONES_ROW)
+    schedule.read(ZERO_ROW)
+    return schedule
+
+
+def ones_deck():
+    schedule = ones_schedule()
+    reads = schedule.expected_reads()
+    body = bit_checks(schedule) + signal_checks(reads, schedule)
+    others = {row: word for row, word in schedule.held.items() if row != ONES_ROW}
+    saves = ["v(vdd)", "v(vref)", "v(xm.sae)"] + [f"v(q{b})" for b in range(WORD_BITS)]
+    saves += [f"v(xm.rbl{b})" for b in range(WORD_BITS)]
+    lines = header("bank_ones bench: all ones at the replica's level, and zeros, among 63 rows of ones",
+                   "semkeep64_macro")
+    lines += stimulus(schedule) + [""] + bank_instance("semkeep64_macro") + [""]
+    lines += [f"* row {ONES_ROW} holds ones at the replica's level"]
+    lines += held_levels({ONES_ROW: ALL_ONES}, level=REPLICA_LEVEL)
+    lines += ["", "* the other rows hold ones at VDD, above the level a write leaves, and one row zeros"]
+    lines += held_levels(others)
     lines += control(schedule.end(), body, saves)
     return lines
 
@@ -334,7 +374,15 @@ def pattern_deck():
 DECKS = {
     "bank_column_read": column_read_deck,
     "bank_pattern": pattern_deck,
+    "bank_ones": ones_deck,
 }
+
+# all 64 rows, outside CI, in four runs of 16 rows that can run at once; the rows a run does not
+# write hold checkerboard
+CHECKERBOARD_RUNS = 4
+for _run in range(CHECKERBOARD_RUNS):
+    _rows = tuple(range(_run * ROWS // CHECKERBOARD_RUNS, (_run + 1) * ROWS // CHECKERBOARD_RUNS))
+    DECKS[f"bank_checkerboard_{_run}"] = lambda rows=_rows: pattern_deck(rows)
 
 
 def main():
