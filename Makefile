@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(addprefix build/layout/,semkeep_sense.gds semkeep_column.gds semkeep_column_x3.gds)
 CORNER ?= tt
 
-.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch bank_checkerboard model-params refresh_record refresh_flow datasheet-plots input_timing trim_compare
+.PHONY: all build tables decks macro layout rules generate pattern sim test pytest signoff sdc_check clean crossings crossing_matrix plots offset300 retention_mismatch retention_long read_access_mismatch bank_checkerboard bank_replica_plot model-params refresh_record refresh_flow datasheet-plots input_timing trim_compare
 
 all: pattern
 
@@ -91,6 +91,12 @@ retention_long:
 bank_checkerboard:
 	for run in 0 1 2 3; do signoff sim $(CONFIG) bank_checkerboard_$$run --corner tt --at temp=27 -j 1 > build/bank_checkerboard_$$run.log 2>&1 & done; wait
 	grep -H 'bits_correct\|bits_wrong\|desel_' build/signoff/semkeep.sim.bank_checkerboard_*/spec/bank_checkerboard_*/*/run.log
+
+# the datasheet's picture of the replica timing, one read at the slowest and the fastest corner
+bank_replica_plot:
+	signoff sim $(CONFIG) bank_replica_wave --corner ss_cold --at temp=0 -j 1 --out build/sim_wave_ss_cold
+	signoff sim $(CONFIG) bank_replica_wave --corner ff_hot --at temp=85 -j 1 --out build/sim_wave_ff_hot
+	$(PYTHON) doc/plot_replica.py --build build --out doc/bank_replica_timing.png
 
 # read access of one drawn column over 30 mismatch samples, at ss_cold and at ss, 1.08 V, 85 C
 read_access_mismatch: layout

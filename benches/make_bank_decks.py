@@ -371,10 +371,42 @@ def ones_deck():
     return lines
 
 
+def replica_wave_deck():
+    """One read of a word of 1s at the replica's level and 0s, for the datasheet's picture of the
+    replica timing: RBLR, a 1's RBL, a 0's RBL, VREF and SAE over the read, written to a file."""
+    held = {row: checkerboard(row) for row in range(ROWS)}
+    held[ONES_ROW], held[ZERO_ROW] = CHECKER, inverse(CHECKER)
+    schedule = BankSchedule({ONES_ROW: CHECKER, ZERO_ROW: inverse(CHECKER)})
+    schedule.read(ZERO_ROW, checked=False)
+    schedule.read(ONES_ROW)
+    reads = schedule.expected_reads()
+    body = edge_log(reads, schedule, sae="xm.sae", pre_n="xm.pre_n") + signal_checks(reads, schedule)
+    start = schedule.cycles[reads[0][0]]["t"]
+    body += [
+        f"linearize v(clk) v(xm.xreplica.rblr) v(xm.rbl0) v(xm.rbl1) v(vref) v(xm.sae)",
+        f"wrdata replica_wave.txt v(clk) v(xm.xreplica.rblr) v(xm.rbl0) v(xm.rbl1) v(vref) v(xm.sae)",
+        f'echo "wave_from_ns {start * 1e9:g}"',
+    ]
+    saves = ["v(vdd)", "v(clk)", "v(vref)", "v(xm.sae)", "v(xm.pre_n)", "v(xm.xreplica.rblr)"]
+    saves += [f"v(q{b})" for b in range(WORD_BITS)] + [f"v(xm.rbl{b})" for b in range(WORD_BITS)]
+    saves += [f"v(xm.rwl{ONES_ROW})", f"v(xm.rwl{ZERO_ROW})"]
+    lines = header("bank_replica_wave bench: the replica timing of one read, for the datasheet",
+                   "semkeep64_macro_trim")
+    lines += stimulus(schedule) + [""] + bank_instance("semkeep64_macro_trim") + [""]
+    lines += [f"* rows {ONES_ROW} and {ZERO_ROW} hold checkerboard, their 1s at the replica's level"]
+    for row in (ONES_ROW, ZERO_ROW):
+        lines += held_levels({row: held[row]}, level=REPLICA_LEVEL)
+    lines += ["", "* the other rows of the two whole columns hold checkerboard"]
+    lines += held_levels({r: w for r, w in held.items() if r not in (ONES_ROW, ZERO_ROW)}, (0, 1))
+    lines += control(schedule.end(), body, saves, max_step=0.05e-9)
+    return lines
+
+
 DECKS = {
     "bank_column_read": column_read_deck,
     "bank_pattern": pattern_deck,
     "bank_ones": ones_deck,
+    "bank_replica_wave": replica_wave_deck,
 }
 
 # all 64 rows, outside CI, in four runs of 16 rows that can run at once; the rows a run does not
