@@ -172,13 +172,12 @@ let t_write = -1
 meas tran t_write when v(wwl0)=half fall=1 td=$&twrite
 
 * RWL to SAE on the read at 20 us
-let trwl = -1
-let tsae_half = -1
-meas tran trwl when v(rwl0)=half fall=2 td=$&tread
-meas tran tsae_half when v(sae)=half rise=2 td=$&tread
+* One TRIG/TARG measure, because meas hands each time back with seven digits, 10 ps at 20 us.
+let rwl_to_sae = -1
+meas tran rwl_to_sae trig v(rwl0) val=$&half fall=2 td=$&tread targ v(sae) val=$&half rise=2 td=$&tread
 let rwl_to_sae_ns = -1
-if (trwl > 0) & (tsae_half > trwl)
-  let rwl_to_sae_ns = (tsae_half - trwl) * 1e9
+if rwl_to_sae > 0
+  let rwl_to_sae_ns = rwl_to_sae * 1e9
 end
 echo "rwl_to_sae_ns = $&rwl_to_sae_ns"
 
