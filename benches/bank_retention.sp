@@ -64,8 +64,8 @@ xbdqa dqa dqa_src vdd_bench 0 sg13g2_buf_1
 xbdqb dqb dqb_src vdd_bench 0 sg13g2_buf_1
 
 * access timing and replica
-xtiming clk re we reset_n det clk_flop rden wren sae pre_n vdd 0 semkeep64_timing
-xreplica rden pre_n det vdd 0 semkeep64_replica
+xtiming clk re we reset_n det clk_flop rden rdenr wren sae pre_n vdd 0 semkeep64_timing
+xreplica rdenr pre_n det vdd 0 semkeep64_replica
 
 * third-group enable gates of rows 0 to 15, copied from semkeep64_rowdec
 xrcn rc_n rden a4_n a5_n vdd 0 sg13g2_nand3_1
