@@ -116,7 +116,8 @@ xmpre RBLR PRE_N VDD VDD sg13_lv_pmos w=3u l=0.13u
 xmin VSS RBLR VSS VSS sg13_lv_nmos w=4u l=0.5u $ the latch's input device, off
 
 * detector, an inverter that trips high on the falling RBLR and drives the control's gates
-* sizing: PMOS about four times the NMOS's strength, so it trips about 0.35 VDD below VDD
+* sizing: ss_cold, lv_pmos L=0.13 at |VGS| 0.53 V gives 1.5 uA/um and lv_nmos L=0.5 at VGS 0.55 V
+* 13 uA/um, so 4 um against 0.3 um balance with RBLR near 0.55 V, about half of VDD below it
 xmdp DET RBLR VDD VDD sg13_lv_pmos w=4u l=0.13u
 xmdn DET RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xwdet DET VSS cparasitic c=10f

@@ -373,3 +373,72 @@ process with 0 C only. The lock now holds the main rows there too. The review of
      - ``column_cycles`` reads one word twice and writes one row twice with opposite data before
        reading it, on the access timing block and one drawn column.
      - Project rows ``read_twice_q_held`` and ``rewrite_opposite``, at every corner and at ss, 85 C.
+
+Review of the bank plan
+-----------------------
+
+The plan for Semkeep64 was worked by hand against the specification and the landed 16-row macro
+before the bank was designed, and the plan was changed as each fix says. The bank's figures below come
+from ``signoff sim`` runs on 2026-12-26 on the blocks of commit 66499ce, with the drawn latch extracted
+and every other block a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G4
+     - With a 77 fF bitline the 16-row reservoir gives each latch 0.4 of its RBL's capacitance on
+       VREF, so the kick of sixteen latches is not matched on a 1's RBL, and a 1 held near
+       VREF - 100 mV by the replica reads 0. The offset bench had 25 fF on both inputs.
+     - serious
+     - The bank's VREF reservoir is 1.25 pF of MIM (28.5 um square), one RBL for each latch. The
+       replica was set from reads of replica-level 1s on Q with VREF 100 mV low, with the whole VREF
+       network and sixteen latches: at ss, 85 C and ss_cold the 1s still read, with 10 to 18 mV of
+       signal at SAE and the rest built while the latch decides. The offset bench has the bank's
+       78 fF on RBL and its share of the VREF network.
+     - Project rows on ``bank_window`` at every corner and at ss, 85 C; ``bank_offset`` (4.66 mV
+       at ff_hot, 4.44 mV at ss, 85 C).
+   * - G5
+     - A data RWL carries sixteen cells' current and sits 60 to 80 mV above ground, while a replica
+       wordline with k cells would sit lower, so the replica would fire before a weakest 1 has built
+       its signal. The data RWL also waits for one more loaded enable stage.
+     - serious
+     - RWLR's driver is 4/16 of a row's with four replica cells and 4/16 of a row's wire, fired
+       through a copy of the third-group gate with its line's load (sixteen row-gate inputs, fifteen
+       of them held off as deselected rows are). A word of replica-level 1s among 63 rows of 1s is
+       read on Q on the whole bank.
+     - ``bank_ones`` at every corner and at ss, 85 C (0 wrong bits at ff_hot with 186 mV on the 1s).
+   * - G6
+     - RWL about 1.45 ns after CLK, RWL to SAE up to 1.5 ns and SAE to Q near 0.95 ns put Q near
+       3.9 ns at the slow corners, past what the refresh write-back was routed for, and left precharge
+       about 1 ns.
+     - serious
+     - RDEN leaves one gate after two inverters of the clock, SAE is a pulse set by the replica's
+       detector without a flop, and the replica level was raised from 0.8 to 0.85 VDD. Clock to Q is
+       3.25 ns at ss, 85 C and 3.34 ns at ss_cold, RWL to SAE 0.86 and 0.97 ns. The precharge stays
+       on from the end of SAE until the next read enable, and every RBL was within 4.3 mV of VDD as
+       it ended. The 64-row refresh controller is not built, so its constraints are not yet set from
+       the bank's clock to Q.
+     - Project rows ``bank_clk_to_q``, ``bank_sae_margin`` and ``bank_rbl_precharge`` on
+       ``bank_column_read``, at every corner and at ss, 85 C; ``doc/failure_replica_sae_pulse.rst``.
+   * - G7
+     - The bank pattern, retention to its crossing on a 77 fF bitline, the bank model and the
+       controller's flow would take CI to 165 to 185 CPU-minutes, over its aims.
+     - moderate
+     - Bank retention stops at a fixed hold of 200 us and prints a lower bound, and each bank bench
+       was timed at one corner before its deck grew. Not met: the whole-bank pattern alone costs
+       about 18 CPU-minutes a corner at tt, and the bank's benches together are over their
+       60 CPU-minutes (``doc/bench_cost.rst``).
+     - ``benches/pick/run_profile.py`` in CI.
+   * - G8
+     - Each line of the first two predecode groups feeds both NAND3s of 16 rows, 32 inputs and about
+       135 fF, not 16.
+     - moderate
+     - The first two groups are a NAND2 and a 4x inverter for 32 inputs and 40 fF of wire, and the
+       enable lag behind the predecoded address is printed at every corner.
+     - Project rows ``bank_rowdec_enable_lag`` on ``bank_rowdec``, at every corner and at ss, 85 C.

@@ -2,7 +2,9 @@
 
 Semkeep is a 256-bit eDRAM macro (16 words of 16 bits) built from two-transistor gain cells on IHP SG13G2.
 It is meant for the scratchpad of a small processor or accelerator. A word is read in one clock cycle at
-200 MHz, and a cell holds its data for at least 20 us between refreshes at 85 C.
+200 MHz, and a cell holds its data for at least 20 us between refreshes at 85 C. Semkeep64 is its
+64-row bank: 64 words of 16 bits (1 kbit) in the same cell, also read and written in one cycle at
+200 MHz, whose sense latches are fired by a replica bitline instead of a chain of gates from the clock.
 
 Each cell stores its bit on a small MIM capacitor at the gate of a low-voltage read transistor. A
 thick-oxide write transistor, driven from a 2.5 V write wordline, charges that node to the full core
@@ -30,6 +32,29 @@ set the read current, the retention and the latch offset.
      |   semkeep_sense (StrongARM on RBL against VREF, NAND latch, output buffer)     |
      +--------------------------------------------------------------------+-----------+
      VREF reservoir: 18 um x 18 um MIM                                     Q[15:0]
+```
+
+Semkeep64 keeps the cell, the drawn latch and the row driver, and adds a three-group decoder and the
+replica:
+
+```
+         CLK RE WE A[5:0] D[15:0]                            VREF (bench, 1 kOhm)
+            |                                                   |
+   +--------v--------+  AQ, AQ_N, RDEN, WREN     +--------------v-------------------------+
+   | semkeep64_ctrl  |-------------------------->| semkeep64_rowdec                       |
+   | 24 kit flops,   |                           | 2 x 2-to-4 predecode, 135 fF lines     |
+   | semkeep64_timing|<-- DET --+                | A5:A4 gated by RDEN and WREN           |
+   +--+-----+-----+--+          |                | 64 x semkeep_wordline                  |
+PRE_N |  SAE|  DQ | RDENR       |                +----+-----------------------+-----------+
+      |     |     |  |          |            RWL[63:0] (active low)    WWL[63:0] (0 / VWL)
+      |     |     |  v          |                     v                       v
+      |     |     | +-----------+-----------+  +----------------------------------------------+
+      |     |     | | semkeep64_replica     |  | 16 x semkeep64_column: 64 cells on RBL, WBL, |
+      |     |     | | copy of the A5:A4 gate|  |   3 um precharge, write driver for 80 fF     |
+      |     |     | | RWLR at 4/16 of a row |  | 16 x semkeep_sense beside them (drawn)       |
+      |     |     | | 4 cells at 0.85 VDD   |  +-----------------------------------+----------+
+      |     |     | | RBLR, detector -> DET |  VREF reservoir: 28.5 um x 28.5 um MIM   Q[15:0]
+      +-----+-----+-+-----------------------+
 ```
 
 ## Results
@@ -168,6 +193,62 @@ changed) lost no bit. The datasheet, `doc/datasheet.rst`, gives every figure wit
 
 Less common cases are in `doc/`: the crossings of the supply and temperature ranges (`crossings.rst`),
 the stored-0 budget, the cell area, and a note for each design failure.
+
+### Semkeep64
+
+The bank's figures come from `signoff sim` runs of its benches on 2026-12-26, on the blocks of commit
+66499ce (later commits change only comments in them), unless a row names another run.
+Every bank bench simulates the bank's blocks as schematics with the drawn latch, `semkeep_sense`,
+extracted in place of its schematic; the bank's column is not drawn yet, so its rows that name the
+extracted column (read access, retention) are met on the schematic, and the drawn column stays pending.
+"ss, 85 C" is again the slow process at 1.08 V and 85 C.
+
+| Row | Limit | Figure | Bench, corners | View |
+|---|---|---|---|---|
+| Checkerboard and inverse on rows 0, 21, 42 and 63 at 200 MHz, the other 60 rows holding checkerboard | 128 bits | 128 bits at each of the five corners and at ss, 85 C | bank_pattern | schematic, extracted latch |
+| Checkerboard and inverse on all 64 rows at tt, outside CI | no wrong bit | 2048 bits correct, 0 wrong, in four runs of 16 rows (`make bank_checkerboard` at f6bf4f1, about an hour of one core each) | bank_checkerboard_0 to 3, tt | schematic, extracted latch |
+| Read access, RWL to Q | at most 3.5 ns, 2.5 ns stretch | 1.17 ns at tt; 0.81 ns (ff_hot) to 1.98 ns (ss_cold); 1.91 ns at ss, 85 C | bank_column_read (trimmed bank) | schematic, extracted latch |
+| Clock to Q | at most 3.4 ns | 2.01 ns at tt; 1.42 ns (ff_hot) to 3.34 ns (ss_cold); 3.25 ns at ss, 85 C | bank_column_read | schematic, extracted latch |
+| RWL to SAE, set by the replica (16-row macro's sense chain beside it) | printed | 0.55 (0.68) ns at tt, 0.97 (0.92) ns at ss_cold, 0.33 (0.58) ns at ff_hot, 0.75 (0.77) ns at sf_cold, 0.62 (0.89) ns at fs_hot, 0.86 (1.02) ns at ss, 85 C | bank_column_read, column_read | schematic, extracted latch |
+| Signal at SAE, stored 1 and stored 0 | at least 100 mV each side | 1s 240 mV (sf_cold) to 344 mV (tt), 256 mV at ss, 85 C; 0s 266 mV (ss, 85 C) to 285 mV (ff_hot) | bank_column_read | schematic, extracted latch |
+| SAE width less the latch and hold latch's decision | at least 0.2 ns | 0.225 ns (ss_cold) to 0.323 ns (fs_hot); 0.316 ns at ss, 85 C | bank_column_read | schematic, extracted latch |
+| RBL from VDD as the next read enable ends the precharge | at most 10 mV | 3.2 to 4.3 mV | bank_column_read | schematic, extracted latch |
+| A word of 1s at the replica's level, and a word of 0s, among 63 rows of 1s at VDD | 0 wrong bits | 0 wrong at ff_hot, with 186 mV on the 1s and 283 mV on the 0s at SAE; the other corners run in CI | bank_ones (whole bank) | schematic, extracted latch |
+| Deselected RWL dip, deselected WWL | at most 100 mV, 0.1 V | 3.7 to 8.1 mV, 4.9 to 12.1 mV over the corners run | bank_pattern | schematic, extracted latch |
+| Retention at ff_hot, 1.32 V, WBL opposite | at least 20 us, 100 us stretch | at least 200 us, the bench's fixed hold (no read failed) | bank_retention | schematic column, extracted latch |
+| Signal at SAE after 20 us | at least 100 mV | 288.5 mV (the 0 side; the 1 side 306.5 mV), RWL to SAE 0.32 ns | bank_retention, ff_hot | schematic column, extracted latch |
+| Sense-latch offset sigma with the bank's 78 fF bitline, 30 samples | at most 10 mV | 4.66 mV at ff_hot, 4.44 mV at ss, 85 C (at 9239791); the other corners run in CI | bank_offset | extracted latch |
+
+The bank's model, its 64-row refresh controller and its drawn column are not built, so their rows stay
+in `signoff/pending`.
+
+### Replica timing
+
+In the 16-row macro a chain of gates from the clock decides when the latch fires. That chain follows
+logic delay, while the signal on the bitline follows the cell's read current, and with a bitline three
+times longer the two part ways across the corners. The bank times the latch with a copy of a cell
+instead.
+
+The replica bitline RBLR is drawn like a data bitline: 64 cell positions, the same wire, the same
+precharge device and the same latch input. Four of its positions are replica cells whose storage node
+is held by a divider at 0.85 VDD, which stands for the weakest stored 1. Their source is a replica read
+wordline, RWLR, driven by a row driver scaled to 4/16 of a data row's through a copy of the data rows'
+third-group enable gate with the same line load, so RWLR falls when a data RWL does and is lifted by
+four cells as a data RWL is by sixteen. When a read starts, RBLR falls four times faster than a data
+bitline with a cell of the same strength. A detector, an inverter with a wide PMOS and a narrow, long
+NMOS, raises DET once RBLR has fallen by about half of VDD. By then a data bitline with a 1 at the
+replica's level has fallen by about an eighth of VDD, and it goes on falling while DET ends the data
+rows' read enable and raises SAE, which a gate chain started from DET ends
+about 1.3 ns later at ss, 85 C, whatever CLK does. RBLR is precharged with the data bitlines once SAE
+has fallen, which drops DET and clears the chain.
+
+Because the replica cells are the data cells' devices at the same process, supply and temperature,
+RWL to SAE follows the read current: 0.33 ns at ff_hot and 0.97 ns at ss_cold, against the 16-row
+chain's 0.58 and 0.92 ns. The picture below shows one read of a word whose 1s sit at the replica's level
+(`make bank_replica_plot`, trimmed bank, 2026-12-26 on the blocks of 66499ce): RBLR, the bitline of such a
+1, the bitline of a 0, VREF and SAE, at the slowest and the fastest corner.
+
+![RBLR, a replica-level 1's RBL, a 0's RBL, VREF and SAE at ss_cold and ff_hot](doc/bank_replica_timing.png)
 
 ### Area
 
