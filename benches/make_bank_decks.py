@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the Semkeep64 bank benches (bank_column_read, bank_pattern, bank_ones) as plain ngspice
+"""Write the Semkeep64 bank benches (bank_column_read, bank_pattern, bank_power) as plain ngspice
 decks, on the schedules and checks of benches/make_decks.py."""
 
 import argparse
@@ -105,23 +105,23 @@ def header(title, macro):
     ]
 
 
-def bank_instance(macro):
+def bank_instance(macro, supplies="vdd"):
     inputs = "clk re we " + " ".join(f"a{b}" for b in range(ADDRESS_BITS))
     inputs += " " + " ".join(f"d{b}" for b in range(WORD_BITS))
     outputs = " ".join(f"q{b}" for b in range(WORD_BITS))
-    lines = ["* bank", f"xm {inputs} vref {outputs} vdd vwl 0 {macro}", "", "* next stage on each Q"]
+    lines = ["* bank", f"xm {inputs} vref {outputs} {supplies} vwl 0 {macro}", "", "* next stage on each Q"]
     for b in range(WORD_BITS):
         lines.append(f"xlq{b} qn{b} q{b} vdd_bench 0 sg13g2_inv_1")
         lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
     return lines
 
 
-def held_levels(held, columns=range(WORD_BITS), level="{vdd}"):
+def held_levels(held, columns=range(WORD_BITS), level="{vdd}", zero="0"):
     """Initial conditions on the storage nodes of the rows that hold a word."""
     lines = []
     for row, word in sorted(held.items()):
         for c in columns:
-            value = level if (word >> c) & 1 else "0"
+            value = level if (word >> c) & 1 else zero
             lines.append(f".ic v(xm.xcol{c}.xc{row}.sn)={value}")
     return lines
 
@@ -331,9 +331,133 @@ def pattern_deck():
     return lines
 
 
+# the all-ones rows that the power bench reads; like PATTERN_ROWS, every read changes the line of
+# each predecode group, and six and three address bits toggle in turn
+POWER_ONES_ROWS = (1, 20, 43, 62)
+
+# Reads alternate by 1.3% between the six-bit and three-bit address changes, so a window takes one
+# of each. In a copy of this deck with eight reads a window (tt, 1s held at VDD, at 453285d), the
+# first two reads after the read ahead averaged within 0.1% of the first six, and the first read
+# alone within 0.7%.
+POWER_READS = 2
+
+# Held rows start where a write through the bank leaves a cell at tt once WWL has fallen, a 1 at
+# 77 mV under VDD and a 0 at 95 mV under ground (SN probed in bank_column_read at 453285d). The
+# unselected 1s feed a falling RBL from their own RWL, and held at VDD they put about 5% more
+# power on the all-ones reads.
+POWER_HELD_ONE = "{vdd-0.077}"
+POWER_HELD_ZERO = "-0.095"
+
+# each block's supply node in semkeep64_macro_power, metered by a 0 V source named after the block
+POWER_BLOCKS = {
+    "decoder": "vdd_dec",
+    "bitlines": "vdd_col",
+    "latches": "vdd_sa",
+    "control": "vdd_ctl",
+    "replica": "vdd_rep",
+}
+
+
+def power_schedule(reads=POWER_READS):
+    """Reads back to back at 200 MHz, of all-ones words and then of checkerboard. Each window
+    follows a read of its pattern's last row, so that its first read changes the address and Q as
+    the others do. Returns the schedule and the (data, start, stop) of each window."""
+    held = {row: ALL_ONES for row in range(ROWS)}
+    held.update({row: checkerboard(row) for row in PATTERN_ROWS})
+    schedule = BankSchedule(held)
+    windows = []
+    for data, rows in (("ones", POWER_ONES_ROWS), ("checker", PATTERN_ROWS)):
+        schedule.read(rows[-1], checked=False)
+        start = schedule.next_edge
+        for index in range(reads):
+            schedule.read(rows[index % len(rows)], checked=False)
+        windows.append((data, start, schedule.next_edge))
+    # The transient stops as the last window ends. This read is never simulated, but the inputs
+    # move for it during the last read, as they do between the reads of a window.
+    schedule.read(PATTERN_ROWS[reads % len(PATTERN_ROWS)], checked=False)
+    return schedule, windows
+
+
+def power_checks(windows, reads):
+    """Power of the whole bank and of each block, from the charge each supply gives over every
+    window, and the RBL swing that precharge restores after each read, summed over the bits, as
+    PRE_N starts to fall. Every charge starts at 1 C drawn, which breaks the sum of the blocks that
+    benches/pick/power_pick.py checks, and every RBL at 1 kV, which makes its window's swing
+    negative, so a measure that fails cannot pass."""
+    datas = " ".join(data for data, _, _ in windows)
+    others = " ".join(name for name in POWER_BLOCKS if name != "decoder")
+    return [
+        "meas tran vwl_level find v(vwl) at=1n",
+        values("window_from", [start for _, start, _ in windows]),
+        values("window_to", [stop for _, _, stop in windows]),
+        "",
+        "* integ, because avg drops the last step of a window that ends the transient",
+        "let k = 0",
+        f"foreach data {datas}",
+        "  let from = window_from[k]",
+        "  let to = window_to[k]",
+        "  let q_vdd = -1",
+        "  let q_vwl = -1",
+        "  meas tran q_vdd integ i(vdd) from=$&from to=$&to",
+        "  meas tran q_vwl integ i(vwl) from=$&from to=$&to",
+        "  let p_mw = -(q_vdd * vdd_level + q_vwl * vwl_level) / (to - from) * 1000",
+        '  echo "power_reads $data $&p_mw"',
+        "  let q_block = 1",
+        "  meas tran q_block integ i(vdecoder) from=$&from to=$&to",
+        "  let p_mw = (q_block * vdd_level - q_vwl * vwl_level) / (to - from) * 1000",
+        '  echo "power_block $data decoder $&p_mw"',
+        f"  foreach block {others}",
+        "    let q_block = 1",
+        "    meas tran q_block integ i(v$block) from=$&from to=$&to",
+        "    let p_mw = q_block * vdd_level / (to - from) * 1000",
+        '    echo "power_block $data $block $&p_mw"',
+        "  end",
+        "  let k = k + 1",
+        "end",
+        f'echo "power_period_ns {PERIOD * 1e9:g}"',
+        'echo "power_vdd_v $&vdd_level"',
+        "",
+        "* RBL as precharge starts after each read",
+        values("read_at", [start + n * PERIOD for _, start, _ in windows for n in range(reads)]),
+        "let pre_on = vdd_level - tenth",
+        "let k = 0",
+        f"foreach data {datas}",
+        "  let swing = 0",
+        f"  repeat {reads}",
+        "    let t = read_at[k]",
+        f"    foreach bit {BITS}",
+        "      let rbl = 1000",
+        "      meas tran rbl find v(xm.rbl$bit) when v(xm.pre_n)=$&pre_on fall=1 td=$&t",
+        "      let swing = swing + vdd_level - rbl",
+        "    end",
+        "    let k = k + 1",
+        "  end",
+        f"  let swing = swing / {reads}",
+        '  echo "rbl_swing $data $&swing"',
+        "end",
+    ]
+
+
+def power_deck(reads=POWER_READS):
+    schedule, windows = power_schedule(reads)
+    saves = ["v(vdd)", "v(vwl)", "i(vdd)", "i(vwl)"] + [f"i(v{name})" for name in POWER_BLOCKS]
+    saves += ["v(xm.pre_n)"] + [f"v(xm.rbl{b})" for b in range(WORD_BITS)]
+    lines = header("bank_power bench: continuous reads at 200 MHz, all-ones and checkerboard words",
+                   "semkeep64_macro_power")
+    lines += ["* block supplies, each metered from vdd, so that i(vdd) stays the total"]
+    lines += [f"v{name} vdd {node} 0" for name, node in POWER_BLOCKS.items()]
+    lines += [""] + stimulus(schedule) + [""]
+    lines += bank_instance("semkeep64_macro_power", " ".join(POWER_BLOCKS.values())) + [""]
+    lines += ["* rows 0, 21, 42 and 63 hold checkerboard and the other 60 all-ones words, as a write leaves them"]
+    lines += held_levels(schedule.held, level=POWER_HELD_ONE, zero=POWER_HELD_ZERO)
+    lines += control(windows[-1][2], power_checks(windows, reads), saves)
+    return lines
+
+
 DECKS = {
     "bank_column_read": column_read_deck,
     "bank_pattern": pattern_deck,
+    "bank_power": power_deck,
 }
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write cells/semkeep_macro.sp (control, row decoder and 16 columns, wired by port name) and
-cells/semkeep_macro_trim.sp, the same macro with most cells left out for cheap read benches."""
+cells/semkeep_macro_trim.sp, the same macro with most cells left out for cheap read benches, and the
+Semkeep64 bank's macros: whole, trimmed, and with a supply port for each group of blocks."""
 
 import argparse
 from pathlib import Path
@@ -276,18 +277,33 @@ def bank_blocks():
     return ctrl, rowdec, replica, column
 
 
-def bank_column(c, ports, name):
-    local = {"DQ": f"DQ{c}", "RBL": f"RBL{c}"}
+# the power macro's supply port of each group of blocks; VWL stays with the row decoder
+BANK_SUPPLIES = {
+    "decoder": "VDD_DEC",
+    "columns": "VDD_COL",
+    "latches": "VDD_SA",
+    "control": "VDD_CTL",
+    "replica": "VDD_REP",
+}
+ONE_SUPPLY = {block: "VDD" for block in BANK_SUPPLIES}
+
+
+def powered(ports, supply):
+    return [supply if p == "VDD" else p for p in ports]
+
+
+def bank_column(c, ports, name, supply=ONE_SUPPLY):
+    local = {"DQ": f"DQ{c}", "RBL": f"RBL{c}", "VDD": supply["columns"]}
     out = wrap([f"xcol{c}"] + [local.get(p, p) for p in ports] + [name])
-    out.append(f"xsa{c} RBL{c} VREF SAE Q{c} VDD VSS semkeep_sense")
+    out.append(f"xsa{c} RBL{c} VREF SAE Q{c} {supply['latches']} VSS semkeep_sense")
     return out
 
 
-def bank_common(ctrl, rowdec, replica):
+def bank_common(ctrl, rowdec, replica, supply=ONE_SUPPLY):
     out = ["", "* control, row decoder and replica, every port on the net of its own name"]
-    out += wrap(["xctrl"] + ctrl + ["semkeep64_ctrl"])
-    out += wrap(["xrowdec"] + rowdec + ["semkeep64_rowdec"])
-    out += wrap(["xreplica"] + replica + ["semkeep64_replica"])
+    out += wrap(["xctrl"] + powered(ctrl, supply["control"]) + ["semkeep64_ctrl"])
+    out += wrap(["xrowdec"] + powered(rowdec, supply["decoder"]) + ["semkeep64_rowdec"])
+    out += wrap(["xreplica"] + powered(replica, supply["replica"]) + ["semkeep64_replica"])
     return out
 
 
@@ -315,6 +331,38 @@ def bank_macro():
         out += bank_column(c, column, "semkeep64_column")
     out += bank_reservoir_and_wires()
     out += ["", ".ends semkeep64_macro", ""]
+    return "\n".join(out)
+
+
+def bank_power_ports():
+    """The bank's ports with VDD split into one port for each group of blocks, in VDD's place, so
+    that the supplies stay far inside the 99 nodes of a call."""
+    ports = []
+    for port in bank_ports():
+        ports += list(BANK_SUPPLIES.values()) if port == "VDD" else [port]
+    return ports
+
+
+def bank_power_macro():
+    """semkeep64_macro with each group of blocks on its own supply port, so that a bench can take
+    the energy of a read block by block."""
+    ctrl, rowdec, replica, column = bank_blocks()
+    late = [p for p in bank_power_ports()[99:] if p.lower().startswith(("vdd", "vwl"))]
+    if late:
+        raise SystemExit(f"semkeep64_macro_power: {late} past the 99th port, where ngspice-45 renames them")
+    out = [
+        "* Semkeep64 bank with a supply port for each group of blocks: row decoder and wordlines, columns",
+        "* (precharge and write drivers), latches, control, replica",
+        "* Written by cells/make_macro.py; edit the script, not this file.",
+        "",
+    ]
+    out += wrap([".subckt", "semkeep64_macro_power"] + bank_power_ports())
+    out += bank_common(ctrl, rowdec, replica, BANK_SUPPLIES)
+    out += ["", "* columns and latches"]
+    for c in range(COLUMNS):
+        out += bank_column(c, column, "semkeep64_column", BANK_SUPPLIES)
+    out += bank_reservoir_and_wires()
+    out += ["", ".ends semkeep64_macro_power", ""]
     return "\n".join(out)
 
 
@@ -403,6 +451,7 @@ def main():
     (args.out / "semkeep_macro_trim.sp").write_text(trim)
     (args.out / "semkeep64_macro.sp").write_text(bank_macro())
     (args.out / "semkeep64_macro_trim.sp").write_text(bank_trimmed_macro())
+    (args.out / "semkeep64_macro_power.sp").write_text(bank_power_macro())
 
 
 if __name__ == "__main__":

@@ -115,3 +115,74 @@ def test_worse_power_in_both_orders(tmp_path, order):
 )
 def test_garbled_power_logs_fail(tmp_path, text):
     assert pick(text, tmp_path, power_pick) == 1
+
+
+def test_sixteen_row_log_gives_the_same_figures():
+    text = "power_reads checker 0.9209\npower_reads ones 1.0318\npower_period_ns 5\n"
+    assert power_pick.pick(text) == {
+        "power_checker_mw": pytest.approx(0.9209),
+        "power_ones_mw": pytest.approx(1.0318),
+        "power_mw": pytest.approx(1.0318),
+        "energy_per_read_pj": pytest.approx(5.159),
+    }
+
+
+# Power by block: known answers
+
+BLOCKS = {
+    "ones": {"decoder": 0.3, "bitlines": 0.4, "latches": 0.1, "control": 0.25, "replica": 0.05},
+    "checker": {"decoder": 0.3, "bitlines": 0.2, "latches": 0.15, "control": 0.25, "replica": 0.05},
+}
+
+
+def block_log(blocks=BLOCKS, totals=None, swings=None, vdd="1.2"):
+    totals = totals or {data: sum(split.values()) for data, split in blocks.items()}
+    swings = swings or {"ones": 4.0, "checker": 2.0}
+    lines = [f"power_reads {data} {total}" for data, total in totals.items()]
+    lines += [f"power_block {data} {block} {value}" for data, split in blocks.items() for block, value in split.items()]
+    lines += ["power_period_ns 5", f"power_vdd_v {vdd}"]
+    lines += [f"rbl_swing {data} {swing}" for data, swing in swings.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_energy_of_the_worse_pattern_by_block(tmp_path):
+    values = power_pick.pick(block_log())
+    assert values["power_mw"] == pytest.approx(1.1)
+    assert values["energy_per_read_pj"] == pytest.approx(5.5)
+    assert values["energy_decoder_pj"] == pytest.approx(1.5)
+    assert values["energy_bitlines_pj"] == pytest.approx(2.0)
+    assert values["energy_replica_pj"] == pytest.approx(0.25)
+    # 2 pJ at 1.2 V is 1.667 pC, over 4 V of swing
+    assert values["bitline_charge_ff"] == pytest.approx(416.67, rel=1e-4)
+    assert pick(block_log(), tmp_path, power_pick) == 0
+
+
+def test_blocks_follow_the_worse_pattern():
+    blocks = {data: dict(split) for data, split in BLOCKS.items()}
+    blocks["checker"]["control"] = 0.6
+    values = power_pick.pick(block_log(blocks))
+    assert values["power_mw"] == pytest.approx(1.3)
+    assert values["energy_control_pj"] == pytest.approx(3.0)
+    assert values["bitline_charge_ff"] == pytest.approx(1e3 * 0.2 * 5 / 1.2 / 2.0)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        # a block that failed to measure leaves a watt, so the blocks no longer add up
+        block_log({**BLOCKS, "ones": {**BLOCKS["ones"], "latches": 1200.0}}, {"ones": 1.1, "checker": 0.95}),
+        block_log(totals={"ones": 1.2, "checker": 0.95}),
+        # a block missing from one pattern
+        block_log({**BLOCKS, "checker": {k: v for k, v in BLOCKS["checker"].items() if k != "replica"}},
+                  {"ones": 1.1, "checker": 0.95}),
+        # an RBL that failed to measure makes its swing negative
+        block_log(swings={"ones": -994.0, "checker": 2.0}),
+        block_log(swings={"ones": 4.0}),
+        block_log(vdd="nan"),
+        block_log().replace("power_vdd_v 1.2\n", ""),
+        block_log().replace("power_block checker replica 0.05\n", "power_block checker replica 0.05\n" * 2),
+        block_log().replace("power_block ones decoder 0.3", "power_block ones decoder"),
+    ],
+)
+def test_garbled_block_logs_fail(tmp_path, text):
+    assert pick(text, tmp_path, power_pick) == 1
