@@ -509,3 +509,78 @@ corners: their seven runs alone took 187 minutes of ngspice time here. The sixth
 85 C) cannot start before the locked rows ahead of it have been dealt out. Here it started 19 minutes
 into the sign-off and ran for 26. The macro's rows were done after 52 minutes, and its planted
 faults, run one at a time, took four more.
+
+The bank's benches
+------------------
+
+Each bank bench was run once at one corner before its rows were added (``signoff sim ... -j 1
+--samples 0``, 2026-12-26, on a machine shared with other runs), and the table gives ngspice's
+analysis time from ``rusage all``. The whole bank holds about 5,900 transistors, against about 2,800 in
+the 16-row macro; the row decoder alone is 1,960 of them. The trimmed bank, with columns 0 and 1 whole
+and only rows 21 and 42 in the others, holds about 4,000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Corner
+     - Analysis (s)
+     - Of which the operating point (s)
+     - Runs in CI
+   * - bank_pattern
+     - whole bank, 18 cycles
+     - tt
+     - 1096
+     - 228
+     - 6
+   * - bank_ones
+     - whole bank, 3 cycles
+     - ff_hot
+     - 293
+     - 135
+     - 6
+   * - bank_power
+     - whole bank, 7 cycles
+     - tt
+     - 777
+     - 406
+     - 1
+   * - bank_column_read
+     - trimmed bank, 5 cycles
+     - ss, 85 C
+     - 165 to 190
+     - about 40
+     - 6
+   * - bank_retention
+     - one column, 11 reads over 200 us
+     - ff_hot
+     - 256
+     - small
+     - 1
+   * - bank_offset
+     - one latch, per sample
+     - ss, 85 C
+     - 4.2
+     - small
+     - 180 samples
+   * - bank_checkerboard_0 to 3
+     - whole bank, 66 cycles each
+     - tt
+     - about 3,500 each
+     -
+     - outside CI
+
+The operating point of the benches that hold rows by initial condition is the surprise. With its
+1,024 ``.ic`` lines removed, bank_ones finds its operating point in under 10 s; with them, about
+130 s, with about as many iterations, so each iteration of the operating point costs over ten times
+more with the held nodes; we did not trace where in ngspice that goes. Source stepping, ``rshunt`` and a shorter gmin ladder did not help, and skipping
+the operating point (``uic``) dropped stored 1s by 113 mV and raised a WWL to 0.57 V while the
+level shifters powered up, so it was not used. Writing the held rows instead would cost a whole-bank
+cycle each.
+
+The plan gave the bank's benches 60 CPU-minutes of CI. The locked rows alone put bank_pattern at
+every corner and at ss, 85 C, and the project rows do the same for bank_ones and bank_column_read, so
+those three come to roughly 110, 30 and 18 CPU-minutes, and bank_offset to about 13. The bank's
+benches are therefore about three times their share, and CI's aims of 200 CPU-minutes and 30 minutes
+on 8 cores are further out of reach than before.
