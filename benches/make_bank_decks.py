@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Write the Semkeep64 bank benches (bank_column_read, bank_pattern, bank_ones) as plain ngspice
-decks, on the schedules and checks of benches/make_decks.py."""
+"""Write the Semkeep64 bank benches (bank_column_read, bank_pattern, bank_ones, bank_window) as plain
+ngspice decks, on the schedules and checks of benches/make_decks.py."""
 
 import argparse
 from pathlib import Path
 
 from make_decks import (
-    BITS, CHECKER, PERIOD, SAMPLE_AFTER, WANT, WORD_BITS, Schedule, control, edge_log, inverse, ns,
+    BITS, CHECKER, MAX_STEP, PERIOD, SAMPLE_AFTER, WANT, WORD_BITS, Schedule, control, edge_log, inverse, ns,
     pwl_points, pwl_source, values,
 )
 
@@ -86,7 +86,14 @@ def stimulus(schedule):
     return lines
 
 
-def header(title, macro):
+REFERENCE = [
+    "* reference, VDD - 250 mV behind about 1 kOhm",
+    "vref_src vref_src 0 {vdd-0.25}",
+    "xrref vref_src vref 0 rppd w=0.5u l=1.8u",
+]
+
+
+def header(title, macro, reference=REFERENCE):
     return [
         f"* Semkeep64 {title}",
         "* Written by benches/make_bank_decks.py; edit the script, not this file.",
@@ -98,9 +105,7 @@ def header(title, macro):
         "vwl vwl 0 {vwl}",
         "vbench vdd_bench 0 {vdd}",
         "",
-        "* reference, VDD - 250 mV behind about 1 kOhm",
-        "vref_src vref_src 0 {vdd-0.25}",
-        "xrref vref_src vref 0 rppd w=0.5u l=1.8u",
+        *reference,
         "",
     ]
 
@@ -402,11 +407,259 @@ def replica_wave_deck():
     return lines
 
 
+# read window: rows 21 and 42 hold checkerboard and its inverse, the 1s at the replica's level
+WINDOW_ROWS = (21, 42)
+WINDOW_FIRST_EDGE = 2e-9
+# VREF offsets from the nominal, in mV: coarse steps out from the first, then one fine step back
+WINDOW_FIRST_MV = 100
+WINDOW_COARSE_MV = 50
+WINDOW_FINE_MV = 25
+WINDOW_MAX_STEPS = 7
+
+
+def window_schedule(blocks):
+    """Reads only, alternating rows 21 and 42, so that every read expects the complement of the read
+    before it. Each block of two reads is one VREF step: row 21 is read while VREF settles and is not
+    checked, row 42 is, so the replica-level 1 is read in whole column 0 and the 0 in whole column 1."""
+    schedule = BankSchedule({row: checkerboard(row) for row in WINDOW_ROWS})
+    schedule.next_edge = WINDOW_FIRST_EDGE
+    for _ in range(blocks):
+        schedule.read(WINDOW_ROWS[0], checked=False)
+        schedule.read(WINDOW_ROWS[1])
+    return schedule
+
+
+def window_search(settling_word, checked_word):
+    """The VREF search in the control language. Low side first, then high: coarse steps out from
+    100 mV until one fails or window_steps have passed, then one fine step between the last pass and
+    the fail. A step passes when its checked read puts the right word on Q 4.6 ns after its edge,
+    SAE rises inside the read's own cycle, and Q still holds the settling read's word, every bit
+    opposite, as SAE rises, so a latch that does not decide cannot pass."""
+    period = ns(PERIOD)
+    return [
+        "let vref_nominal = vdd_level - 0.25",
+        'echo "window_nominal $&vref_nominal"',
+        "let side = -1",
+        "let step = 0",
+        "let fine = 0",
+        f"let offset_mv = {WINDOW_FIRST_MV}",
+        "let pass_mv = 0",
+        "let low_mv = -1",
+        "let high_mv = -1",
+        "let low_bound = 0",
+        "let high_bound = 0",
+        "let vref_error = 0",
+        "let block = 0",
+        "let running = 1",
+        "let finished = 1",
+        "while running",
+        "  let tnow = time[length(time) - 1]",
+        "  if tnow lt tpause",
+        '    echo "error: the transient stopped at $&tnow s, before the end of block $&block"',
+        "    let finished = 0",
+        "  end",
+        "",
+        "  * the checked read",
+        "  let vref_set = vref_nominal + side * offset_mv / 1000",
+        f"  let edge = {ns(WINDOW_FIRST_EDGE + PERIOD)} + block * {ns(2 * PERIOD)}",
+        "  let tsae = -1",
+        "  let vref_sae = 0",
+        "  meas tran tsae when v(xm.sae)=tenth rise=1 td=$&edge",
+        "  meas tran vref_sae find v(vref) when v(xm.sae)=tenth rise=1 td=$&edge",
+        f"  let ok = (tsae gt edge) * (tsae lt edge + {period})",
+        f"  let t_after = edge + {ns(SAMPLE_AFTER)}",
+        f"  foreach bit {BITS}",
+        f"    let word = {checked_word}",
+        f"    {WANT}",
+        "    let level = half",
+        "    meas tran level find v(q$bit) at=$&t_after",
+        "    let ok = ok * ((want * (level gt half)) + ((1 - want) * (level lt half)))",
+        f"    let word = {settling_word}",
+        f"    {WANT}",
+        "    let level = half",
+        "    meas tran level find v(q$bit) when v(xm.sae)=tenth rise=1 td=$&edge",
+        "    let ok = ok * ((want * (level gt half)) + ((1 - want) * (level lt half)))",
+        "  end",
+        "  let pass = ok * finished",
+        "  if abs(vref_sae - vref_set) gt vref_error",
+        "    let vref_error = abs(vref_sae - vref_set)",
+        "  end",
+        '  echo "window_step $&side $&offset_mv $&vref_set $&vref_sae $&pass"',
+        "",
+        "  * next offset, or the other side",
+        "  let side_done = 0",
+        "  if pass",
+        "    let pass_mv = offset_mv",
+        "  end",
+        "  if fine",
+        "    let side_done = 1",
+        "  else",
+        "    if pass",
+        "      let step = step + 1",
+        "      if step ge window_steps",
+        "        let side_done = 1",
+        "        if side lt 0",
+        "          let low_bound = 1",
+        "        else",
+        "          let high_bound = 1",
+        "        end",
+        "      else",
+        f"        let offset_mv = offset_mv + {WINDOW_COARSE_MV}",
+        "      end",
+        "    else",
+        "      if step eq 0",
+        "        let side_done = 1",
+        "      else",
+        "        let fine = 1",
+        f"        let offset_mv = pass_mv + {WINDOW_FINE_MV}",
+        "      end",
+        "    end",
+        "  end",
+        "  if side_done",
+        "    if pass_mv gt 0",
+        "      if side lt 0",
+        "        let low_mv = pass_mv",
+        "      else",
+        "        let high_mv = pass_mv",
+        "      end",
+        "    end",
+        "    if side lt 0",
+        "      let side = 1",
+        "      let step = 0",
+        "      let fine = 0",
+        f"      let offset_mv = {WINDOW_FIRST_MV}",
+        "      let pass_mv = 0",
+        "    else",
+        "      let running = 0",
+        "    end",
+        "  end",
+        "  if finished eq 0",
+        "    let running = 0",
+        "  end",
+        "",
+        "  * next step: VREF moves as soon as this one is judged and settles through the settling read",
+        "  if running",
+        "    let vref_from = vref_set - vref_nominal",
+        "    let vref_to = side * offset_mv / 1000",
+        "    let tmove = tpause + 0.1n",
+        "    let block = block + 1",
+        f"    let tpause = tpause + {ns(2 * PERIOD)}",
+        "    if tpause gt tstop",
+        '      echo "error: the search needs more steps than the deck has reads"',
+        "      let running = 0",
+        "      let finished = 0",
+        "    else",
+        "      alter @vref_step[pulse] = [ $&vref_from $&vref_to $&tmove 0.1n 0.1n 1 2 ]",
+        "      delete all",
+        "      stop when time > $&tpause",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "",
+        "* window, from the set VREF of the outermost passing step on each side",
+        "let vref_error_mv = vref_error * 1000",
+        'echo "vref_error_mv = $&vref_error_mv"',
+        "if finished",
+        "  if low_mv gt 0",
+        "    let vref_low_v = vref_nominal - low_mv / 1000",
+        '    echo "vref_low_v = $&vref_low_v"',
+        '    echo "window_low_margin_mv = $&low_mv"',
+        "    if low_bound",
+        '      echo "note: the last step below the nominal still reads, so the low margin is a lower bound"',
+        "    end",
+        "  else",
+        f'    echo "error: VREF {WINDOW_FIRST_MV} mV below the nominal does not read"',
+        "  end",
+        "  if high_mv gt 0",
+        "    let vref_high_v = vref_nominal + high_mv / 1000",
+        '    echo "vref_high_v = $&vref_high_v"',
+        '    echo "window_high_margin_mv = $&high_mv"',
+        "    if high_bound",
+        '      echo "note: the last step above the nominal still reads, so the high margin is a lower bound"',
+        "    end",
+        "  else",
+        f'    echo "error: VREF {WINDOW_FIRST_MV} mV above the nominal does not read"',
+        "  end",
+        "end",
+    ]
+
+
+def window_deck():
+    blocks = 2 * (WINDOW_MAX_STEPS + 1)
+    schedule = window_schedule(blocks)
+    schedule.expected_reads()
+    settling_word, checked_word = (schedule.held[row] for row in WINDOW_ROWS)
+    held = {row: checkerboard(row) for row in range(ROWS) if row not in WINDOW_ROWS}
+    saves = ["v(vdd)", "v(vref)", "v(xm.sae)", "v(xm.xreplica.snr)"] + [f"v(q{b})" for b in range(WORD_BITS)]
+    reference = [
+        "* reference: the nominal VDD - 250 mV, plus a step that the search sets, behind about 1 kOhm",
+        "vref_base vref_base 0 {vdd-0.25}",
+        "vref_step vref_src vref_base pulse(0 0 1 0.1n 0.1n 1 2)",
+        "xrref vref_src vref 0 rppd w=0.5u l=1.8u",
+    ]
+    lines = header("bank_window bench: lowest and highest VREF at which a replica-level 1 and a 0 read",
+                   "semkeep64_macro_trim", reference)
+    lines += [
+        f"* search: at most window_steps coarse steps a side, from {WINDOW_FIRST_MV} mV in {WINDOW_COARSE_MV} mV steps. CI takes",
+        f"* one, the specification's 100 mV; a search to the edges takes up to {WINDOW_MAX_STEPS} (--at window_steps=7).",
+        ".param window_steps = 1",
+        ".csparam window_steps = {window_steps}",
+        "",
+        "* level of the weakest stored 1, taken from the replica's own divider before the transient",
+        f".param replica_level = {REPLICA_LEVEL}",
+        "",
+    ]
+    lines += stimulus(schedule) + [""] + bank_instance("semkeep64_macro_trim") + [""]
+    lines += ["* rows 21 and 42 hold checkerboard and its inverse with their 1s at the replica's level, and",
+              "* the other rows of the two whole columns hold checkerboard"]
+    lines += held_levels(schedule.held, level="{replica_level}")
+    lines += held_levels(held, (0, 1))
+    stop = schedule.end()
+    first_pause = WINDOW_FIRST_EDGE + PERIOD + SAMPLE_AFTER
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        "save " + " ".join(saves),
+        "",
+        "* the replica's storage level, set on the read rows' 1s",
+        "op",
+        "let replica_level = v(xm.xreplica.snr)",
+        'echo "replica_level_v = $&replica_level"',
+        "alterparam replica_level = $&replica_level",
+        "reset",
+        "destroy all",
+        "save " + " ".join(saves),
+        "",
+        "* The transient pauses once each step's checked read has put its word on Q, so that the",
+        "* step can be judged and the next VREF set. delete all clears the pause, and with it the",
+        "* save list, which only the start of tran reads. The search's vectors live in the constant",
+        "* plot, where the transient can see them, because the operating point's plot is destroyed.",
+        f"alter @vref_step[pulse] = [ -{WINDOW_FIRST_MV / 1000:g} -{WINDOW_FIRST_MV / 1000:g} 1 0.1n 0.1n 1 2 ]",
+        f"let tstop = {ns(stop)}",
+        f"let tpause = {ns(first_pause)}",
+        "stop when time > $&tpause",
+        f"tran 5p $&tstop 0 {ns(MAX_STEP)}",
+        "meas tran vdd_level find v(vdd) at=1n",
+        "let half = vdd_level/2",
+        "let tenth = vdd_level/10",
+        *window_search(settling_word, checked_word),
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return lines
+
+
 DECKS = {
     "bank_column_read": column_read_deck,
     "bank_pattern": pattern_deck,
     "bank_ones": ones_deck,
     "bank_replica_wave": replica_wave_deck,
+    "bank_window": window_deck,
 }
 
 # all 64 rows, outside CI, in four runs of 16 rows that can run at once; the rows a run does not
