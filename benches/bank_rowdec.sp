@@ -424,13 +424,19 @@ echo "written_wwl_next_v = $&written_wwl_next"
 echo "vth_write_v = $&vth_write"
 echo "write_hold_ns = $&write_hold_ns"
 
-* RWL low level of row 5, read at 4.5 ns with sixteen cells conducting, 0.2 ns clear of either edge
+* RWL low level of row 5, read at 4.5 ns with sixteen cells conducting, clear of either edge
+* The guard is a quarter of the pulse, at most 0.2 ns, because at ff_hot the replica ends the row
+* 0.47 ns after it falls.
 let t_rwl_fall = 1
 let t_rwl_rise = 0
 meas tran t_rwl_fall when v(rwl5)=half fall=1 td=4.5n
 meas tran t_rwl_rise when v(rwl5)=half rise=1 td=4.5n
-let t_low_from = t_rwl_fall + 0.2n
-let t_low_to = t_rwl_rise - 0.2n
+let guard = (t_rwl_rise - t_rwl_fall) / 4
+if guard gt 0.2e-9
+  let guard = 0.2e-9
+end
+let t_low_from = t_rwl_fall + guard
+let t_low_to = t_rwl_rise - guard
 if t_low_from lt t_low_to
   meas tran v_rwl_low max v(rwl5) from=$&t_low_from to=$&t_low_to
   meas tran i_row avg i(vrbl5) from=$&t_low_from to=$&t_low_to
@@ -439,7 +445,7 @@ if t_low_from lt t_low_to
   echo "rwl_low_mv = $&rwl_low_mv"
   echo "row_current_ma = $&row_current_ma"
 else
-  echo "error: RWL low for under 0.4 ns, no window for rwl_low_mv"
+  echo "error: no RWL pulse on row 5, so no rwl_low_mv"
 end
 rusage all
 .endc
