@@ -80,7 +80,8 @@ def test_rows_hold_the_macro_inside_the_sdc():
     rows = []
     for config in ("signoff/semkeep.toml", "signoff/semkeep_column.toml"):
         specs = tomllib.loads((ROOT / config).read_text()).get("spec", [])
-        rows += [row for row in specs if row["figure"].endswith(".clk_to_q_ns")]
+        # the bank's rows belong to its own controller, which is not built
+        rows += [row for row in specs if row["figure"].endswith(".clk_to_q_ns") and not row["name"].startswith("bank_")]
     assert len(rows) == 4
     for row in rows:
         assert row["max"] + sdc_check.MARGIN_NS <= delay + 1e-9, row["name"]
