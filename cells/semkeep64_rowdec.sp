@@ -15,25 +15,25 @@
 
 * predecode A1:A0, each line to both gates of 16 rows
 * 32 NAND3 inputs and about 200 um of wire, 135 fF, four times the 16-row line, so a NAND2
-* and an inverter of four times the 16-row NOR2's pull-up
+* and an 8x inverter, twice the pull-up the line needs, so the lines settle well ahead of the enables
 xpan0 pa0_n AQ0_N AQ1_N VDD VSS sg13g2_nand2_2
-xpa0 pa0 pa0_n VDD VSS sg13g2_inv_4
+xpa0 pa0 pa0_n VDD VSS sg13g2_inv_8
 xpan1 pa1_n AQ0 AQ1_N VDD VSS sg13g2_nand2_2
-xpa1 pa1 pa1_n VDD VSS sg13g2_inv_4
+xpa1 pa1 pa1_n VDD VSS sg13g2_inv_8
 xpan2 pa2_n AQ0_N AQ1 VDD VSS sg13g2_nand2_2
-xpa2 pa2 pa2_n VDD VSS sg13g2_inv_4
+xpa2 pa2 pa2_n VDD VSS sg13g2_inv_8
 xpan3 pa3_n AQ0 AQ1 VDD VSS sg13g2_nand2_2
-xpa3 pa3 pa3_n VDD VSS sg13g2_inv_4
+xpa3 pa3 pa3_n VDD VSS sg13g2_inv_8
 
 * predecode A3:A2, each line to both gates of 16 rows
 xpbn0 pb0_n AQ2_N AQ3_N VDD VSS sg13g2_nand2_2
-xpb0 pb0 pb0_n VDD VSS sg13g2_inv_4
+xpb0 pb0 pb0_n VDD VSS sg13g2_inv_8
 xpbn1 pb1_n AQ2 AQ3_N VDD VSS sg13g2_nand2_2
-xpb1 pb1 pb1_n VDD VSS sg13g2_inv_4
+xpb1 pb1 pb1_n VDD VSS sg13g2_inv_8
 xpbn2 pb2_n AQ2_N AQ3 VDD VSS sg13g2_nand2_2
-xpb2 pb2 pb2_n VDD VSS sg13g2_inv_4
+xpb2 pb2 pb2_n VDD VSS sg13g2_inv_8
 xpbn3 pb3_n AQ2 AQ3 VDD VSS sg13g2_nand2_2
-xpb3 pb3 pb3_n VDD VSS sg13g2_inv_4
+xpb3 pb3 pb3_n VDD VSS sg13g2_inv_8
 
 * third group A5:A4, gated by the enables, each line to 16 rows
 * The enables arrive only here, two stages ahead of the row gates, so the first two groups

@@ -398,8 +398,8 @@ and every other block a schematic.
      - serious
      - The bank's VREF reservoir is 1.25 pF of MIM (28.5 um square), one RBL for each latch. The
        replica was set from reads of replica-level 1s on Q with VREF 100 mV low, with the whole VREF
-       network and sixteen latches: at ss, 85 C and ss_cold the 1s still read, with 10 to 18 mV of
-       signal at SAE and the rest built while the latch decides. The offset bench has the bank's
+       network and sixteen latches (``bank_window``): they read at the five corners and at ss, 85 C,
+       and a search to the edges found 225 mV of window below and 250 mV above at ss, 85 C. The offset bench has the bank's
        78 fF on RBL and its share of the VREF network.
      - Project rows on ``bank_window`` at every corner and at ss, 85 C; ``bank_offset`` (4.66 mV
        at ff_hot, 4.44 mV at ss, 85 C).
@@ -439,6 +439,8 @@ and every other block a schematic.
      - Each line of the first two predecode groups feeds both NAND3s of 16 rows, 32 inputs and about
        135 fF, not 16.
      - moderate
-     - The first two groups are a NAND2 and a 4x inverter for 32 inputs and 40 fF of wire, and the
-       enable lag behind the predecoded address is printed at every corner.
+     - The first two groups are a NAND2 and an 8x inverter for 32 inputs and 40 fF of wire, and the
+       enable lag behind the predecoded address is printed at every corner. The lag is met at ss,
+       85 C (2.27 gate delays) but not at the five corners on a read after a read (1.40 to 1.98), where
+       it competes with clock to Q; the row is pending.
      - Project rows ``bank_rowdec_enable_lag`` on ``bank_rowdec``, at every corner and at ss, 85 C.

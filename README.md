@@ -217,6 +217,11 @@ extracted column (read access, retention) are met on the schematic, and the draw
 | Deselected RWL dip, deselected WWL | at most 100 mV, 0.1 V | 3.7 to 8.1 mV, 4.9 to 12.1 mV over the corners run | bank_pattern | schematic, extracted latch |
 | Retention at ff_hot, 1.32 V, WBL opposite | at least 20 us, 100 us stretch | at least 200 us, the bench's fixed hold (no read failed) | bank_retention | schematic column, extracted latch |
 | Signal at SAE after 20 us | at least 100 mV | 288.5 mV (the 0 side; the 1 side 306.5 mV), RWL to SAE 0.32 ns | bank_retention, ff_hot | schematic column, extracted latch |
+| Read window on Q, a 1 at the replica's level and a 0, VREF moved from nominal | at least 100 mV each side | both read at 100 mV below and above at the five corners and at ss, 85 C; searched to the edges, 225 mV below and 275 mV above at ff_hot, 225 and 250 mV at ss, 85 C | bank_window (trimmed bank, whole VREF network and sixteen latches) | schematic, extracted latch |
+| A word of 1s at the replica's level among 63 rows of 1s, at the slow corners | 0 wrong bits | 0 wrong at ss_cold, sf_cold and ss, 85 C; the 1s had 71 to 98 mV at SAE and finished while the latch decided | bank_ones (whole bank) | schematic, extracted latch |
+| Enables behind the predecoded address | at least two gate delays | missed on a read after a read: 1.40 (fs_hot) to 1.98 (ss_cold) gate delays, 2.27 at ss, 85 C; over 2 for every write and every read after a write (pending) | bank_rowdec | schematic |
+| Deselected RWL and WWL in the decoder bench | at most 100 mV, 0.1 V | under 1 mV and under 3 mV at every corner | bank_rowdec | schematic |
+| Power, continuous reads at 200 MHz, worse of all-ones and checkerboard | at most 1.2 mW | 1.247 mW on all-ones (6.24 pJ a read: latches 2.05, control 1.68, decoder and wordlines 1.43, bitlines 0.60, replica 0.47), on the blocks of 453285d; not met (pending) | bank_power, tt | schematic, extracted latch |
 | Sense-latch offset sigma with the bank's 78 fF bitline, 30 samples | at most 10 mV | 4.66 mV at ff_hot, 4.44 mV at ss, 85 C (at 9239791); the other corners run in CI | bank_offset | extracted latch |
 
 The bank's model, its 64-row refresh controller and its drawn column are not built, so their rows stay
