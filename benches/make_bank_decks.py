@@ -7,8 +7,8 @@ import argparse
 from pathlib import Path
 
 from make_decks import (
-    BITS, CHECKER, MAX_STEP, PERIOD, SAMPLE_AFTER, WANT, WORD_BITS, Schedule, control, edge_log, inverse, ns,
-    pwl_points, pwl_source, values,
+    BITS, CHECKER, MAX_STEP, PERIOD, SAMPLE_AFTER, WANT, WORD_BITS, Schedule, bit_checks, control, edge_log,
+    inverse, ns, pwl_points, pwl_source, values,
 )
 
 HERE = Path(__file__).resolve().parent
@@ -130,35 +130,6 @@ def held_levels(held, columns=range(WORD_BITS), level="{vdd}", zero="0"):
             value = level if (word >> c) & 1 else zero
             lines.append(f".ic v(xm.xcol{c}.xc{row}.sn)={value}")
     return lines
-
-
-def bit_checks(schedule):
-    """Every bit of every checked read against the word its row holds, sampled late in the cycle.
-    A measure that fails keeps its starting value, half, which counts as a wrong bit."""
-    reads = schedule.expected_reads()
-    times = [schedule.cycles[index]["t"] + SAMPLE_AFTER for index, _, _ in reads]
-    return [
-        values("sample_at", times),
-        values("expected", [word for _, _, word in reads], "{:d}"),
-        "let correct = 0",
-        "let wrong = 0",
-        "let k = 0",
-        f"repeat {len(reads)}",
-        "  let t = sample_at[k]",
-        "  let word = expected[k]",
-        f"  foreach bit {BITS}",
-        f"    {WANT}",
-        "    let level = half",
-        "    meas tran level find v(q$bit) at=$&t",
-        "    let hit = (want * (level gt half)) + ((1 - want) * (level lt half))",
-        "    let correct = correct + hit",
-        "    let wrong = wrong + 1 - hit",
-        "  end",
-        "  let k = k + 1",
-        "end",
-        'echo "bits_correct = $&correct"',
-        'echo "bits_wrong = $&wrong"',
-    ]
 
 
 def signal_checks(reads, schedule):
