@@ -221,7 +221,7 @@ extracted column (read access, retention) are met on the schematic, and the draw
 | A word of 1s at the replica's level among 63 rows of 1s, at the slow corners | 0 wrong bits | 0 wrong at ss_cold, sf_cold and ss, 85 C; the 1s had 71 to 98 mV at SAE and finished while the latch decided | bank_ones (whole bank) | schematic, extracted latch |
 | Enables behind the predecoded address | at least two gate delays | missed on a read after a read: 1.40 (fs_hot) to 1.98 (ss_cold) gate delays, 2.27 at ss, 85 C; over 2 for every write and every read after a write (pending) | bank_rowdec | schematic |
 | Deselected RWL and WWL in the decoder bench | at most 100 mV, 0.1 V | under 1 mV and under 3 mV at every corner | bank_rowdec | schematic |
-| Power, continuous reads at 200 MHz, worse of all-ones and checkerboard | at most 1.2 mW | 1.309 mW on checkerboard, 1.294 mW on all-ones (6.55 pJ a read: latches 2.55, control 1.69, decoder and wordlines 1.03, replica 0.97, bitlines 0.30), on the blocks of e6b44be; not met (pending). The first cut, whose replica wordline ended with RDEN, drew 1.247 mW with 0.47 pJ in the replica | bank_power, tt | schematic, extracted latch |
+| Power, continuous reads at 200 MHz, worse of all-ones and checkerboard | at most 1.2 mW | 1.322 mW in the clean-clone CI run of 1114385 (8x predecode inverters); before them 1.309 mW on checkerboard, 1.294 mW on all-ones (6.55 pJ a read: latches 2.55, control 1.69, decoder and wordlines 1.03, replica 0.97, bitlines 0.30), on the blocks of e6b44be; not met (pending). The first cut, whose replica wordline ended with RDEN, drew 1.247 mW with 0.47 pJ in the replica | bank_power, tt | schematic, extracted latch |
 | Sense-latch offset sigma with the bank's 78 fF bitline, 30 samples | at most 10 mV | 4.66 mV at ff_hot, 4.44 mV at ss, 85 C (at 9239791); the other corners run in CI | bank_offset | extracted latch |
 
 The bank's model, its 64-row refresh controller and its drawn column are not built, so their rows stay
