@@ -245,7 +245,7 @@ NMOS, raises DET once RBLR has fallen by about half of VDD. By then a data bitli
 replica's level has fallen by about an eighth of VDD, and it goes on falling while DET ends the data
 rows' read enable and raises SAE, which a gate chain started from DET ends
 about 1.3 ns later at ss, 85 C, whatever CLK does. RBLR is precharged with the data bitlines once SAE
-has fallen, which drops DET and clears the chain.
+has fallen and CLK is low, which drops DET and clears the chain.
 
 Because the replica cells are the data cells' devices at the same process, supply and temperature,
 RWL to SAE follows the read current: 0.33 ns at ff_hot and 0.97 ns at ss_cold, against the 16-row
