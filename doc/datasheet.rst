@@ -169,7 +169,10 @@ temperature was run outside CI (``doc/crossings.rst``).
      - 85
 
 VDD and VWL may come up in either order. The row decoder's power-up bench (schematic) kept every WWL
-below 0.15 mV before the first clock in both orders at every corner, against 0.3 V.
+below 0.15 mV from the moment both supplies were up until the first clock, in both orders at every
+corner, against 0.3 V. That bench does not look at the ramps themselves. While VWL is still ramping
+with VDD up, the WWLs are not held there and rise above 0.15 mV, and they also rise while the supplies
+come up with VWL first. No bench measures how far they rise during the ramps.
 
 The whole macro wrote and read checkerboard and its inverse at 200 MHz with all 512 bits correct at
 every corner and at ss, 85 C (``pattern``, extracted column). Every checked read returns the
@@ -236,9 +239,10 @@ all four read correctly (``signoff sim`` at commit b28bc02, 2026-12-26, extracte
 
 A VREF from VDD - 490 mV to VDD - 70 mV reads correctly at every corner and at ss, 85 C. Above the
 nominal level the window is 180 to 200 mV, because a stored 0 keeps RBL only about 270 mV above the
-nominal VREF at SAE. Below it the window runs from 240 mV (fs_hot) to 310 mV (tt). There the first
-read to fail is a stored 1 whose signal at SAE is still about 200 mV. Its cause was not examined. A
-latch that decides too slowly at a low common mode within the macro's own SAE pulse would explain it.
+nominal VREF at SAE, and the latch in the macro needs part of that to read a 0 (see Sense-latch
+offset). Below it the window runs from 240 mV (fs_hot) to 310 mV (tt). There the first read to fail
+is a stored 1 whose signal at SAE is still about 200 mV. Its cause was not examined. A latch that
+decides too slowly at a low common mode within the macro's own SAE pulse would explain it.
 With SAE from bench sources 1.1 ns after the read edge, the same bench had given
 150 mV (ss_cold) to 420 mV (ff_hot) below and 170 to 190 mV above. The specification asks for at
 least 100 mV on either side of the nominal VREF.
@@ -735,8 +739,12 @@ the 30-sample figures above are on the low side of their spread.
 
 The nominal latch trips within 0.25 mV of zero at every corner, against a project row of 1 mV either
 side. The first drawn latch tripped at +1.6 to +3.0 mV, from wiring that loaded its two sides
-differently, which took that much signal from a stored 0, the side that sets retention. Its layout now
-mirrors each matched node's wiring (``doc/failure_latch_asymmetry.rst``).
+differently. Its layout now mirrors each matched node's wiring (``doc/failure_latch_asymmetry.rst``).
+
+These figures come from benches that load RBL and VREF alike, each behind about 16 kOhm and its own
+25 fF MIM. In the macro RBL floats on its column while VREF sits on the shared reservoir, so the input
+pair's kickback pulls RBL further than VREF as SAE rises. A stored 0 therefore needs some tens of
+millivolts of signal at SAE to read in the macro. The read window gives the usable VREF range.
 
 .. figure:: offset_histogram.png
    :alt: Histogram of the sense-latch offset of 30 samples at each of the five corners

@@ -307,8 +307,8 @@ process with 0 C only. The lock now holds the main rows there too. The review of
        checked first read and a checked read that expects the word of the read before it.
      - ``tests/test_sense_pick.py`` feeds the generator both schedules; ``pattern`` and ``address``.
    * - G3
-     - The drawn latch had a systematic offset of about +3.5 mV, which sigma rows cannot see and which
-       is taken from the stored 0. The offset ramp stepped 3 mV, as coarse as the offset.
+     - The drawn latch had a systematic offset of about +3.5 mV, which sigma rows cannot see. The
+       offset ramp stepped 3 mV, as coarse as the offset.
      - moderate
      - The asymmetry was all in the wiring: the di, out, RBL and VREF nodes and SAE's routing, each now
        mirrored in the layout (``failure_latch_asymmetry.rst``). A bisection bench resolves the nominal
@@ -373,6 +373,12 @@ process with 0 C only. The lock now holds the main rows there too. The review of
      - ``column_cycles`` reads one word twice and writes one row twice with opposite data before
        reading it, on the access timing block and one drawn column.
      - Project rows ``read_twice_q_held`` and ``rewrite_opposite``, at every corner and at ss, 85 C.
+   * - H4
+     - The datasheet outran two benches. WWLs rise above 0.15 mV while VWL ramps, and in the macro
+       the latch's kickback makes a stored 0 need tens of millivolts.
+     - minor
+     - Both statements narrowed to what the benches measured.
+     - None.
 
 Review of the bank plan
 -----------------------

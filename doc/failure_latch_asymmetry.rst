@@ -4,7 +4,8 @@ Sense latch: drawn asymmetry and a systematic offset
 The drawn StrongARM latch read a systematic offset that its schematic does not have. The
 ``offset`` bench could not resolve it, because its ramp steps 3 mV a cycle and its rows judge only
 the sigma of 30 samples. A positive offset means that the latch reads a 1 while RBL is still above
-VREF, so it comes off the stored 0, the side that sets retention.
+VREF. Both benches load RBL and VREF alike, and the trip point in the macro differs from theirs (see
+the datasheet's Sense-latch offset section).
 
 The ``offset_nominal`` bench measures it with no mismatch. It holds RBL at VREF plus a fixed
 difference, reads once at +100 mV to leave Q at 0 and then once at the difference, and halves a

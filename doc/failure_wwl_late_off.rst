@@ -116,11 +116,11 @@ the bench of e2e80c4 with the wordline of 5c2a9e5, "after" is fd67e65.
 After the change the written WWL stays under 0.5 mV over the whole next cycle at every point, the highest
 deselected WWL is 2.5 mV (ff_hot), and the lowest deselected RWL is unchanged. The power-up bench
 (``signoff sim signoff/semkeep.toml rowdec_powerup --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 1`` at
-fd67e65) kept every WWL under 0.2 mV before the first clock at every corner, and the first write still
-took WWL to VWL (2.44 V at fs_hot, with VWL at 2.4 V). In a copy of the ff_hot rowdec deck at fd67e65
-that saved the wordline's inner nodes, the largest voltage across an hv device was 3.08 V, on the level
-shifter's PMOS, whose gate (ls_y) undershoots to -0.48 V when ls_x falls at turn-on. That is within the
-3.3 V rating.
+fd67e65) kept every WWL under 0.2 mV from both supplies up until the first clock at every corner, and
+the first write still took WWL to VWL (2.44 V at fs_hot, with VWL at 2.4 V). In a copy of the ff_hot
+rowdec deck at fd67e65 that saved the wordline's inner nodes, the largest voltage across an hv device
+was 3.08 V, on the level shifter's PMOS, whose gate (ls_y) undershoots to -0.48 V when ls_x falls at
+turn-on. That is within the 3.3 V rating.
 
 The pattern bench at ss, 85 C (``signoff sim signoff/semkeep.toml pattern --corner ss_cold --at temp=85``
 at fd67e65, extracted column) printed ``desel_wwl_max_v = 0.012``. The same run read 248 of its 512 bits

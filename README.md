@@ -105,7 +105,7 @@ runs cost what they do.
 | Q held through a second read of the same word, largest move | at most 10% of VDD | 0.014% (ss_cold) to 0.040% (tt); 0.018% at ss, 85 C; `signoff sim` at 245954a | column_cycles | extracted column |
 | Row written twice in a row with opposite data, then read | 0 wrong bits | 0 at every corner and at ss, 85 C, at least 264.5 mV of signal (fs_hot); `signoff sim` at 245954a | column_cycles | extracted column |
 | Sense-latch offset sigma, 30 samples | at most 10 mV, and 7.5 mV as a project row | 3.76 to 4.13 mV over the corners (tt highest); 4.17 mV at ss, 85 C | offset | extracted latch |
-| Sense-latch offset with no mismatch, resolved to 0.16 mV | within 1 mV of zero | -0.23 to -0.08 mV at every corner and at ss, 85 C | offset_nominal | extracted latch |
+| Sense-latch offset with no mismatch, resolved to 0.16 mV | within 1 mV of zero | -0.23 to -0.08 mV at every corner and at ss, 85 C (bench with equal networks on RBL and VREF) | offset_nominal | extracted latch |
 | Power, continuous reads at 200 MHz, worse of checkerboard and all-ones | at most 1.2 mW | 1.032 mW on all-ones words (0.921 mW on checkerboard), 5.16 pJ a read | power, tt | extracted column |
 | Read current, SN floating after a real write | at least 20 uA | 54.5 uA (sf_cold) to 160.5 uA (ff_hot) | cell_read | schematic |
 | Deselected WWL, highest | at most 0.1 V | 0.019 V (ff_hot); 0.012 V at ss, 85 C | pattern | extracted column |
