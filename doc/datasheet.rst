@@ -170,9 +170,10 @@ temperature was run outside CI (``doc/crossings.rst``).
 
 VDD and VWL may come up in either order. The row decoder's power-up bench (schematic) kept every WWL
 below 0.15 mV from the moment both supplies were up until the first clock, in both orders at every
-corner, against 0.3 V. That bench does not look at the ramps themselves. While VWL is still ramping
-with VDD up, the WWLs are not held there and rise above 0.15 mV, and they also rise while the supplies
-come up with VWL first. No bench measures how far they rise during the ramps.
+corner, against 0.3 V. That bench does not look at the ramps themselves. A run of the whole macro at
+sf_cold, made outside the project's benches and not committed, saw the WWLs rise above 0.15 mV while
+VWL ramped with VDD up, and also while the supplies came up with VWL first. No bench of the project
+measures how far they rise during the ramps.
 
 The whole macro wrote and read checkerboard and its inverse at 200 MHz with all 512 bits correct at
 every corner and at ss, 85 C (``pattern``, extracted column). Every checked read returns the
@@ -743,8 +744,10 @@ differently. Its layout now mirrors each matched node's wiring (``doc/failure_la
 
 These figures come from benches that load RBL and VREF alike, each behind about 16 kOhm and its own
 25 fF MIM. In the macro RBL floats on its column while VREF sits on the shared reservoir, so the input
-pair's kickback pulls RBL further than VREF as SAE rises. A stored 0 therefore needs some tens of
-millivolts of signal at SAE to read in the macro. The read window gives the usable VREF range.
+pair's kickback pulls RBL further than VREF as SAE rises, and a stored 0 needs part of its signal at
+SAE to read. In the read window bench a 0 about 270 mV above the nominal VREF at SAE read only while
+VREF stayed within 180 to 200 mV above nominal (``read_window`` at b28bc02, extracted column), so the
+latch in the macro needed some tens of millivolts. The read window gives the usable VREF range.
 
 .. figure:: offset_histogram.png
    :alt: Histogram of the sense-latch offset of 30 samples at each of the five corners
